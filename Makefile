@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := altank_pair altank_varactor altank_bank altank_bias altank_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists top check test signoff pending clean
+
+all: netlists top
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem, and drops runs
+# that start in the same second unless undo is kept in memory
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/xschem \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
+	@test -s $@
+
+top: netlists
+	signoff sim signoff/altank.toml top --corner tt
+
+test:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build spec

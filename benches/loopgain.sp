@@ -1,0 +1,51 @@
+Altank loop gain: AC conductances of the pair and of everything else on the tank
+.include $ROOT/spice/altank.spice
+.include $ROOT/benches/reference.spice
+.include $ROOT/benches/divider_load.spice
+
+* code 3 at vtune 0.2 V has the most capacitance and the lowest tank
+* resistance, so it is the worst case for loop gain by construction
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+rb1 vdd b1 1k
+rb0 vdd b0 1k
+vtune tune_src 0 0.2
+rtune tune_src vtune 10k
+
+* the whole tank, built as in altank so that its nets can be driven
+xref en iref vdd 0 altank_reference
+xblocks tankp tankn vdd 0 en iref vtune b1 b0 outp outn altank_blocks
+xspiralp tankp vdd 0 altank_spiral
+xspiraln tankn vdd 0 altank_spiral
+xload outp outn vdd 0 altank_divider_load
+itank tankn tankp dc 0 ac 1
+
+* the pair alone, on its own copy of the bias, fed through chokes
+xref2 en iref2 vdd 0 altank_reference
+xbias2 en iref2 vbt2 vdd 0 altank_bias
+xpair2 pairp pairn vbt2 0 altank_pair
+lfeedp vdd pairp 1
+lfeedn vdd pairn 1
+ipair pairn pairp dc 0 ac 1
+
+.control
+ac lin 401 1.5g 3.0g
+let ytotal = 1/(v(tankp) - v(tankn))
+let ypair = 1/(v(pairp) - v(pairn))
+let btotal = imag(ytotal)
+meas ac f_res when btotal=0
+let gpair = -real(ypair)
+let grest = real(ytotal - ypair)
+meas ac g_pair find gpair at=f_res
+meas ac g_rest find grest at=f_res
+let ratio = g_pair / g_rest
+let f_res_ghz = f_res / 1e9
+let g_pair_ms = g_pair * 1e3
+let g_rest_ms = g_rest * 1e3
+echo "f_res_ghz = $&f_res_ghz"
+echo "g_pair_ms = $&g_pair_ms"
+echo "g_rest_ms = $&g_rest_ms"
+echo "ratio = $&ratio"
+.endc
+.end

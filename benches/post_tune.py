@@ -1,0 +1,34 @@
+"""Tuning figures from the tune bench's four transients."""
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from altank import (band_margin_mhz, chosen_code, frequency, overlap_pct,
+                    range_pct, read_wrdata)
+
+# windows match the vtune step at 80 ns in tune.sp: 0.2 V settled before it,
+# 1.0 V settled to well under 0.1% of frequency by the end of the run
+LOW_WINDOW = (58e-9, 80e-9)
+HIGH_WINDOW = (208e-9, 230e-9)
+
+run_dir = os.environ.get("SIGNOFF_DIR", ".")
+ranges = {}
+for code in range(4):
+    data = read_wrdata(os.path.join(run_dir, f"tune_code{code}.dat"), ["vdiff"])
+    t, v = data["time"], data["vdiff"]
+    f_low = frequency(t, v, *LOW_WINDOW)
+    f_high = frequency(t, v, *HIGH_WINDOW)
+    if f_high <= f_low:
+        sys.exit(f"code {code}: frequency did not rise with vtune ({f_low:g}, {f_high:g})")
+    ranges[code] = (f_low, f_high)
+    print(f"f_low_code{code}_ghz = {f_low / 1e9:.5f}")
+    print(f"f_high_code{code}_ghz = {f_high / 1e9:.5f}")
+
+print(f"band_margin_mhz = {band_margin_mhz(ranges):.2f}")
+print(f"overlap_pct = {overlap_pct(ranges):.2f}")
+print(f"range_pct = {range_pct(ranges):.3f}")
+try:
+    print(f"code_chosen = {chosen_code(ranges)}")
+except ValueError as error:
+    print(f"no code holds 2.4418 GHz: {error}")

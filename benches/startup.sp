@@ -1,0 +1,33 @@
+Altank start-up bench: enable from power-down in code 3 at vtune 0.2 V
+.include $ROOT/spice/altank.spice
+.include $ROOT/benches/reference.spice
+.include $ROOT/benches/divider_load.spice
+
+vdd vdd 0 {vdd}
+* enable edge of 100 ps at 1 ns through a driver resistance
+ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+ren en_src en 1k
+* code 3 (most capacitance, lowest tank resistance) and vtune 0.2 V
+* give the slowest growth and the smallest swing, so they bound every code
+rb1 vdd b1 1k
+rb0 vdd b0 1k
+vtune tune_src 0 0.2
+rtune tune_src vtune 10k
+
+xref en iref vdd 0 altank_reference
+xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xload outp outn vdd 0 altank_divider_load
+
+.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+.options method=gear reltol=1e-4
+.save v(xdut.tankp) v(xdut.tankn) v(xdut.xblocks.vbt) i(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 400n
+let vdiff = v(xdut.tankp) - v(xdut.tankn)
+let idd = -i(vdd)
+wrdata startup.dat vdiff v(xdut.xblocks.vbt) idd
+.endc
+.end

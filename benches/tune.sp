@@ -1,0 +1,39 @@
+Altank tune bench: one transient a code, vtune stepped 0.2 V to 1.0 V through the loop filter
+.include $ROOT/spice/altank.spice
+.include $ROOT/benches/reference.spice
+.include $ROOT/benches/divider_load.spice
+
+.param code=0
+
+vdd vdd 0 {vdd}
+* static inputs through a source resistance; bias on from the start
+ven en_src 0 {vdd}
+ren en_src en 1k
+vb1 b1_src 0 {vdd*(code>1.5)}
+rb1 b1_src b1 1k
+vb0 b0_src 0 {vdd*(code-2*(code>1.5)>0.5)}
+rb0 b0_src b0 1k
+* loop-filter impedance
+vtune tune_src 0 pwl(0 0.2 80n 0.2 80.1n 1.0)
+rtune tune_src vtune 10k
+
+xref en iref vdd 0 altank_reference
+xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xload outp outn vdd 0 altank_divider_load
+
+.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+.options method=gear reltol=1e-4
+.save v(xdut.tankp) v(xdut.tankn) v(vtune)
+
+.control
+set wr_singlescale
+set wr_vecnames
+foreach c 0 1 2 3
+  alterparam code = $c
+  reset
+  tran 4p 230n
+  let vdiff = v(xdut.tankp) - v(xdut.tankn)
+  wrdata tune_code$c.dat vdiff v(vtune)
+end
+.endc
+.end

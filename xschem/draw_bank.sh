@@ -1,0 +1,69 @@
+#!/bin/sh
+# types out altank_bank.sch, whose units and drivers repeat; run from xschem/
+unit() { x=$1; k=$2; g=$3; b=$4; cat <<EOF
+C {sg13g2_pr/cap_cmim.sym} $((x-60)) -120 0 0 {name=C${k}a model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} $((x-60)) -150 0 0 {name=l${k}1 sig_type=std_logic lab=tankp}
+C {lab_pin.sym} $((x-60)) -90 0 0 {name=l${k}2 sig_type=std_logic lab=sw${k}a}
+C {sg13g2_pr/cap_cmim.sym} $((x+60)) -120 0 0 {name=C${k}b model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} $((x+60)) -150 0 0 {name=l${k}3 sig_type=std_logic lab=tankn}
+C {lab_pin.sym} $((x+60)) -90 0 0 {name=l${k}4 sig_type=std_logic lab=sw${k}b}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x 0 0 0 {name=M${k} l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} $((x+20)) -30 0 1 {name=l${k}5 sig_type=std_logic lab=sw${k}a}
+C {lab_pin.sym} $((x-20)) 0 0 0 {name=l${k}6 sig_type=std_logic lab=$g}
+C {lab_pin.sym} $((x+20)) 30 0 1 {name=l${k}7 sig_type=std_logic lab=sw${k}b}
+C {lab_pin.sym} $((x+20)) 0 0 1 {name=l${k}8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} $((x-60)) 140 0 0 {name=R${k}a w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} $((x-60)) 110 0 0 {name=l${k}9 sig_type=std_logic lab=sw${k}a}
+C {lab_pin.sym} $((x-60)) 170 0 0 {name=l${k}10 sig_type=std_logic lab=$b}
+C {sg13g2_pr/rppd.sym} $((x+60)) 140 0 0 {name=R${k}b w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} $((x+60)) 110 0 0 {name=l${k}11 sig_type=std_logic lab=sw${k}b}
+C {lab_pin.sym} $((x+60)) 170 0 0 {name=l${k}12 sig_type=std_logic lab=$b}
+EOF
+}
+
+inv() { x=$1; k=$2; a=$3; y=$4; cat <<EOF
+C {sg13g2_pr/sg13_lv_pmos.sym} $x 260 0 0 {name=MP${k} l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} $((x+20)) 230 0 1 {name=li${k}1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} $((x-20)) 260 0 0 {name=li${k}2 sig_type=std_logic lab=$a}
+C {lab_pin.sym} $((x+20)) 290 0 1 {name=li${k}3 sig_type=std_logic lab=$y}
+C {lab_pin.sym} $((x+20)) 260 0 1 {name=li${k}4 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} $x 320 0 0 {name=MN${k} l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} $((x-20)) 320 0 0 {name=li${k}6 sig_type=std_logic lab=$a}
+C {lab_pin.sym} $((x+20)) 350 0 1 {name=li${k}7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} $((x+20)) 320 0 1 {name=li${k}8 sig_type=std_logic lab=vss}
+EOF
+}
+
+{
+cat <<'EOF'
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {typed out by draw_bank.sh} -400 -460 0 0 0.2 0.2 {}
+T {bit 0 unit: cap_cmim, switch, cap_cmim. 14.14 um squares give 0.30 pF a side, a 0.13 pF step differential} -400 -420 0 0 0.2 0.2 {}
+T {switch 64 um at minimum length: ron about 11 ohm at typical and 17 ohm at slow_hot,
+so on-state Q stays at or above 22 at 2.52 GHz with wcs cap_cmim} -400 -380 0 0 0.2 0.2 {}
+T {rppd 0.5 um x 38 um (about 20 kohm) tie the switch nodes to the code's complement:
+vss when on, vdd when off, so the off switch stays off and its junctions are reverse biased} -400 -330 0 0 0.2 0.2 {}
+T {bit 1 is two bit-0 units} -400 -280 0 0 0.2 0.2 {}
+T {code drivers: the first inverter makes the bias line, the second the switch gate} -400 380 0 0 0.2 0.2 {}
+EOF
+unit 0 0 gate0 bias0
+unit 240 1 gate1 bias1
+unit 480 2 gate1 bias1
+inv -360 0 b0 bias0
+inv -240 1 bias0 gate0
+inv -120 2 b1 bias1
+inv 0 3 bias1 gate1
+cat <<'EOF'
+C {iopin.sym} -560 -200 0 0 {name=p1 lab=tankp}
+C {iopin.sym} -560 -180 0 0 {name=p2 lab=tankn}
+C {ipin.sym} -560 -160 0 0 {name=p3 lab=b1}
+C {ipin.sym} -560 -140 0 0 {name=p4 lab=b0}
+C {iopin.sym} -560 -120 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -560 -100 0 0 {name=p6 lab=vss}
+EOF
+} > altank_bank.sch
