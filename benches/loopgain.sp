@@ -24,7 +24,7 @@ itank tankn tankp dc 0 ac 1
 * the pair alone, on its own copy of the bias, fed through chokes
 xref2 en iref2 vdd 0 altank_reference
 xbias2 en iref2 vbt2 vdd 0 altank_bias
-xpair2 pairp pairn vbt2 0 altank_pair
+xpair2 pairp pairn vbt2 en 0 altank_pair
 lfeedp vdd pairp 1
 lfeedn vdd pairn 1
 ipair pairn pairp dc 0 ac 1

@@ -28,7 +28,8 @@ for code in range(4):
 print(f"band_margin_mhz = {band_margin_mhz(ranges):.2f}")
 print(f"overlap_pct = {overlap_pct(ranges):.2f}")
 print(f"range_pct = {range_pct(ranges):.3f}")
-try:
-    print(f"code_chosen = {chosen_code(ranges)}")
-except ValueError as error:
-    print(f"no code holds 2.4418 GHz: {error}")
+# the chosen code should hold every channel, not just the band centre
+code = chosen_code(ranges)
+f_low, f_high = ranges[code]
+print(f"code_chosen = {code}")
+print(f"chosen_margin_mhz = {min(2.400e9 - f_low, f_high - 2.4835e9) / 1e6:.2f}")

@@ -14,9 +14,9 @@ xspiraln tankn vdd vss altank_spiral_q53
 .ends altank_q53
 
 .subckt altank_blocks tankp tankn vdd vss en iref vtune b1 b0 outp outn
-xcore tankp tankn vbt vtune b1 b0 vdd vss altank_core
+xcore tankp tankn vbt en vtune b1 b0 vdd vss altank_core
 xbias en iref vbt vdd vss altank_bias
-xbuffer tankp tankn outp outn vbt vdd vss altank_buffer
+xbuffer tankp tankn outp outn vbt en vdd vss altank_buffer
 xwires tankp tankn vbt outp outn vss altank_wires
 .ends altank_blocks
 

@@ -1,7 +1,7 @@
 * altank_core: cross-coupled pair, varactor and band bank on one tank
 
-.subckt altank_core tankp tankn vbt vtune b1 b0 vdd vss
-xpair tankp tankn vbt vss altank_pair
+.subckt altank_core tankp tankn vbt en vtune b1 b0 vdd vss
+xpair tankp tankn vbt en vss altank_pair
 xvaractor tankp tankn vtune vss altank_varactor
 xbank tankp tankn b1 b0 vdd vss altank_bank
 
