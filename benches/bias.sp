@@ -1,12 +1,7 @@
 altank_bias enable and power-down bench
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include sg13g2_stdcell.spice
-.include ../build/xschem/altank_bias.spice
-.include reference.spice
-.param vdd=1.2 edge=20n
+.include $ROOT/benches/reference.spice
+.param edge=20n
 .options method=gear reltol=1e-4
 
 * supplies
@@ -23,9 +18,11 @@ Xbias en iref vbt vdd 0 altank_bias
 
 * tail loads
 Vpair pair 0 0.6
-Xpair pair vbt 0 0 sg13_lv_nmos w=192u l=1u ng=48
+Xpair pair vbt pair_foot 0 sg13_lv_nmos w=192u l=1u ng=48
+Xpair_foot pair_foot en 0 0 sg13_lv_nmos w=192u l=0.13u ng=48
 Vbuffer buffer 0 0.6
-Xbuffer buffer vbt 0 0 sg13_lv_nmos w=72u l=1u ng=18
+Xbuffer buffer vbt buffer_foot 0 sg13_lv_nmos w=72u l=1u ng=18
+Xbuffer_foot buffer_foot en 0 0 sg13_lv_nmos w=72u l=0.13u ng=18
 
 * A 20 fC charge step on vbt, long after settling, gives the filter's own time constant.
 Ikick 0 vbt pwl(0 0 420n 0 420.1n 2u 430n 2u 430.1n 0)

@@ -14,9 +14,12 @@ rtankn srcn inn 50
 
 * bias line from 50 uA into one mirror unit, off for the first 10 ns
 ibias vdd vbt dc 50u pwl(0 0 10n 0 10.5n 50u)
-xdiode vbt vbt 0 0 sg13_lv_nmos w=4u l=1u ng=1 $ one mirror unit, as in the bias cell
+xdiode vbt vbt diode_foot 0 sg13_lv_nmos w=4u l=1u ng=1 $ one mirror unit, as in the bias cell
+xdiode_foot diode_foot en 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 $ one unit of the tail foot switch, as in the bias cell
 
-xdut inp inn outp outn vbt vddbuf 0 altank_buffer
+ven en_src 0 pwl(0 0 10n 0 10.1n {vdd})
+ren en_src en 1k
+xdut inp inn outp outn vbt en vddbuf 0 altank_buffer
 xload outp outn vdd 0 altank_divider_load
 
 .options method=gear reltol=1e-4

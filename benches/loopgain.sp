@@ -1,5 +1,6 @@
 Altank loop gain: AC conductances of the pair and of everything else on the tank
 .include $ROOT/spice/altank.spice
+.include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 

@@ -15,7 +15,7 @@ HIGH_WINDOW = (208e-9, 230e-9)
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 ranges = {}
 for code in range(4):
-    data = read_wrdata(os.path.join(run_dir, f"tune_code{code}.dat"), ["vdiff"])
+    data = read_wrdata(os.path.join(run_dir, f"tune_code{code}"), ["vdiff"])
     t, v = data["time"], data["vdiff"]
     f_low = frequency(t, v, *LOW_WINDOW)
     f_high = frequency(t, v, *HIGH_WINDOW)

@@ -1,5 +1,6 @@
 Altank start-up bench on the Q 5.3 spirals: enable from power-down in code 3 at vtune 0.2 V
 .include $ROOT/spice/altank.spice
+.include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 

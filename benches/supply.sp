@@ -1,5 +1,6 @@
 Altank supply bench: running and power-down current of the circuit and its reference
 .include $ROOT/spice/altank.spice
+.include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 

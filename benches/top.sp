@@ -1,5 +1,6 @@
 Altank whole-circuit bench: enable from power-down, buffer into the divider input
 .include $ROOT/spice/altank.spice
+.include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 

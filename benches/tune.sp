@@ -1,5 +1,6 @@
 Altank tune bench: one transient a code, vtune stepped 0.2 V to 1.0 V through the loop filter
 .include $ROOT/spice/altank.spice
+.include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 
@@ -33,7 +34,7 @@ foreach c 0 1 2 3
   reset
   tran 4p 230n
   let vdiff = v(xdut.tankp) - v(xdut.tankn)
-  wrdata tune_code$c.dat vdiff v(vtune)
+  wrdata tune_code$c vdiff v(vtune)
 end
 .endc
 .end

@@ -5,10 +5,10 @@ xpair tankp tankn vbt en vss altank_pair
 xvaractor tankp tankn vtune vss altank_varactor
 xbank tankp tankn b1 b0 vdd vss altank_bank
 
-* fixed tank capacitance, 0.66 pF differential, sets the band position
+* fixed tank capacitance, 0.60 pF differential, sets the band position
 * two plates turned opposite ways keep the bottom-plate load symmetric
-xfixp tankp tankn cap_cmim w=14.83e-6 l=14.83e-6
-xfixn tankn tankp cap_cmim w=14.83e-6 l=14.83e-6
+xfixp tankp tankn cap_cmim w=14.1e-6 l=14.1e-6
+xfixn tankn tankp cap_cmim w=14.1e-6 l=14.1e-6
 
 xwires tankp tankn vtune vss altank_core_wires
 .ends altank_core

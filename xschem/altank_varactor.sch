@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {inversion-mode varactor, gate on the tank, source and drain on vtune:
-150 um a side gives about 0.25 pF of large-signal delta C differential at typical;
+170 um a side gives about 0.28 pF of large-signal delta C differential at typical;
 0.5 um length keeps Q above 40 with 2 um fingers} -160 -220 0 0 0.2 0.2 {}
 T {about 1 pF of decoupling on vtune, ahead of the loop filter's 10 kohm} 140 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.5u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.5u w=170u ng=85 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -120 0 0 0 {name=l2 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} -80 30 0 1 {name=l3 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -80 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=M2 l=0.5u w=150u ng=75 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=M2 l=0.5u w=170u ng=85 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 0 {name=l5 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 120 0 0 1 {name=l6 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 80 30 0 0 {name=l7 sig_type=std_logic lab=vtune}
