@@ -29,9 +29,13 @@ signoff: netlists
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
-	@echo "signoff/pending:"; cat signoff/pending
+	@echo "signoff/pending, every open row and every part not built yet:"
+	@cat signoff/pending
 
-check: test signoff pending
+# the pending list is printed whatever the sign-off run says
+check: test netlists
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build spec

@@ -28,12 +28,9 @@ let ybit0 = 1/(v(p1) - v(n1)) - yoff * 2 / 3
 let ybit1 = 1/(v(p2) - v(n2)) - yoff / 3
 let q0 = imag(ybit0) / real(ybit0)
 let q1 = imag(ybit1) / real(ybit1)
+let con0 = imag(ybit0) / (2 * pi * frequency) * 1e15
 meas ac q_bit0 find q0 at=2.62g
 meas ac q_bit1 find q1 at=2.52g
-let con0 = imag(ybit0) / (2 * pi * frequency) * 1e15
 meas ac c_bit0_on_ff find con0 at=2.62g
-echo "q_bit0 = $&q_bit0"
-echo "q_bit1 = $&q_bit1"
-echo "c_bit0_on_ff = $&c_bit0_on_ff"
 .endc
 .end

@@ -33,7 +33,44 @@ path from a boosted replica diode brings it to its final current within about
 
 ## Results
 
-RESULTS_TABLE
+<!-- results: begin -->
+Figures from a trial run, simulated from the schematic netlists (no layout is extracted yet). A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and a row with no figure is not built yet (see `signoff/pending`).
+
+| Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
+|---|---|---|---|---|---|---|---|---|
+| coverage | ≥ 0 | MHz | 219.7 | 222 | 200.4 | 202.7 | 155.2 |  |
+| overlap | ≥ 20 | % | 65.61 | 65.67 | 63.81 | 64.8 | 58.11 |  |
+| tuning_range | ≥ 18 | % | 24.21 | 26.02 | 24.86 | 22.12 | 19.98 |  |
+| coverage_mismatch | ≥ 0 | MHz |  |  |  |  |  | 216.8 |
+| overlap_mismatch | ≥ 20 | % |  |  |  |  |  | 65.37 |
+| startup | ≤ 200 | ns | 18.22 | 22.63 | 25.69 | 13.11 | 15.77 |  |
+| startup_mismatch | ≤ 200 | ns |  |  |  |  |  | 16.36 |
+| loop_gain | ≥ 2 |  |  |  | 2.393 |  |  |  |
+| phase_noise | ≤ -108 | dBc/Hz |  |  |  |  |  |  |
+| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz |  |  |  |  |  |  |
+| supply_current | ≤ 4 | mA | 3.491 |  |  |  |  |  |
+| powerdown_current | ≤ 2 | uA |  |  |  |  | 0.6951 |  |
+| function_typical | ≥ 300 | mV | 495.8 |  |  |  |  |  |
+| function | ≥ 300 | mV | 495.8 | 510.5 | 491.8 | 482 | 463.5 |  |
+| model_agreement | ≤ 1 | % |  |  |  |  |  |  |
+| startup_q53 (stretch) | ≤ 200 | ns | 31.3 |  |  |  |  |  |
+| bandsel_bench | ≤ 0 |  |  |  |  |  |  |  |
+| bandsel_reset | ≤ 0 |  |  |  |  |  |  |  |
+| bandsel_routed | ≤ 0 |  |  |  |  |  |  |  |
+| bandsel_slack_slow | ≥ 0 | ns |  |  |  |  |  |  |
+| bandsel_slack_fast | ≥ 0 | ns |  |  |  |  |  |  |
+| bank_q_bit0 | ≥ 22 |  | 38.55 | 29.63 | 25.15 | 53.57 | 42.47 |  |
+| bank_q_bit1 | ≥ 22 |  | 40.08 | 30.81 | 26.15 | 55.7 | 44.15 |  |
+| spiral_q | ≥ 9.8 and ≤ 10.2 |  |  |  |  |  |  |  |
+| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  |  |  |  |  |  |  |
+| spiral_srf | ≥ 8 | GHz |  |  |  |  |  |  |
+| loop_gain_typical | ≥ 2.5 |  | 2.71 |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | 77.74 | 83.96 | 67.72 | 75.93 | 37.7 |  |
+| tank_swing | ≥ 400 | mV | 577.9 | 521.1 | 512.2 | 641.6 | 611.9 |  |
+| bias_settle | ≤ 60 | ns | 48.74 | 52.03 | 50.37 | 42.49 | 46.64 |  |
+| bias_early | ≤ 20 | ns | 5.055 | 7.723 | 7.597 | 2.443 | 2.584 |  |
+| buffer_swing | ≥ 340 | mV | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 |  |
+<!-- results: end -->
 
 ## Building and testing
 
