@@ -23,10 +23,11 @@ carry them; those parts stand in ``signoff/pending``.
        range.
      - serious
      - Tail at 2.4 mA, pair (200 um a side) sized for 2.5 at typical in code 3
-       and above 2.2 at slow_hot. The fixed cap_cmim (0.66 pF) absorbs the
+       and above 2.2 at slow_hot. The fixed cap_cmim (0.60 pF) absorbs the
        pair's capacitance.
      - ``loopgain`` bench: locked row ``loop_gain`` at slow_hot and project
-       row ``loop_gain_typical`` at tt; ``tune`` bench ``range_pct`` at every
+       row ``loop_gain_typical`` at tt; planted fault F1 (tail at half its
+       units) fails ``loop_gain``; ``tune`` bench ``range_pct`` at every
        corner.
    * - R2
      - Bias settling stated for vbt at 5% leaves the tail current far from
@@ -34,8 +35,9 @@ carry them; those parts stand in ``signoff/pending``.
      - serious
      - Fast charge from a boosted replica diode during a one-shot after en,
        so it ends on the final vbt; filter time constant under 40 ns.
-     - ``startup`` bench prints ``vbt_settle_ns`` (vbt within 1%) and
-       ``t90_ns`` at every corner, with a 400 ns run and a 50 ns final window.
+     - ``bias`` bench: project rows ``bias_settle`` (tail current within 3%
+       by 60 ns) and ``bias_early``; ``startup`` bench ``t90_ns`` at every
+       corner, with a 400 ns run and a 50 ns final window.
    * - R3
      - Growth and decay time constants were off by two, and a slow bias lets
        the 1 uV seed decay into solver noise.
@@ -62,8 +64,8 @@ carry them; those parts stand in ``signoff/pending``.
      - With a varactor range that falls at the corners and a bank step that
        grows with wcs cap_cmim, adjacent codes overlap by less than 20%.
      - serious
-     - Varactor of 150 um a side (0.25 pF large-signal at typical) against a
-       0.13 pF bit-0 step.
+     - Varactor of 170 um a side (0.33 pF large-signal at typical, 0.25 pF at
+       fast_hot) against a 0.13 pF bit-0 step.
      - ``tune`` bench, ``overlap`` and ``coverage`` rows at every corner and
        under mismatch. The crossings run comes with the corners issue.
    * - R7

@@ -33,3 +33,23 @@ minimum-length foot switch gated by en, scaled with the tail like the bias
 diode's own, which stacks two off devices in power-down. An operating-point
 check of the 192 um tail at 1.0 V drain gave 2.5 uA alone and 58 nA with a
 100 um foot switch.
+
+Mirror error from the foot switches
+-----------------------------------
+
+With foot switches under the tails and none under the bias diode, the tails
+sat about 9 mV above vss, which took roughly 6% off the mirrored current (the
+buffer's block bench fell from 0.89 to 0.84 mA at typical). The bias diode and
+the fast-charge replica now stand on their own foot switches, scaled to the
+same current density, so the mirror sees the same drop on both sides.
+
+Tuning range thin at fast_hot
+-----------------------------
+
+In the whole circuit, the buffer, bias and wiring loads lowered every code by
+about 70 MHz from the core-only exploration, and at fast_hot the total range
+came to 18.7% against the 18% limit, with the chosen code 15 MHz from the top
+band edge (``signoff sim`` of the tune bench, schematic). At 1.32 V the
+varactor's gate-to-channel voltage at vtune 1.0 V stays near threshold, so its
+range shrinks. The varactor went from 150 to 170 um a side and the fixed
+capacitance from 0.66 to 0.60 pF, which gave 20.0% and 38 MHz at fast_hot.

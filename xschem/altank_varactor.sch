@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {inversion-mode varactor, gate on the tank, source and drain on vtune:
-170 um a side gives about 0.28 pF of large-signal delta C differential at typical;
+170 um a side gives about 0.33 pF of large-signal delta C differential at typical, 0.25 pF at fast_hot;
 0.5 um length keeps Q above 40 with 2 um fingers} -160 -220 0 0 0.2 0.2 {}
 T {about 1 pF of decoupling on vtune, ahead of the loop filter's 10 kohm} 140 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.5u w=170u ng=85 m=1 model=sg13_lv_nmos spiceprefix=X}
