@@ -67,7 +67,7 @@ carry them; those parts stand in ``signoff/pending``.
      - Varactor of 170 um a side (0.33 pF large-signal at typical, 0.25 pF at
        fast_hot) against a 0.13 pF bit-0 step.
      - ``tune`` bench, ``overlap`` and ``coverage`` rows at every corner and
-       under mismatch. The crossings run comes with the corners issue.
+       under mismatch. The crossings run is not run yet (pending).
    * - R7
      - A model built from AC alone reads 3 to 7% high in frequency.
      - blocking
@@ -98,8 +98,7 @@ carry them; those parts stand in ``signoff/pending``.
        than the 1.5 V rating at the swing peaks.
      - minor
      - A device-stress bench at the fast corners.
-     - Not built yet: the device-stress bench comes with the corners issue
-       (pending).
+     - Not built yet: the device-stress bench (pending).
    * - R12
      - A band-select that holds one fixed frequency can choose a code that
        misses channels at a band edge when the overlap is narrow.
