@@ -34,7 +34,7 @@ path from a boosted replica diode brings it to its final current within about
 ## Results
 
 <!-- results: begin -->
-Figures from a trial run, simulated from the schematic netlists (no layout is extracted yet). A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and a row with no figure is not built yet (see `signoff/pending`).
+Figures from the CI run (`bash .ci/run`, `make check`) of commit e892b8c in a fresh clone on 2026-12-24, signoff 1.6c, simulated from the configured, schematic netlists (no layout is extracted yet). A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and a row with no figure is not built yet (see `signoff/pending`).
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
 |---|---|---|---|---|---|---|---|---|
@@ -61,9 +61,9 @@ Figures from a trial run, simulated from the schematic netlists (no layout is ex
 | bandsel_slack_fast | ≥ 0 | ns |  |  |  |  |  |  |
 | bank_q_bit0 | ≥ 22 |  | 38.55 | 29.63 | 25.15 | 53.57 | 42.47 |  |
 | bank_q_bit1 | ≥ 22 |  | 40.08 | 30.81 | 26.15 | 55.7 | 44.15 |  |
-| spiral_q | ≥ 9.8 and ≤ 10.2 |  |  |  |  |  |  |  |
-| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  |  |  |  |  |  |  |
-| spiral_srf | ≥ 8 | GHz |  |  |  |  |  |  |
+| spiral_q | ≥ 9.8 and ≤ 10.2 |  | 10.02 | 10.02 | 10.02 | 10.02 | 10.02 |  |
+| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | 5.295 | 5.295 | 5.295 | 5.295 | 5.295 |  |
+| spiral_srf | ≥ 8 | GHz | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
 | loop_gain_typical | ≥ 2.5 |  | 2.71 |  |  |  |  |  |
 | chosen_code_band | ≥ 0 | MHz | 77.74 | 83.96 | 67.72 | 75.93 | 37.7 |  |
 | tank_swing | ≥ 400 | mV | 577.9 | 521.1 | 512.2 | 641.6 | 611.9 |  |
@@ -71,6 +71,10 @@ Figures from a trial run, simulated from the schematic netlists (no layout is ex
 | bias_early | ≤ 20 | ns | 5.055 | 7.723 | 7.597 | 2.443 | 2.584 |  |
 | buffer_swing | ≥ 340 | mV | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 |  |
 <!-- results: end -->
+
+The whole `make check` took 444 s on 8 cores in that run. The verdict was
+`SIGNOFF OPEN`: every binding row that has its part built is met, and what
+fails is on the pending list.
 
 ## Building and testing
 
