@@ -34,7 +34,9 @@ carry them; those parts stand in ``signoff/pending``.
        final at 60 ns, so t90 passes 200 ns.
      - serious
      - Fast charge from a boosted replica diode during a one-shot after en,
-       so it ends on the final vbt; filter time constant under 40 ns.
+       so it ends near the final vbt whatever the corner (the tail current is
+       within -6% to +11% of final when the one-shot ends, in the ``bias``
+       bench), and a filter time constant of about 10 ns settles the rest.
      - ``bias`` bench: project rows ``bias_settle`` (tail current within 3%
        by 60 ns) and ``bias_early``; ``startup`` bench ``t90_ns`` at every
        corner, with a 400 ns run and a 50 ns final window.
