@@ -7,8 +7,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from altank import (band_margin_mhz, chosen_code, frequency, overlap_pct,
                     range_pct, read_wrdata)
 
-# windows match the vtune step at 80 ns in tune.sp: 0.2 V settled before it,
-# 1.0 V settled to well under 0.1% of frequency by the end of the run
+# windows match the vtune step at 80 ns in tune.sp: one just before it, one
+# at the end of the run, 130 ns (about seven loop-filter time constants) after it
 LOW_WINDOW = (58e-9, 80e-9)
 HIGH_WINDOW = (208e-9, 230e-9)
 

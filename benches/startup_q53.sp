@@ -8,8 +8,8 @@ vdd vdd 0 {vdd}
 * enable edge of 100 ps at 1 ns through a driver resistance
 ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_src en 1k
-* code 3 (most capacitance, lowest tank resistance) and vtune 0.2 V
-* give the slowest growth and the smallest swing, so they bound every code
+* code 3 (most capacitance, lowest tank resistance) at vtune 0.2 V is the
+* worst case by construction for growth and swing
 rb1 vdd b1 1k
 rb0 vdd b0 1k
 vtune tune_src 0 0.2

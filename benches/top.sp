@@ -4,7 +4,7 @@ Altank whole-circuit bench: enable from power-down, buffer into the divider inpu
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 
-* the two ends of the tuning plan bound the swing at every code and vtune:
+* the two ends of the tuning plan are the worst cases by construction:
 * code 3 at 0.2 V has the lowest tank resistance, code 0 at 1.0 V the
 * highest frequency, where the buffer's output pole takes the most
 .param code=3 tune=0.2

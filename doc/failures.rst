@@ -18,7 +18,8 @@ Loop gain read at the wrong frequency
 -------------------------------------
 
 A pair of 80 um a side gave 2.6 at 2.44 GHz but 2.0 at the resonance of code 3
-at vtune 0.2 V (2.12 GHz), because the spiral's parallel resistance falls with
+at vtune 0.2 V (2.12 GHz), in an AC exploration of the core alone
+(schematic), because the spiral's parallel resistance falls with
 the square of frequency. The loop gain is now read at the tank's own
 resonance in the ``loopgain`` bench, and the pair was widened to 200 um a side.
 
@@ -31,8 +32,9 @@ fast_hot with vbt at vss, so the pair's 192 um tail would have added about
 off tail at 1.32 V and 85 C is the cause. Each tail now stands on a
 minimum-length foot switch gated by en, scaled with the tail like the bias
 diode's own, which stacks two off devices in power-down. An operating-point
-check of the 192 um tail at 1.0 V drain gave 2.5 uA alone and 58 nA with a
-100 um foot switch.
+check of the 192 um tail at 1.0 V drain (ff, 85 C) gave 2.5 uA alone and
+0.12 uA on its 192 um foot switch. The whole circuit now draws 0.70 uA in
+power-down at fast_hot (``supply`` bench, schematic).
 
 Mirror error from the foot switches
 -----------------------------------

@@ -41,7 +41,7 @@ C {ipin.sym} -300 -170 0 0 {name=p8 lab=en}
 C {iopin.sym} -300 -160 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -140 0 0 {name=p7 lab=vss}
 T {foot switch, 18 units of 4 um at minimum length like the bias diode's own:
-in power-down it stacks under the off tail and cuts its leakage about 40 times} 200 260 0 0 0.2 0.2 {}
+in power-down it stacks under the off tail and cuts its leakage about 20 times} 200 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 250 0 0 {name=M4 l=0.13u w=72u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 220 0 1 {name=l17 sig_type=std_logic lab=foot}
 C {lab_pin.sym} 140 250 0 0 {name=l18 sig_type=std_logic lab=en}

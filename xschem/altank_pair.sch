@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {cross-coupled pair at minimum length: 200 um a side puts gm/ID near 13,
-for G_active/G_tank of 2.5 at typical in code 3 and above 2.2 at slow_hot} -140 -240 0 0 0.2 0.2 {}
+T {cross-coupled pair at minimum length: 200 um a side gives G_active/G_tank
+of 2.7 at typical and 2.4 at slow_hot in code 3 (loopgain bench)} -140 -240 0 0 0.2 0.2 {}
 T {tail: 48 mirror units of 4u/1u from vbt (2.4 mA), long for low 1/f noise, vdsat near 0.25 V} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 sig_type=std_logic lab=tankp}
@@ -28,7 +28,7 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=vbt}
 C {ipin.sym} -300 -110 0 0 {name=p5 lab=en}
 C {iopin.sym} -300 -100 0 0 {name=p4 lab=vss}
 T {foot switch, 48 units of 4 um at minimum length like the bias diode's own:
-in power-down it stacks under the off tail and cuts its leakage about 40 times} 60 260 0 0 0.2 0.2 {}
+in power-down it stacks under the off tail and cuts its leakage about 20 times} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=M4 l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l13 sig_type=std_logic lab=foot}
 C {lab_pin.sym} -20 250 0 0 {name=l14 sig_type=std_logic lab=en}

@@ -101,4 +101,5 @@ which also lists every part of the specification not built yet.
 | `altank/` | measurement package (frequency, envelope, coverage, worst case, phase-noise estimate) |
 | `signoff/` | `altank.toml`, the locked `altank.limits.toml`, and `pending` |
 | `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted-bug patches |
+| `scripts/` | `results_table.py`, which writes the results table above from a run's `spec/values.csv` |
 | `doc/` | `design_review.rst`, `failures.rst` |
