@@ -34,7 +34,7 @@ path from a boosted replica diode brings it to its final current within about
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run (`bash .ci/run`, `make check`) of commit e892b8c in a fresh clone on 2026-12-24, signoff 1.6c, simulated from the configured, schematic netlists (no layout is extracted yet). A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and a row with no figure is not built yet (see `signoff/pending`).
+Figures from the CI run (`bash .ci/run`, `make check`) of commit 4120f8a in a fresh clone on 2026-12-24, signoff 1.6c, simulated from the configured, schematic netlists (no layout is extracted yet). A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and a row with no figure is not built yet (see `signoff/pending`).
 
 | Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
 |---|---|---|---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Figures from the CI run (`bash .ci/run`, `make check`) of commit e892b8c in a fr
 | buffer_swing | ≥ 340 | mV | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 |  |
 <!-- results: end -->
 
-The whole `make check` took 444 s on 8 cores in that run. The verdict was
+The whole `.ci/run` took 455 s on 8 cores in that run. The verdict was
 `SIGNOFF OPEN`: every binding row that has its part built is met, and what
 fails is on the pending list.
 
