@@ -2,14 +2,30 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := altank_pair altank_varactor altank_bank altank_bias altank_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORE_PARTS := build/xschem/altank_pair.spice build/xschem/altank_varactor.spice \
+  build/xschem/altank_bank.spice spice/altank_core.spice
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists top check test signoff pending clean
+.PHONY: all netlists core layout top check test signoff pending clean
 
-all: netlists top
+all: netlists core layout top
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/core/altank_core.spice
+
+# the core's schematic for LVS and the core bench: its leaves and its level
+build/core/altank_core.spice: $(CORE_PARTS)
+	@mkdir -p build/core
+	cat $^ > $@
+
+layout: build/layout/altank_core.gds
+
+build/layout/altank_core.gds: layout/altank_core.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/altank_core.tcl < /dev/null
+	@test -s $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and drops runs
 # that start in the same second unless undo is kept in memory

@@ -10,15 +10,4 @@ xbank tankp tankn b1 b0 vdd vss altank_bank
 xfixp tankp tankn cap_cmim w=14.1e-6 l=14.1e-6
 xfixn tankn tankp cap_cmim w=14.1e-6 l=14.1e-6
 
-xwires tankp tankn vtune vss altank_core_wires
 .ends altank_core
-
-* estimated wiring of the undrawn core, removed once the core is extracted
-.subckt altank_core_wires tankp tankn vtune vss
-* tank rails across pair, varactor and bank, about 200 um each
-cwp tankp vss 20f
-cwn tankn vss 20f
-* the two rails run side by side
-cwpn tankp tankn 5f
-cwt vtune vss 5f
-.ends altank_core_wires
