@@ -38,6 +38,10 @@ proc stack {x1 y1 x2 y2 low high} {
     for {set k $low} {$k < $high} {incr k} {
         rect [lindex $vias [expr {$k - 1}]] $x1 $y1 $x2 $y2
     }
+    # TopVia1 wants 0.42 um of TopMetal1 around it, more than the contact draws
+    if {$low <= 5 && $high >= 6} {
+        rect m6 [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    }
     if {$low == $high} { rect [lindex $metals [expr {$low - 1}]] $x1 $y1 $x2 $y2 }
 }
 
@@ -49,9 +53,12 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-proc gen {device params x y} {
+proc gen {device params x y {orient 0}} {
     box values [q $x]um [q $y]um [q $x]um [q $y]um
-    magic::gencell_create $device sg13g2 $params
+    set inst [magic::gencell_create $device sg13g2 $params $orient]
+    select cell $inst
+    move to [q $x]um [q $y]um
+    select clear
 }
 
 proc pitch {l} { return [expr {$l + 0.38}] }
@@ -222,7 +229,7 @@ for {set i 0} {$i < $decap(n)} {incr i} {
     set x [expr {$capx + $i * $cappitch}]
     set cx [expr {$x + $capcell / 2.0}]
     gen cap_cmim [list w $decap(side) l $decap(side) wmax $decap(side) lmax $decap(side) doports 0] $x $y(decap)
-    rect m6 [expr {$cx - 1.0}] [expr {$y(decap) + $capcell - 2.0}] [expr {$cx + 1.0}] [expr {$y(vtune) + $bus(h)}]
+    rect m6 [expr {$cx - 1.45}] [expr {$y(decap) + $capcell - 2.0}] [expr {$cx + 1.45}] [expr {$y(vtune) + $bus(h)}]
     stack [expr {$cx - 1.0}] [expr {$y(vtune) - 1.0}] [expr {$cx + 1.0}] [expr {$y(vtune) + $bus(h)}] 1 6
     rect m5 [expr {$cx - 1.0}] 0.1 [expr {$cx + 1.0}] [expr {$y(decap) + 1.0}]
     stack [expr {$cx - 1.0}] 0.1 [expr {$cx + 1.0}] 1.1 1 5
@@ -239,7 +246,7 @@ ptap [expr {-$tapx}] $y(tap3) $tapx [expr {$y(tap3) + 1.0}]
 set bankcell [expr {$bankcap(side) + 1.2}]
 set fixcell [expr {$fixcap(side) + 1.2}]
 set swx [expr {-[mos_width $switch(l) $switch(ng)] / 2.0}]
-set resx [expr {-($bias(l) + 1.22) / 2.0}]
+set resx [expr {-($bias(l) + 0.86) / 2.0}]
 foreach name {0 1 2} {
     set b [expr {$y(bank) + $name * $band(h)}]
     set yc [expr {$b + $band(h) / 2.0}]
@@ -270,18 +277,17 @@ foreach name {0 1 2} {
 
     # bias resistors, swka and swkb at the outer ends
     foreach yr [list [expr {$b + 5.5}] [expr {$b + 3.0}]] {
-        box values [q $resx]um [q [expr {$yr - 0.45}]]um [q $resx]um [q [expr {$yr - 0.45}]]um
-        magic::gencell_create rppd sg13g2 [list w $bias(w) l $bias(l) bar 0 guard 0 doports 0] 90
+        gen rppd [list w $bias(w) l $bias(l) bar 0 guard 0 doports 0] $resx [expr {$yr - $bias(w) / 2.0}] 90
     }
-    set pad [expr {-$resx - 0.19}]
+    set pad [expr {-$resx - 0.01}]
     rect m2 -21.2 [expr {$b + 5.32}] -20.6 [expr {$b + 11.1}]
     rect m2 -21.2 [expr {$b + 5.32}] [expr {-$pad + 0.2}] [expr {$b + 5.68}]
     rect m2 20.6 [expr {$b + 2.82}] 21.2 [expr {$b + 9.1}]
     rect m2 [expr {$pad - 0.2}] [expr {$b + 2.82}] 21.2 [expr {$b + 3.18}]
     set bx [lindex $spine(x) [expr {$name == 0 ? 0 : 2}]]
     set gx [lindex $spine(x) [expr {$name == 0 ? 1 : 3}]]
-    rect m2 [expr {$bx - 0.3}] [expr {$b + 5.32}] [expr {$pad + 0.2}] [expr {$b + 5.68}]
-    rect m2 [expr {-$pad - 0.2}] [expr {$b + 2.82}] [expr {$bx + 0.3}] [expr {$b + 3.18}]
+    rect m2 [expr {$bx - 0.3}] [expr {$b + 5.32}] $pad [expr {$b + 5.68}]
+    rect m2 [expr {-$pad}] [expr {$b + 2.82}] [expr {$bx + 0.3}] [expr {$b + 3.18}]
     foreach yv [list [expr {$b + 5.5}] [expr {$b + 3.0}]] {
         rect via2 [expr {$bx - 0.3}] [expr {$yv - 0.3}] [expr {$bx + 0.3}] [expr {$yv + 0.3}]
     }
@@ -305,9 +311,10 @@ foreach side {-1 1} {
     set far [expr {-$side * 19.5}]
     set via [expr {-$side * 17.5}]
     set land [expr {-$side * ($plate + 0.9)}]
-    rect m5 [expr {min($near, $far)}] $yb [expr {max($near, $far)}] [expr {$yb + 1.5}]
-    rect via5 [expr {min($via, $far)}] $yb [expr {max($via, $far)}] [expr {$yb + 1.5}]
-    rect m6 [expr {min($via, $land)}] $yb [expr {max($via, $land)}] [expr {$yb + 1.5}]
+    rect m5 [expr {min($near, $far)}] $yb [expr {max($near, $far)}] [expr {$yb + 2.0}]
+    rect via5 [expr {min($via, $far)}] $yb [expr {max($via, $far)}] [expr {$yb + 2.0}]
+    rect m6 [expr {min($via, $far, $land) - 0.45}] [expr {$yb - 0.45}] \
+        [expr {max($via, $far, $land) + 0.45}] [expr {$yb + 2.45}]
 }
 
 # band select inverters: b0, bias0, gate0 and b1, bias1, gate1
