@@ -238,9 +238,13 @@ for {set i 0} {$i < $decap(n)} {incr i} {
 # substrate ties
 set tapend [expr {max($varend, -$capx) + 1.0}]
 ptap [expr {-$tapend}] 0 $tapend 1.2
-ptap [expr {-$varend}] $y(tap1) $varend [expr {$y(tap1) + 1.0}]
-ptap [expr {-$tapx}] $y(tap2) $tapx [expr {$y(tap2) + 1.0}]
-ptap [expr {-$tapx}] $y(tap3) $tapx [expr {$y(tap3) + 1.0}]
+foreach level {tap1 tap2 tap3} {
+    ptap [expr {-$tapend}] $y($level) $tapend [expr {$y($level) + 1.0}]
+}
+foreach side {-1 1} {
+    set x [expr {$side * ($tapend - 0.5)}]
+    ptap [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y(tap3) + 1.0}]
+}
 
 # bank units and the fixed capacitors, caps under the rails
 set bankcell [expr {$bankcap(side) + 1.2}]
@@ -294,6 +298,9 @@ foreach name {0 1 2} {
     stack [expr {$gx - 0.3}] [expr {$yst + 0.55}] [expr {$gx + 0.3}] [expr {$yst + 1.1}] 1 3
 
     ptap -18 [expr {$b + 0.4}] 18 [expr {$b + 1.4}]
+    foreach x {-12 12} {
+        stack [expr {$x - 0.3}] [expr {$b + 0.6}] [expr {$x + 0.3}] [expr {$b + 1.2}] 1 3
+    }
 }
 
 # fixed capacitors, each bottom plate bridged on Metal5 to the far top plate
@@ -341,7 +348,14 @@ foreach sx $spine(x) input {b0 "" b1 ""} {
         pin $input m1 [expr {$x - 1.2}] [expr {$ym - 0.15}] [expr {$x - 0.9}] [expr {$ym + 0.15}]
     }
 }
-ptap -8 [expr {$b + 5.6}] 8 [expr {$b + 6.6}]
+ptap -13 [expr {$b + 5.6}] 13 [expr {$b + 6.6}]
+
+# every tie joined in metal, up the sides and through the bank on Metal3
+foreach x {-12 12} {
+    stack [expr {$x - 0.3}] [expr {$b + 5.8}] [expr {$x + 0.3}] [expr {$b + 6.4}] 1 3
+    stack [expr {$x - 0.3}] [expr {$y(tap3) + 0.2}] [expr {$x + 0.3}] [expr {$y(tap3) + 0.8}] 1 3
+    rect m3 [expr {$x - 0.3}] [expr {$y(tap3) + 0.2}] [expr {$x + 0.3}] [expr {$b + 6.4}]
+}
 rect nwell -8 [expr {$yp - 0.31}] 8 [expr {$b + 13.4}]
 rect nsd -7.5 [expr {$b + 12.0}] 7.5 [expr {$b + 13.0}]
 rect nsc -7.35 [expr {$b + 12.15}] 7.35 [expr {$b + 12.85}]
