@@ -7,7 +7,7 @@ CORE_PARTS := build/xschem/altank_pair.spice build/xschem/altank_varactor.spice 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists core layout top check test signoff pending clean
+.PHONY: all netlists core layout png top check test signoff pending clean
 
 all: netlists core layout top
 
@@ -26,6 +26,9 @@ build/layout/altank_core.gds: layout/altank_core.tcl
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  $(CURDIR)/layout/altank_core.tcl < /dev/null
 	@test -s $@
+
+png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/altank_core.gds doc/altank_core.png
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and drops runs
 # that start in the same second unless undo is kept in memory
