@@ -161,3 +161,13 @@ def t90(t_env, env, t_enable, final, fraction=0.9):
         raise ValueError(f"envelope settled at {crossing:g} s, "
                          f"before enable at {t_enable:g} s")
     return crossing - t_enable
+
+
+def peak_ripple(t, v, start, stop):
+    """Largest deviation of v from its own mean within [start, stop]."""
+    t, v = _check_trace(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < MIN_ROWS:
+        raise ValueError(f"fewer than {MIN_ROWS} samples in {start} to {stop}")
+    window = v[inside]
+    return float(np.max(np.abs(window - np.mean(window))))

@@ -1,10 +1,10 @@
-Altank tune bench: one transient a code, vtune stepped 0.2 V to 1.0 V through the loop filter
+Altank tune bench: one transient for each code at each end of the tuning range
 .include $ROOT/spice/altank.spice
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 
-.param code=0
+.param code=0 level=0.2
 
 vdd vdd 0 {vdd}
 * static inputs through a source resistance; bias on from the start
@@ -14,8 +14,10 @@ vb1 b1_src 0 {vdd*(code>1.5)}
 rb1 b1_src b1 1k
 vb0 b0_src 0 {vdd*(code-2*(code>1.5)>0.5)}
 rb0 b0_src b0 1k
-* loop-filter impedance
-vtune tune_src 0 pwl(0 0.2 80n 0.2 80.1n 1.0)
+
+* loop-filter impedance; vtune starts settled at its level, because the
+* decoupling behind 10 kohm settles with a time constant near 90 ns
+vtune tune_src 0 {level}
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
@@ -29,12 +31,17 @@ xload outp outn vdd 0 altank_divider_load
 .control
 set wr_singlescale
 set wr_vecnames
+set levels = ( 0.2 1.0 )
+set ends = ( low high )
 foreach c 0 1 2 3
-  alterparam code = $c
-  reset
-  tran 4p 230n
-  let vdiff = v(xdut.tankp) - v(xdut.tankn)
-  wrdata tune_code$c vdiff v(vtune)
+  foreach index 1 2
+    alterparam code = $c
+    alterparam level = $levels[$index]
+    reset
+    tran 4p 90n
+    let vdiff = v(xdut.tankp) - v(xdut.tankn)
+    wrdata tune_code{$c}_$ends[$index] vdiff v(vtune)
+  end
 end
 .endc
 .end

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from altank import envelope, final_swing, frequency, read_wrdata, t90
+from altank import envelope, final_swing, frequency, peak_ripple, read_wrdata, t90
 
 CASES = Path(__file__).parent / "cases"
 SINE = CASES / "sine_wrdata.dat"
@@ -247,3 +247,23 @@ def test_t90_before_enable():
     env = np.clip(t_env / 20e-9, 0, 1)
     with pytest.raises(ValueError):
         t90(t_env, env, 50e-9, 1.0)
+
+
+def test_peak_ripple_known_sine():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 0.6 + 0.008 * np.sin(2 * np.pi * 4.88e9 * t)
+    assert peak_ripple(t, v, 20e-9, 80e-9) == pytest.approx(0.008, rel=0.01)
+
+
+def test_peak_ripple_ignores_offset_and_outside():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 1.0 + 0.003 * np.sin(2 * np.pi * 4.88e9 * t)
+    v[t < 10e-9] += 0.2
+    assert peak_ripple(t, v, 20e-9, 80e-9) == pytest.approx(0.003, rel=0.01)
+    assert peak_ripple(t, v, 0, 80e-9) > 0.15
+
+
+def test_peak_ripple_empty_window():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        peak_ripple(t, np.zeros_like(t), 200e-9, 300e-9)

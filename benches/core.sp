@@ -1,0 +1,52 @@
+Altank core bench: the core alone on the spiral pair, its tail biased from a kit diode
+.include $ROOT/benches/reference.spice
+.include $ROOT/benches/divider_load.spice
+.include $ROOT/build/xschem/altank_buffer.spice
+
+.param code=0 level=0.2
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+vb1 b1_src 0 {vdd*(code>1.5)}
+rb1 b1_src b1 1k
+vb0 b0_src 0 {vdd*(code-2*(code>1.5)>0.5)}
+rb0 b0_src b0 1k
+vtune tune_src 0 {level}
+rtune tune_src vtune 10k
+
+* tail bias: the reference into one mirror unit with its foot, as in the bias cell
+xref en iref vdd 0 altank_reference
+xdiode iref iref foot 0 sg13_lv_nmos w=4u l=1u ng=1
+xfoot foot en 0 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xfilter iref 0 cap_cmim w=14e-6 l=14e-6
+
+xdut tankp tankn iref en vtune b1 b0 vdd 0 altank_core
+xspiralp tankp vdd 0 altank_spiral
+xspiraln tankn vdd 0 altank_spiral
+
+* next stage: the buffer into the divider input
+xbuffer tankp tankn outp outn iref en vdd 0 altank_buffer
+xload outp outn vdd 0 altank_divider_load
+
+.ic v(tankp)={vdd+0.5u} v(tankn)={vdd-0.5u}
+.options method=gear reltol=1e-4
+.save v(tankp) v(tankn) v(vtune)
+
+.control
+set wr_singlescale
+set wr_vecnames
+set levels = ( 0.2 1.0 )
+set ends = ( low high )
+foreach c 0 1 2 3
+  foreach index 1 2
+    alterparam code = $c
+    alterparam level = $levels[$index]
+    reset
+    tran 4p 90n
+    let vdiff = v(tankp) - v(tankn)
+    wrdata tune_code{$c}_$ends[$index] vdiff v(vtune)
+  end
+end
+.endc
+.end
