@@ -1,4 +1,5 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := altank_pair altank_varactor altank_bank altank_bias altank_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -22,13 +23,14 @@ layout: build/layout/altank_core.gds
 
 build/layout/altank_core.gds: layout/altank_core.tcl
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole \
+	rm -f $@
+	cd build/layout && PYTHON_EXE=$(PYTHON_EXE) magic -dnull -noconsole \
 	  -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  $(CURDIR)/layout/altank_core.tcl < /dev/null
 	@test -s $@
 
 png: layout
-	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/altank_core.gds doc/altank_core.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/altank_core.gds doc/altank_core.png
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and drops runs
 # that start in the same second unless undo is kept in memory

@@ -1,11 +1,11 @@
 # device sizes, one group per device (w is the total width, um)
-set pair(w) 200;   set pair(l) 0.13;  set pair(ng) 100; set pair(unit) 10
+set pair(w) 200;   set pair(l) 0.13;  set pair(ng) 100; set pair(unit) 10; set pair(cov) 50
 set tail(w) 192;   set tail(l) 1.0;   set tail(ng) 48
 set foot(w) 192;   set foot(l) 0.13;  set foot(ng) 48
-set var(w) 170;    set var(l) 0.5;    set var(ng) 85
-set decap(n) 4;    set decap(side) 39
+set var(w) 170;    set var(l) 0.5;    set var(ng) 85;   set var(cov) 50
+set decap(n) 8;    set decap(side) 43
 set bankcap(side) 14.14
-set fixcap(side) 14.1
+set fixcap(side) 12.2
 set switch(w) 64;  set switch(l) 0.13; set switch(ng) 32
 set bias(w) 0.5;   set bias(l) 38
 set inv(pw) 2;     set inv(nw) 1;     set inv(l) 0.13
@@ -66,9 +66,10 @@ proc mos_width {l nf} { return [expr {$nf * [pitch $l] + 0.3}] }
 proc contact_x {x l k} { return [expr {$x + 0.15 + $k * [pitch $l]}] }
 
 # nmos with its active area's lower left corner at x, y; gate contacts on one side
-proc nmos {x y w l nf side {vias 0}} {
+# cover below 100 shortens the diffusion contacts about the finger's middle
+proc nmos {x y w l nf side {vias 0} {cover 100}} {
     set params [list w $w l $l nf $nf m 1 guard 0 viasrc 0 viadrn $vias \
-        viagate 0 conn_gates 1 doports 0]
+        diffcov $cover viagate 0 conn_gates 1 doports 0]
     if {$side eq "bottom"} {
         gen sg13_lv_nmos [concat $params topc 0 botc 1] $x [expr {$y - 0.37}]
     } else {
@@ -115,8 +116,9 @@ set sw [expr {double($switch(w)) / $switch(ng)}]
 
 # vertical plan, bottom up
 set capcell [expr {$decap(side) + 1.2}]
-set y(decap) 2.0
-set y(vtune) [expr {$y(decap) + $capcell + 2.0}]
+set y(decap) 2.5
+set y(decap2) [expr {$y(decap) + $capcell + 2.0}]
+set y(vtune) [expr {$y(decap2) + $capcell + 2.0}]
 set y(var) [expr {$y(vtune) + $bus(h) + 0.55}]
 set y(varbus) [expr {$y(var) + $vw + 0.55}]
 set y(tap1) [expr {$y(varbus) + $bus(h) + 0.6}]
@@ -138,16 +140,21 @@ set unitpitch [expr {$unitw + 0.6}]
 set pairx [expr {-($units * $unitpitch - 0.6) / 2.0}]
 set dummyw [mos_width $pair(l) 2]
 set ytop [expr {$y(pair) + $pw}]
+set ymid [expr {$y(pair) + $pw / 2.0}]
+
+# the drain contacts cover half of each finger, and the tank buses are Metal1
+# alone, because the full contacts and a doubled Metal2 bus put about 20 fF
+# more on each tank net
 for {set i 0} {$i < $units} {incr i} {
     set x [expr {$pairx + $i * $unitpitch}]
     if {[lsearch {0 3} [expr {$i % 4}]] >= 0} {
         # device 1: drain tankp upward, gate tankn below
-        nmos $x $y(pair) $pw $pair(l) $pair(unit) bottom 50
-        strips $x $pair(l) $pair(unit) 1 [expr {$ytop - 0.07}] $y(tankp)
+        nmos $x $y(pair) $pw $pair(l) $pair(unit) bottom 50 $pair(cov)
+        strips $x $pair(l) $pair(unit) 1 $ymid $y(tankp)
         stubs $x $pair(l) $pair(unit) [expr {$y(tankn) + $bus(h)}] [expr {$y(pair) - 0.14}]
     } else {
-        nmos $x $y(pair) $pw $pair(l) $pair(unit) top 50
-        strips $x $pair(l) $pair(unit) 1 [expr {$y(tankn) + $bus(h)}] [expr {$y(pair) + 0.07}]
+        nmos $x $y(pair) $pw $pair(l) $pair(unit) top 50 $pair(cov)
+        strips $x $pair(l) $pair(unit) 1 [expr {$y(tankn) + $bus(h)}] $ymid
         stubs $x $pair(l) $pair(unit) [expr {$ytop + 0.14}] $y(tankp)
     }
 }
@@ -164,9 +171,6 @@ foreach side {-1 1} {
 set tapx [expr {$pairend + 0.6 + $dummyw + 0.6}]
 rect m1 $pairx $y(tankn) $pairend [expr {$y(tankn) + $bus(h)}]
 rect m1 $pairx $y(tankp) $pairend [expr {$y(tankp) + $bus(h)}]
-rect via1 $pairx $y(tankn) $pairend [expr {$y(tankn) + $bus(h)}]
-rect via1 $pairx $y(tankp) $pairend [expr {$y(tankp) + $bus(h)}]
-set ymid [expr {$y(pair) + $pw / 2.0}]
 rect m2 $pairx [expr {$ymid - 0.4}] $pairend [expr {$ymid + 0.4}]
 rail_drop [expr {-$rail(x)}] $y(tankp) [expr {$y(tankp) + $bus(h)}] up
 rail_drop $rail(x) $y(tankn) [expr {$y(tankn) + $bus(h)}] down
@@ -195,7 +199,7 @@ set tailend [expr {-$tailx}]
 set footend [expr {-$footx}]
 rect m1 $tailx $y(gatebus) $tailend [expr {$y(gatebus) + $bus(h)}]
 rect m1 $tailx $y(tailbus) $tailend [expr {$y(tailbus) + $bus(h)}]
-rect m2 $footx $y(gatebus) $footend [expr {$y(gatebus) + $bus(h)}]
+rect m2 $footx $y(gatebus) $footend [expr {$y(gatebus) + 0.35}]
 set ytmid [expr {$y(tail) + $tw / 2.0}]
 rect m2 $footx [expr {$ytmid - 0.6}] $footend [expr {$ytmid + 0.6}]
 
@@ -210,40 +214,48 @@ foreach x {-20 -8 8 20} {
 set varw [mos_width $var(l) $var(ng)]
 set yvtop [expr {$y(var) + $vw}]
 foreach x [list [expr {-1.0 - $varw}] 1.0] {
-    nmos $x $y(var) $vw $var(l) $var(ng) top
-    strips $x $var(l) $var(ng) 0 [expr {$y(vtune) + $bus(h)}] [expr {$y(var) + 0.07}]
-    strips $x $var(l) $var(ng) 1 [expr {$y(vtune) + $bus(h)}] [expr {$y(var) + 0.07}]
+    nmos $x $y(var) $vw $var(l) $var(ng) top 0 $var(cov)
+    strips $x $var(l) $var(ng) 0 [expr {$y(vtune) + $bus(h)}] [expr {$y(var) + $vw / 2.0}]
+    strips $x $var(l) $var(ng) 1 [expr {$y(vtune) + $bus(h)}] [expr {$y(var) + $vw / 2.0}]
     stubs $x $var(l) $var(ng) [expr {$yvtop + 0.14}] $y(varbus)
     rect m1 $x $y(varbus) [expr {$x + $varw}] [expr {$y(varbus) + $bus(h)}]
-    rect via1 $x $y(varbus) [expr {$x + $varw}] [expr {$y(varbus) + $bus(h)}]
 }
 set varend [expr {1.0 + $varw}]
 rect m1 [expr {-$varend}] $y(vtune) $varend [expr {$y(vtune) + $bus(h)}]
 rail_drop [expr {-$rail(x)}] $y(varbus) [expr {$y(varbus) + $bus(h)}] up
 rail_drop $rail(x) $y(varbus) [expr {$y(varbus) + $bus(h)}] up
 
-# vtune decoupling, top plates up to the vtune bus, bottom plates to the tap
+# vtune decoupling in two rows of four, top plates joined on TopMetal1 and
+# taken up to the vtune bus in wide stacks, bottom plates joined on Metal5
 set cappitch [expr {$capcell + 2.0}]
-set capx [expr {-($decap(n) * $cappitch - 2.0) / 2.0}]
+set capx [expr {-(4 * $cappitch - 2.0) / 2.0}]
 for {set i 0} {$i < $decap(n)} {incr i} {
-    set x [expr {$capx + $i * $cappitch}]
+    set x [expr {$capx + ($i % 4) * $cappitch}]
+    set yd [expr {$i < 4 ? $y(decap) : $y(decap2)}]
     set cx [expr {$x + $capcell / 2.0}]
-    gen cap_cmim [list w $decap(side) l $decap(side) wmax $decap(side) lmax $decap(side) doports 0] $x $y(decap)
-    rect m6 [expr {$cx - 1.45}] [expr {$y(decap) + $capcell - 2.0}] [expr {$cx + 1.45}] [expr {$y(vtune) + $bus(h)}]
-    stack [expr {$cx - 1.0}] [expr {$y(vtune) - 1.0}] [expr {$cx + 1.0}] [expr {$y(vtune) + $bus(h)}] 1 6
-    rect m5 [expr {$cx - 1.0}] 0.1 [expr {$cx + 1.0}] [expr {$y(decap) + 1.0}]
-    stack [expr {$cx - 1.0}] 0.1 [expr {$cx + 1.0}] 1.1 1 5
+    gen cap_cmim [list w $decap(side) l $decap(side) wmax $decap(side) lmax $decap(side) doports 0] $x $yd
+    if {$i < 4} {
+        rect m6 [expr {$cx - 10.0}] [expr {$yd + $capcell - 2.0}] [expr {$cx + 10.0}] [expr {$y(decap2) + 2.0}]
+        foreach dx {-16.0 12.0} {
+            rect m5 [expr {$cx + $dx}] [expr {$yd + $capcell - 0.5}] [expr {$cx + $dx + 4.0}] [expr {$y(decap2) + 0.5}]
+        }
+        rect m5 [expr {$cx - 4.0}] 0.1 [expr {$cx + 4.0}] [expr {$yd + 1.0}]
+        stack [expr {$cx - 4.0}] 0.1 [expr {$cx + 4.0}] 1.1 1 5
+    } else {
+        rect m6 [expr {$cx - 10.45}] [expr {$yd + $capcell - 2.0}] [expr {$cx + 10.45}] [expr {$y(vtune) + $bus(h)}]
+        stack [expr {$cx - 10.0}] [expr {$y(vtune) - 1.0}] [expr {$cx + 10.0}] [expr {$y(vtune) + $bus(h)}] 1 6
+    }
 }
 
 # substrate ties
 set tapend [expr {max($varend, -$capx) + 1.0}]
-ptap [expr {-$tapend}] 0 $tapend 1.2
+ptap [expr {-$tapend}] 0 $tapend 2.0
 foreach level {tap1 tap2 tap3} {
     ptap [expr {-$tapend}] $y($level) $tapend [expr {$y($level) + 1.0}]
 }
 foreach side {-1 1} {
     set x [expr {$side * ($tapend - 0.5)}]
-    ptap [expr {$x - 0.5}] 0 [expr {$x + 0.5}] [expr {$y(tap3) + 1.0}]
+    ptap [expr {$x - 0.5}] 2.0 [expr {$x + 0.5}] [expr {$y(tap3) + 1.0}]
 }
 
 # bank units and the fixed capacitors, caps under the rails
@@ -345,7 +357,9 @@ foreach sx $spine(x) input {b0 "" b1 ""} {
         rect m2 [expr {$sx - 3.1}] [expr {$ym - 0.15}] [expr {$x - 0.9}] [expr {$ym + 0.15}]
         rect via1 [expr {$x - 1.2}] [expr {$ym - 0.15}] [expr {$x - 0.9}] [expr {$ym + 0.15}]
     } else {
-        pin $input m1 [expr {$x - 1.2}] [expr {$ym - 0.15}] [expr {$x - 0.9}] [expr {$ym + 0.15}]
+        rect via1 [expr {$x - 1.2}] [expr {$ym - 0.15}] [expr {$x - 0.9}] [expr {$ym + 0.15}]
+        rect m2 [expr {$x - 1.2}] [expr {$ym - 0.15}] [expr {$x - 0.9}] $y(top)
+        pin $input m2 [expr {$x - 1.2}] [expr {$y(top) - 1.0}] [expr {$x - 0.9}] $y(top)
     }
 }
 ptap -13 [expr {$b + 5.6}] 13 [expr {$b + 6.6}]
@@ -369,24 +383,41 @@ foreach side {-1 1} name {tankp tankn} {
     rect m7 $x1 [expr {$y(varbus) - 1.2}] $x2 $y(top)
     pin $name m7 $x1 [expr {$y(top) - 2.0}] $x2 $y(top)
 }
-pin vtune m1 -2 $y(vtune) 2 [expr {$y(vtune) + $bus(h)}]
-pin vbt m1 -2 $y(gatebus) 2 [expr {$y(gatebus) + $bus(h)}]
-pin en m2 [expr {$footx}] $y(gatebus) [expr {$footx + 2}] [expr {$y(gatebus) + $bus(h)}]
-pin vdd m1 -2 [expr {$b + 12.0}] 2 [expr {$b + 13.0}]
-pin vss m1 -2 $y(tap3) 2 [expr {$y(tap3) + 1.0}]
+
+# vdd and b0, b1 at the top edge between the spiral's leads, vss along the
+# bottom, vtune and vbt on the left and en on the right
+stack 2.0 [expr {$b + 12.2}] 7.0 [expr {$b + 12.8}] 1 3
+rect m3 2.0 [expr {$b + 12.2}] 7.0 $y(top)
+pin vdd m3 2.0 [expr {$y(top) - 2.0}] 7.0 $y(top)
+pin vss m1 [expr {-$tapend}] 0 $tapend 2.0
+rect m2 [expr {-$tapend}] $y(vtune) [expr {-$varend + 2.0}] [expr {$y(vtune) + $bus(h)}]
+rect via1 [expr {-$varend}] $y(vtune) [expr {-$varend + 2.0}] [expr {$y(vtune) + $bus(h)}]
+pin vtune m2 [expr {-$tapend}] $y(vtune) [expr {-$tapend + 2.0}] [expr {$y(vtune) + $bus(h)}]
+set yv [expr {$y(gatebus) + 0.6}]
+stack -1.0 $yv 1.0 [expr {$y(gatebus) + $bus(h)}] 1 3
+rect m3 [expr {-$tapend}] $yv 1.0 [expr {$y(gatebus) + $bus(h)}]
+pin vbt m3 [expr {-$tapend}] $yv [expr {-$tapend + 2.0}] [expr {$y(gatebus) + $bus(h)}]
+rect m2 $footend $y(gatebus) $tapend [expr {$y(gatebus) + $bus(h)}]
+pin en m2 [expr {$tapend - 2.0}] $y(gatebus) $tapend [expr {$y(gatebus) + $bus(h)}]
 
 # write the GDS; Magic leaves EXTBlock off the rppd resistors, so it is
-# added here as a copy of their salicide block
+# added here as a copy of their salicide block. Magic ignores a failed exec,
+# so the error is caught and turned into a nonzero exit.
 select top cell
-gds write altank_core
-exec $::env(PYTHON_EXE) -c {
+gds write altank_core_raw
+set post {
 import klayout.db as db
 layout = db.Layout()
-layout.read("altank_core.gds")
+layout.read("altank_core_raw.gds")
 salblock = layout.layer(28, 0)
 extblock = layout.layer(111, 0)
 for cell in layout.each_cell():
     cell.shapes(extblock).insert(cell.shapes(salblock))
 layout.write("altank_core.gds")
 }
+if {[catch {exec $::env(PYTHON_EXE) -c $post} message]} {
+    puts stderr "GDS post-processing failed: $message"
+    exit 1
+}
+file delete altank_core_raw.gds
 quit -noprompt
