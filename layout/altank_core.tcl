@@ -225,16 +225,17 @@ rect m1 [expr {-$varend}] $y(vtune) $varend [expr {$y(vtune) + $bus(h)}]
 rail_drop [expr {-$rail(x)}] $y(varbus) [expr {$y(varbus) + $bus(h)}] up
 rail_drop $rail(x) $y(varbus) [expr {$y(varbus) + $bus(h)}] up
 
-# vtune decoupling in two rows of four, top plates joined on TopMetal1 and
+# vtune decoupling in two equal rows, top plates joined on TopMetal1 and
 # taken up to the vtune bus in wide stacks, bottom plates joined on Metal5
 set cappitch [expr {$capcell + 2.0}]
-set capx [expr {-(4 * $cappitch - 2.0) / 2.0}]
+set row [expr {$decap(n) / 2}]
+set capx [expr {-($row * $cappitch - 2.0) / 2.0}]
 for {set i 0} {$i < $decap(n)} {incr i} {
-    set x [expr {$capx + ($i % 4) * $cappitch}]
-    set yd [expr {$i < 4 ? $y(decap) : $y(decap2)}]
+    set x [expr {$capx + ($i % $row) * $cappitch}]
+    set yd [expr {$i < $row ? $y(decap) : $y(decap2)}]
     set cx [expr {$x + $capcell / 2.0}]
     gen cap_cmim [list w $decap(side) l $decap(side) wmax $decap(side) lmax $decap(side) doports 0] $x $yd
-    if {$i < 4} {
+    if {$i < $row} {
         rect m6 [expr {$cx - 10.0}] [expr {$yd + $capcell - 2.0}] [expr {$cx + 10.0}] [expr {$y(decap2) + 2.0}]
         foreach dx {-16.0 12.0} {
             rect m5 [expr {$cx + $dx}] [expr {$yd + $capcell - 0.5}] [expr {$cx + $dx + 4.0}] [expr {$y(decap2) + 0.5}]
