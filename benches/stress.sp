@@ -1,0 +1,62 @@
+Altank device stress: peak terminal voltages of the varactor, pair and an off bank switch in settled oscillation
+.include $ROOT/spice/altank.spice
+.include $ROOT/spice/altank_core.spice
+.include $ROOT/benches/reference.spice
+.include $ROOT/benches/divider_load.spice
+
+* codes 0 and 3, each at vtune 0.2 and 1.0 V, and the post script keeps
+* the largest peak of each figure, because the worst point moves: at the
+* fast corners code 0 at 0.2 V was worst for the varactor and the off
+* switch's gate, code 0 at 1.0 V for the pair and the switch's drain to
+* source, and at tt the tank against vss peaked in code 3 at 1.0 V
+.param code=0 tune=0.2
+
+vdd vdd 0 {vdd}
+* bias on from the start, so only the seed has to grow
+ven en_src 0 {vdd}
+ren en_src en 1k
+vb1 b1_src 0 {vdd*(code>1.5)}
+rb1 b1_src b1 1k
+vb0 b0_src 0 {vdd*(code-2*(code>1.5)>0.5)}
+rb0 b0_src b0 1k
+vtune tune_src 0 {tune}
+rtune tune_src vtune 10k
+
+xref en iref vdd 0 altank_reference
+xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xload outp outn vdd 0 altank_divider_load
+
+.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+.options method=gear reltol=1e-4
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* inner nets of the core, the only lines to change for an extracted core
+set tail = xdut.xblocks.xcore.xpair.tail
+set switch_a = xdut.xblocks.xcore.xbank.sw0a
+set switch_b = xdut.xblocks.xcore.xbank.sw0b
+set switch_gate = xdut.xblocks.xcore.xbank.gate0
+
+save v(xdut.tankp) v(xdut.tankn) v(vtune) v($tail) v($switch_a) v($switch_b) v($switch_gate)
+
+* output only from 140 ns, the window that the post script checks is settled
+foreach code 0 3
+  foreach tune 0.2 1.0
+    alterparam code = $code
+    alterparam tune = $tune
+    reset
+    tran 5p 200n 140n
+    let tankp = v(xdut.tankp)
+    let tankn = v(xdut.tankn)
+    let tune = v(vtune)
+    let tail = v($tail)
+    let switch_a = v($switch_a)
+    let switch_b = v($switch_b)
+    let switch_gate = v($switch_gate)
+    wrdata stress_code{$code}_tune{$tune}.dat tankp tankn tune tail switch_a switch_b switch_gate
+  end
+end
+.endc
+.end
