@@ -21,16 +21,16 @@ i2 n2 p2 dc 0 ac 1
 
 .control
 * bit 0 works up to the top of code 1, bit 1 up to the top of code 2;
-* 2.62 and 2.52 GHz lie above both tops at every corner
-ac lin 11 2.52g 2.62g
+* 2.87 and 2.72 GHz lie above both tops at every corner and crossing
+ac lin 21 2.7g 2.9g
 let yoff = 1/(v(p0) - v(n0))
 let ybit0 = 1/(v(p1) - v(n1)) - yoff * 2 / 3
 let ybit1 = 1/(v(p2) - v(n2)) - yoff / 3
 let q0 = imag(ybit0) / real(ybit0)
 let q1 = imag(ybit1) / real(ybit1)
 let con0 = imag(ybit0) / (2 * pi * frequency) * 1e15
-meas ac q_bit0 find q0 at=2.62g
-meas ac q_bit1 find q1 at=2.52g
-meas ac c_bit0_on_ff find con0 at=2.62g
+meas ac q_bit0 find q0 at=2.87g
+meas ac q_bit1 find q1 at=2.72g
+meas ac c_bit0_on_ff find con0 at=2.87g
 .endc
 .end

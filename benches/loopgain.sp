@@ -3,6 +3,7 @@ Altank loop gain: AC conductances of the pair and of everything else on the tank
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/build/xschem/altank_pair.spice
 
 * code 3 at vtune 0.2 V has the most capacitance and the lowest tank
 * resistance, so it is the worst case for loop gain by construction

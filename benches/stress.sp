@@ -33,11 +33,12 @@ xload outp outn vdd 0 altank_divider_load
 set wr_singlescale
 set wr_vecnames
 
-* inner nets of the core, the only lines to change for an extracted core
-set tail = xdut.xblocks.xcore.xpair.tail
-set switch_a = xdut.xblocks.xcore.xbank.sw0a
-set switch_b = xdut.xblocks.xcore.xbank.sw0b
-set switch_gate = xdut.xblocks.xcore.xbank.gate0
+* inner nets of the extracted core, which is flat (xpair.tail becomes
+* xpair_tail); with --schematic they are xdut.xblocks.xcore.xpair.tail and so on
+set tail = xdut.xblocks.xcore.xpair_tail
+set switch_a = xdut.xblocks.xcore.xbank_sw0a
+set switch_b = xdut.xblocks.xcore.xbank_sw0b
+set switch_gate = xdut.xblocks.xcore.xbank_gate0
 
 save v(xdut.tankp) v(xdut.tankn) v(vtune) v($tail) v($switch_a) v($switch_b) v($switch_gate)
 

@@ -18,7 +18,6 @@ xcore tankp tankn vbt en vtune b1 b0 vdd vss altank_core
 xbias en iref vbt vdd vss altank_bias
 xbuffer tankp tankn outp outn vbt en vdd vss altank_buffer
 xwires tankp tankn vbt outp outn vss altank_wires
-xcorewires tankp tankn vtune vss altank_core_wires
 .ends altank_blocks
 
 * estimated wiring between the blocks and out to the spirals
@@ -32,12 +31,3 @@ cwop outp vss 10f
 cwon outn vss 10f
 .ends altank_wires
 
-* estimated wiring of the undrawn core, removed once the core is extracted
-.subckt altank_core_wires tankp tankn vtune vss
-* tank rails across pair, varactor and bank, about 200 um each
-cwp tankp vss 20f
-cwn tankn vss 20f
-* the two rails run side by side
-cwpn tankp tankn 5f
-cwt vtune vss 5f
-.ends altank_core_wires
