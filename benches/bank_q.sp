@@ -1,6 +1,7 @@
 Altank bank Q: on-state Q of each bit at its highest frequency
 * three copies of the bank at codes 0, 1 and 2; a bit's on-state admittance
 * is its code's admittance less the off units, which are equal units
+.include $ROOT/build/xschem/altank_bank.spice
 vdd vdd 0 {vdd}
 vhigh high_src 0 {vdd}
 rhigh high_src high 1k

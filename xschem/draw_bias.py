@@ -31,7 +31,7 @@ groups = [
         mos("p", "Pen_n", 0, -120, "1u", "0.13u", 1, "en_n", "en", "vdd", "minimum logic"),
         mos("n", "Men_buf", 260, 0, "0.5u", "0.13u", 1, "en_buf", "en_n", "vss", "minimum logic"),
         mos("p", "Pen_buf", 260, -120, "1u", "0.13u", 1, "en_buf", "en_n", "vdd", "minimum logic"),
-        res("Rdelay", 520, -60, "0.5e-6", "70e-6", "en_n", "delay", "about 36 kohm with cdelay sets the one-shot"),
+        res("Rdelay", 520, -60, "0.5e-6", "60e-6", "en_n", "delay", "about 31 kohm with cdelay sets the one-shot"),
         cap("Cdelay", 520, 120, "30e-6", "30e-6", "delay", "vss", "about 1.35 pf"),
         mos("n", "Mlate", 780, 0, "0.5u", "0.13u", 1, "en_late", "delay", "vss", "minimum logic"),
         mos("p", "Plate", 780, -120, "1u", "0.13u", 1, "en_late", "delay", "vdd", "minimum logic"),
