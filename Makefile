@@ -8,9 +8,9 @@ CORE_PARTS := build/xschem/altank_pair.spice build/xschem/altank_varactor.spice 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists core layout png top check test signoff pending clean
+.PHONY: all netlists layout extracted png top check test signoff pending clean
 
-all: netlists core layout top
+all: netlists layout extracted top
 
 netlists: $(NETLISTS) build/core/altank_core.spice
 
@@ -29,6 +29,15 @@ build/layout/altank_core.gds: layout/altank_core.tcl
 	  $(CURDIR)/layout/altank_core.tcl < /dev/null
 	@test -s $@
 
+# Magic's netlist with its parallel fingers merged, which every bench simulates;
+# one PSP instance a finger made the whole-circuit transients ten times slower
+extracted: build/extracted/altank_core_merged.spice
+
+build/extracted/altank_core_merged.spice: build/layout/altank_core.gds build/core/altank_core.spice \
+  scripts/merge_fingers.py
+	signoff extract layout/extract.toml altank_core
+	python3 scripts/merge_fingers.py build/extracted/altank_core.spice $@
+
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/altank_core.gds doc/altank_core.png
 
@@ -40,13 +49,13 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $<
 	@test -s $@
 
-top: netlists
+top: netlists extracted
 	signoff sim signoff/altank.toml top --corner tt
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists extracted
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
@@ -54,7 +63,7 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the sign-off run says
-check: test netlists
+check: test netlists extracted
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
