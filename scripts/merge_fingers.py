@@ -1,93 +1,68 @@
-"""Merges the parallel MOS fingers of an extracted netlist into multi-finger devices.
+"""Merges the identical MOS fingers of an extracted netlist into one instance with m.
 
 usage: python3 scripts/merge_fingers.py EXTRACTED MERGED
 
 Magic writes every finger as its own instance, about 570 in the core, and
 ngspice then spends most of a transient evaluating PSP fingers that share all
-four nets. Fingers with the same model, length, gate, bulk and pair of
-source/drain nets become one instance with the widths, finger counts and
-junction areas and perimeters added. Every other line, the wiring
-capacitance included, is copied unchanged.
+four nets. Fingers with the same model, nets and parameters become one
+instance with m set to their count, which the kit's model multiplies exactly.
+Merging into one instance with ng instead drops about 0.8 fF of fixed gate
+capacitance a finger in the PSP model (67 fF on one varactor half), so it is
+not done. Every other line, the wiring capacitance included, is copied
+unchanged.
 """
-import re
 import sys
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
-SUMMED = ("w", "ng", "ad", "as", "pd", "ps")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)$")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def parse_device(line):
+def parse_device(line, number):
     fields = line.split()
     names = [field for field in fields[1:] if "=" not in field]
-    params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
     if len(names) != 5 or names[4] not in MOS_MODELS:
         return None
+    params = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+    if "w" not in params or "l" not in params:
+        raise ValueError(f"line {number}: {fields[0]} has no w or l")
+    multiplier = params.pop("m", "1")
+    if not multiplier.isdigit() or int(multiplier) < 1:
+        raise ValueError(f"line {number}: {fields[0]} has m={multiplier}")
     drain, gate, source, bulk, model = names
-    return fields[0], drain, gate, source, bulk, model, params
+    if source < drain:
+        drain, source = source, drain
+        params = {SWAPPED.get(key, key): text for key, text in params.items()}
+    key = (drain, gate, source, bulk, model, tuple(sorted(params.items())))
+    return fields[0], key, int(multiplier)
 
 
 def merge(lines):
     groups = {}
-    order = []
     output = []
     for number, line in enumerate(lines, start=1):
         if line.startswith("+"):
             raise ValueError(f"line {number}: continuation lines are not handled")
-        device = line.startswith(("X", "x")) and parse_device(line)
+        device = line.startswith(("X", "x")) and parse_device(line, number)
         if not device:
             output.append(line)
             continue
-
-        name, drain, gate, source, bulk, model, params = device
-        if "l" not in params or "w" not in params:
-            raise ValueError(f"line {number}: {name} has no w or l")
-        swapped = source < drain
-        if swapped:
-            drain, source = source, drain
-            for first, second in (("ad", "as"), ("pd", "ps")):
-                if first in params or second in params:
-                    params[first], params[second] = params.get(second, "0"), params.get(first, "0")
-        key = (model, value(params["l"]), gate, bulk, drain, source)
+        name, key, multiplier = device
         if key not in groups:
-            groups[key] = {"name": name, "params": {}, "rest": {}}
-            order.append(key)
+            groups[key] = [name, 0]
             output.append(key)
-        group = groups[key]
-        for parameter, text in params.items():
-            if parameter in SUMMED:
-                group["params"][parameter] = group["params"].get(parameter, 0.0) + value(text)
-            elif group["rest"].setdefault(parameter, text) != text:
-                raise ValueError(f"line {number}: {name} differs from {group['name']} in {parameter}")
-        if "ng" not in params:
-            group["params"]["ng"] = group["params"].get("ng", 0.0) + 1
+        groups[key][1] += multiplier
 
     text = []
     for item in output:
         if isinstance(item, str):
             text.append(item)
             continue
-        model, length, gate, bulk, drain, source = item
-        group = groups[item]
-        params = group["params"]
-        fields = [group["name"], drain, gate, source, bulk, model]
-        for parameter in SUMMED:
-            if parameter == "ng":
-                fields.append(f"ng={round(params['ng'])}")
-            elif parameter in params:
-                fields.append(f"{parameter}={params[parameter]:.6g}")
-        fields.append(f"l={length:.6g}")
-        fields += [f"{key}={text}" for key, text in group["rest"].items() if key != "l"]
+        drain, gate, source, bulk, model, params = item
+        name, count = groups[item]
+        fields = [name, drain, gate, source, bulk, model]
+        fields += [f"{key}={value}" for key, value in params] + [f"m={count}"]
         text.append(" ".join(fields))
-    return text, len(order)
+    return text, len(groups)
 
 
 def main(source_path, merged_path):
@@ -99,9 +74,9 @@ def main(source_path, merged_path):
     if devices == 0:
         raise ValueError(f"{source_path}: no MOS device found")
     with open(merged_path, "w") as handle:
-        handle.write("* fingers merged by scripts/merge_fingers.py from " + source_path + "\n")
+        handle.write(f"* identical fingers merged by scripts/merge_fingers.py from {source_path}\n")
         handle.write("\n".join(merged) + "\n")
-    print(f"{devices} MOS devices written to {merged_path}")
+    print(f"{devices} MOS instances written to {merged_path}")
 
 
 if __name__ == "__main__":

@@ -18,43 +18,41 @@ def devices(path):
         fields = line.split()
         if fields and fields[0].startswith("X") and "sg13_lv_nmos" in fields:
             params = dict(field.split("=") for field in fields if "=" in field)
-            found[fields[0]] = dict(nets=tuple(fields[1:5]),
-                                   **{key: merge_fingers.value(text) for key, text in params.items()})
+            found[fields[0]] = dict(nets=tuple(fields[1:5]), **params)
     return found
 
 
-def test_fingers_merge_across_swapped_source_and_drain(tmp_path):
-    merged = tmp_path / "merged.spice"
-    merge_fingers.main(str(CASE), str(merged))
-    found = devices(merged)
-    main = found["X0"]
+@pytest.fixture
+def merged(tmp_path):
+    path = tmp_path / "merged.spice"
+    merge_fingers.main(str(CASE), str(path))
+    return devices(path)
+
+
+def test_fingers_merge_across_swapped_source_and_drain(merged):
+    main = merged["X0"]
     assert main["nets"] == ("a", "g", "b", "vss")
-    assert main["w"] == pytest.approx(6e-6)
-    assert main["ng"] == 3
-    assert main["l"] == pytest.approx(0.13e-6)
-    # the swapped finger's drain area lands on net a's side
-    assert main["ad"] == pytest.approx(3 * 0.38e-12)
-    assert main["as"] == pytest.approx(3 * 0.40e-12)
-    assert main["ps"] == pytest.approx(3 * 2.40e-6)
+    assert main["m"] == "3"
+    assert (main["w"], main["l"]) == ("2u", "0.13u")
+    # the swapped finger's areas follow its nets, so it joins the other two
+    assert (main["ad"], main["as"], main["pd"], main["ps"]) == ("0.38p", "0.40p", "2.38u", "2.40u")
 
 
-def test_other_gate_length_and_dummy_stay_apart(tmp_path):
-    merged = tmp_path / "merged.spice"
-    merge_fingers.main(str(CASE), str(merged))
-    found = devices(merged)
-    assert sorted(found) == ["X0", "X3", "X4", "X5"]
-    assert found["X3"]["nets"] == ("a", "h", "b", "vss") and found["X3"]["ng"] == 1
-    assert found["X4"]["l"] == pytest.approx(1e-6) and found["X4"]["w"] == pytest.approx(2e-6)
-    assert found["X5"]["nets"] == ("vss",) * 4 and found["X5"]["w"] == pytest.approx(1e-6)
+def test_other_gate_length_areas_and_dummy_stay_apart(merged):
+    assert sorted(merged) == ["X0", "X3", "X4", "X5", "X7"]
+    assert merged["X3"]["nets"] == ("a", "h", "b", "vss") and merged["X3"]["m"] == "1"
+    assert merged["X4"]["l"] == "1u" and merged["X4"]["m"] == "1"
+    assert merged["X5"]["nets"] == ("vss",) * 4 and merged["X5"]["w"] == "1u"
+    assert merged["X7"]["ad"] == "0.5p" and merged["X7"]["m"] == "2"
 
 
 def test_capacitance_copied_unchanged(tmp_path):
-    merged = tmp_path / "merged.spice"
-    merge_fingers.main(str(CASE), str(merged))
-    text = merged.read_text()
+    path = tmp_path / "merged.spice"
+    merge_fingers.main(str(CASE), str(path))
+    lines = path.read_text().splitlines()
     for line in ("Cw0 a b 1.5e-15", "Cw1 a vss 2.25e-15", "X6 a b cap_cmim l=12.2u w=12.2u",
                  ".subckt cell a b g h vss", ".ends cell"):
-        assert line in text.splitlines()
+        assert line in lines
 
 
 @pytest.mark.parametrize("content", [
@@ -62,7 +60,7 @@ def test_capacitance_copied_unchanged(tmp_path):
     "X0 a g b vss sg13_lv_nmos w=2u l=0.13u\n",
     ".subckt cell a b\nX0 a g b vss sg13_lv_nmos l=0.13u\n.ends\n",
     ".subckt cell a b\nX0 a g b vss sg13_lv_nmos w=2u l=0.13u\n+ ad=1p\n.ends\n",
-    ".subckt cell a b\nX0 a g b vss sg13_lv_nmos w=two l=0.13u\n.ends\n",
+    ".subckt cell a b\nX0 a g b vss sg13_lv_nmos w=2u l=0.13u m=0\n.ends\n",
     ".subckt cell a b\nCw0 a b 1f\n.ends\n",
 ])
 def test_garbled_netlist_fails(tmp_path, content):
