@@ -8,7 +8,7 @@ CORE_PARTS := build/xschem/altank_pair.spice build/xschem/altank_varactor.spice 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout extracted png top check test signoff pending clean
+.PHONY: all netlists layout extracted png top crossings check test signoff pending clean
 
 all: netlists layout extracted top
 
@@ -51,6 +51,12 @@ build/xschem/%.spice: xschem/%.sch
 
 top: netlists extracted
 	signoff sim signoff/altank.toml top --corner tt
+
+# each block's bench at the crossings beside the five corners, outside CI
+CROSSINGS := ff_wcs_cold_lv,ff_bcs_hot_lv,ss_bcs_hot_lv,ss_bcs_cold_hv,ss_wcs_cold_hv,fast_hot_wcs
+crossings: netlists extracted
+	signoff sim benches/crossings.toml tune bank_q loopgain bias buffer stress \
+	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
 
 test:
 	python3 -m pytest -q tests

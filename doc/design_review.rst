@@ -3,10 +3,12 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 specification, the locked limits and the plan, and who worked concrete cases
-through it by hand. A second reading of the plan added R12 to R14. The table
-keeps each finding that held, its severity, the fix, and the bench, row or run
-that covers it. Findings whose part is not built yet name the part that will
-carry them; those parts stand in ``signoff/pending``.
+through it by hand. A second reading of the plan added R12 to R14, and a reading
+of the rewritten band-select plan added R15 to R18. R19 to R22 come from a
+reading of the first cut's netlists and waveforms. The table keeps each
+finding that held, its severity, the fix, and the bench, row or run that
+covers it. Findings whose part is not built yet name the part that will carry
+them; those parts stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

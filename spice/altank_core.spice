@@ -5,9 +5,9 @@ xpair tankp tankn vbt en vss altank_pair
 xvaractor tankp tankn vtune vss altank_varactor
 xbank tankp tankn b1 b0 vdd vss altank_bank
 
-* fixed tank capacitance, 0.45 pF differential, sets the band position
+* fixed tank capacitance, 0.38 pF differential, sets the band position
 * two plates turned opposite ways keep the bottom-plate load symmetric
-xfixp tankp tankn cap_cmim w=12.2e-6 l=12.2e-6
-xfixn tankn tankp cap_cmim w=12.2e-6 l=12.2e-6
+xfixp tankp tankn cap_cmim w=11.2e-6 l=11.2e-6
+xfixn tankn tankp cap_cmim w=11.2e-6 l=11.2e-6
 
 .ends altank_core
