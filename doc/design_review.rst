@@ -25,8 +25,8 @@ them; those parts stand in ``signoff/pending``.
        range.
      - serious
      - Tail at 2.4 mA, pair (200 um a side) sized for 2.5 at typical in code 3
-       and above 2.2 at slow_hot. The fixed cap_cmim (0.60 pF) absorbs the
-       pair's capacitance.
+       and above 2.2 at slow_hot. The fixed cap_cmim (0.38 pF after R20 and
+       R22) absorbs the pair's capacitance.
      - ``loopgain`` bench: locked row ``loop_gain`` at slow_hot and project
        row ``loop_gain_typical`` at tt; planted fault F1 (tail at half its
        units) fails ``loop_gain``; ``tune`` bench ``range_pct`` at every
@@ -71,7 +71,8 @@ them; those parts stand in ``signoff/pending``.
      - Varactor of 170 um a side (0.33 pF large-signal at typical, 0.25 pF at
        fast_hot) against a 0.13 pF bit-0 step.
      - ``tune`` bench, ``overlap`` and ``coverage`` rows at every corner and
-       under mismatch. The crossings run is not run yet (pending).
+       under mismatch, on the extracted core; the crossings run
+       (``doc/crossings.rst``).
    * - R7
      - A model built from AC alone reads 3 to 7% high in frequency.
      - blocking
@@ -101,8 +102,12 @@ them; those parts stand in ``signoff/pending``.
      - At the fast corners the varactor oxide and the off switch see more
        than the 1.5 V rating at the swing peaks.
      - minor
-     - A device-stress bench at the fast corners.
-     - Not built yet: the device-stress bench (pending).
+     - A device-stress bench at the fast corners. The varactor's gate to
+       channel, the tank against vss and the off bank switch's gate to drain
+       stay above 1.5 V there, and are listed as exceptions in
+       ``signoff/pending`` with their figures.
+     - ``stress`` bench: project rows ``stress_*`` (1.5 V) on the extracted
+       core, at the fast corners or at every corner.
    * - R12
      - A band-select that holds one fixed frequency can choose a code that
        misses channels at a band edge when the overlap is narrow.
@@ -127,6 +132,72 @@ them; those parts stand in ``signoff/pending``.
      - The counter raises its tune request and counts with no sign that vtune
        has settled, so a slow loop filter shrinks the measured ranges.
      - serious
-     - A vtune_ready input, asserted after each vtune_req change before the
-       window opens; vtune_req encoding defined; the bench delays vtune.
+     - A vtune_req/vtune_ack handshake before each window; the bench delays
+       vtune by at least 1 us.
      - Not built yet: the band-select counter (pending).
+   * - R15
+     - A stopped fdiv never returns the window enable, so a search hangs with
+       vtune_hold high or reads the count of an earlier window.
+     - serious
+     - The clk_ref side latches that the returned enable rose; a window
+       without it, or without its fall within 8 cycles, is no oscillation. The
+       counter is cleared before each window.
+     - Not built yet: the band-select counter and its bench (pending).
+   * - R16
+     - An ack left high by a stuck radio or by a search cut by reset opens the
+       first window at once and can pick the wrong code. The wait for the fall
+       had no time-out.
+     - serious
+     - Wait for ack low before every rise of vtune_req; all three waits time
+       out into fail; every search ends with done and vtune_hold low.
+     - Not built yet: the band-select counter and its bench (pending).
+   * - R17
+     - The choice rule is finer than one count (500 kHz), so two codes whose
+       margins differ by less than that trade places with the fdiv phase.
+     - moderate
+     - A bench accepts any code that holds the target within 2 counts of the
+       best margin.
+     - Not built yet: the band-select bench (pending).
+   * - R18
+     - 2.4835 GHz is 4967 counts, not 4966.
+     - minor
+     - Corrected in the plan.
+     - Not built yet: the band-select bench targets (pending).
+   * - R19
+     - The varactor's channel pumps vtune at twice the oscillation frequency;
+       1 pF of decoupling behind 10 kohm let tens of millivolts through and
+       moved the frequency by up to 0.8% from that with an ideal vtune.
+     - serious
+     - Decoupling of eight 43 um cap_cmim squares, about 22 pF. The ``tune``
+       bench now runs one transient per code and end with vtune settled.
+     - ``tune`` bench prints ``vtune_ripple_mv``, held under 10 mV by the
+       project row ``vtune_ripple`` at every corner. A run with vtune from an
+       ideal source (schematic, tt and fast_hot, every code at both ends)
+       gave frequencies within 0.14% of the bench's.
+   * - R20
+     - Tuning range at fast_hot was 19.98% against 18% before drawing, and
+       the drawn core adds tank capacitance.
+     - serious
+     - Fixed capacitance cut from 0.60 to 0.45 pF before drawing (23.3% at
+       fast_hot on the schematic, overlap 48.8% or more), and to 0.38 pF after
+       the first extraction.
+     - ``tune`` bench, ``tuning_range`` and ``overlap`` rows on the extracted
+       core; ``core`` bench, ``core_tuning_range`` row; ``bank_q`` rows at
+       2.87 and 2.72 GHz.
+   * - R21
+     - The 1 uV seed decays below ngspice's default vntol before growth at
+       slow_hot, so the start might come from solver error.
+     - minor
+     - None needed. The ``startup`` bench at slow_hot with vntol and abstol
+       100 times tighter gave t90 of 25.57 ns, as with the defaults.
+     - One run of the ``startup`` bench at slow_hot on the schematic, with
+       and without the tighter options.
+   * - R22
+     - At ff, 1.32 V, 85 C with wcs passives the band top sat 35 MHz above
+       2.4835 GHz, with 200 MHz to spare at the bottom, and the drawn core
+       lowers the top further.
+     - serious
+     - Re-centred with R20's cut of fixed capacitance. That crossing is the
+       corner ``fast_hot_wcs`` of ``signoff/altank.toml``.
+     - ``tune`` bench at ``fast_hot_wcs`` (``coverage`` and every other row
+       without its own corners); the crossings run.

@@ -55,3 +55,87 @@ band edge (``signoff sim`` of the tune bench, schematic). At 1.32 V the
 varactor's gate-to-channel voltage at vtune 1.0 V stays near threshold, so its
 range shrinks. The varactor went from 150 to 170 um a side and the fixed
 capacitance from 0.66 to 0.60 pF, which gave 20.0% and 38 MHz at fast_hot.
+
+Ripple on vtune
+---------------
+
+The varactor's channel charge moves at twice the oscillation frequency, and
+with 1 pF of decoupling behind the loop filter's 10 kohm it rippled vtune by
+tens of millivolts. Four 39 um squares of cap_cmim (9.1 pF) still left 17 mV
+peak at tt and 22 mV at fast_hot (schematic, ``tune`` bench run per corner
+while designing), against 10 mV. Eight 43 um squares (about 22 pF) brought it
+to 7.3 mV at most over the corners and crossings on the schematic, and the
+frequencies then lie within 0.14% of those with vtune driven from an ideal
+source (tt and fast_hot, codes 0 to 3 at both ends, schematic).
+
+Tune bench could not settle vtune
+---------------------------------
+
+With 22 pF behind 10 kohm, vtune settles with a time constant near 220 ns, so
+the tune bench's step from 0.2 to 1.0 V in mid-run would have needed about
+1.5 us a code. The bench now runs one transient for each code at each end,
+with vtune settled in the operating point, and reads the frequency from 68 to
+90 ns. Eight runs of 90 ns cost less than the four runs of 230 ns they
+replace.
+
+Band position against tuning range
+----------------------------------
+
+Two changes to the tuning plan came before drawing. The band top sat 35 MHz
+above 2.4835 GHz at ff, 1.32 V, 85 C with wcs passives, and the range at
+fast_hot was 20.0% against 18%, while code 3's bottom lay 200 MHz or more
+below 2.400 GHz everywhere. The fixed capacitance was cut from 0.60 to 0.45 pF,
+which gave 23.3% at fast_hot, a worst top margin of 217 MHz at that crossing
+and a worst bottom margin of 107 MHz at ss, 1.08 V, 85 C with bcs passives, with
+overlap of 48.8% or more (schematic, ``tune`` bench at the five corners and
+six crossings).
+
+Extracted core below the schematic
+----------------------------------
+
+The first extraction of the drawn core tuned about 3% lower than the
+schematic (tt code 0 top 2.746 against 2.917 GHz) and left 19.4% of range at
+fast_hot. Wiring accounts for about 60 fF differential on the tank, and the
+rest comes from the devices. Magic writes each finger as its own transistor,
+and the kit's PSP model gives a single finger about 0.8 fF more fixed gate
+capacitance than its share of a device with ``ng`` fingers, 67 fF on one
+varactor half (AC of 85 single fingers against one device with ``ng=85``).
+The per-finger netlist is kept as the reference because it is what the
+sign-off extraction holds. The fixed capacitance was cut again, from 0.45 to
+0.38 pF, to re-centre the band on the extracted core.
+
+Tank wiring capacitance
+-----------------------
+
+The first drawn core put about 152 fF of wiring on each tank net, six times
+the estimate: long Metal1 and Metal2 buses over substrate (72 fF to vss), the
+pair's source strap across the tank strips (42 fF to tail), and the varactor
+buses. Diffusion contacts over half of each finger and tank buses on Metal1
+only cut it to 115 fF a side. The extra resistance of the shorter contacts,
+worked out by hand at under 0.1 ohm for each device, is not simulated because
+the extraction is capacitance only.
+
+Extracted transients ten times slower
+-------------------------------------
+
+With the core as Magic's flat netlist of about 570 single-finger
+transistors, one tune transient took about five minutes against 40 s on the
+schematic, which would have put CI far past its aim. ``scripts/merge_fingers.py``
+now joins fingers that share nets and parameters into one instance with
+``m``, which the kit's model multiplies exactly (the AC tank capacitance of
+the merged and unmerged netlists agrees to 0.1 fF), and signoff simulates
+that netlist through the core's ``extracted`` key. A first version merged
+fingers into one device with ``ng``, which lost the per-finger gate
+capacitance above, and was replaced. Merged fingers share one mismatch draw
+of width and length (4 nm and 2 nm sigma each), so the mismatch rows see more
+geometric mismatch than the drawn fingers would. Threshold and mobility
+mismatch scale with the total area as before.
+
+One-shot too long at a crossing
+-------------------------------
+
+At ff, 1.32 V, 85 C with wcs passives the one-shot of the bias block lasted
+41.6 ns, the tail landed 12.8% above final and settled within 3% only at
+60.4 ns, against 60 ns (``bias`` bench in the crossings run). The one-shot's
+rppd went from 70 to 60 um, which gave 55.0 ns there and at most 55 ns at the
+corners and the other crossings.

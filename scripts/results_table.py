@@ -1,8 +1,9 @@
-"""Writes the README's results table from one sign-off run's spec/values.csv.
+"""Writes the README's results table from the sign-off runs' spec/values.csv.
 
-usage: python3 scripts/results_table.py RUN_DIR "RUN NAME"
-RUN_DIR is build/signoff/altank of the run; the table replaces the text
-between the results markers in README.md.
+usage: python3 scripts/results_table.py ALTANK_RUN CORE_RUN "RUN NAME"
+ALTANK_RUN and CORE_RUN are build/signoff/altank and build/signoff/core of
+one run; the table replaces the text between the results markers in
+README.md.
 """
 import csv
 import os
@@ -10,13 +11,25 @@ import re
 import sys
 import tomllib
 
-CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "fast_hot_wcs"]
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+CONFIGS = [("signoff/altank.limits.toml", "signoff/altank.toml"),
+           ("signoff/core.limits.toml", "signoff/core.toml")]
+
+# what each bench simulates: the drawn core's extraction wherever the core is
+# instantiated, the leaf schematics where a bench holds one block alone
+SOURCES = {
+    "tune": "extracted core", "startup": "extracted core", "startup_q53": "extracted core",
+    "loopgain": "extracted core, pair schematic", "supply": "extracted core",
+    "top": "extracted core", "stress": "extracted core", "core": "extracted core",
+    "bank_q": "bank schematic", "bias": "bias schematic", "buffer": "buffer schematic",
+    "spiral_q": "spiral model", "rules": "core GDS",
+}
 
 
-def load_rows(root):
+def load_rows(root, paths):
     rows = []
-    for path in ("signoff/altank.limits.toml", "signoff/altank.toml"):
+    for path in paths:
         with open(os.path.join(root, path), "rb") as handle:
             rows += tomllib.load(handle).get("spec", [])
     return rows
@@ -31,23 +44,19 @@ def limit_text(row):
     return " and ".join(parts)
 
 
-def main(run_dir, run_name, root="."):
+def load_values(run_dir):
     values = {}
-    netlists = set()
     with open(os.path.join(run_dir, "spec", "values.csv"), newline="") as handle:
         for record in csv.DictReader(handle):
             where = record["where"]
             key = "mismatch" if "sample" in where else where
             values.setdefault(record["row"], {}).setdefault(key, []).append(float(record["value"]))
-            netlists.add(record["netlist"])
+    return values
 
-    lines = [f"Figures from {run_name}, simulated from the {', '.join(sorted(netlists))} "
-             "netlists (no layout is extracted yet). A mismatch column gives the worst of six "
-             "fixed-seed samples at tt. A blank cell was not run there, and a row with no "
-             "figure is not built yet (see `signoff/pending`).", "",
-             "| Row | Limit | Unit | " + " | ".join(CORNERS) + " | mismatch |",
-             "|---|---|---|" + "---|" * (len(CORNERS) + 1)]
-    for row in load_rows(root):
+
+def table_lines(rows, values):
+    lines = []
+    for row in rows:
         measured = values.get(row["name"], {})
         cells = []
         for corner in CORNERS + ["mismatch"]:
@@ -57,8 +66,25 @@ def main(run_dir, run_name, root="."):
             else:
                 pick = min(found) if "min" in row else max(found)
                 cells.append(f"{pick:.4g}")
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, "not built") if measured else "not built"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {source} | "
+                     + " | ".join(cells) + " |")
+    return lines
+
+
+def main(altank_run, core_run, run_name, root="."):
+    lines = [f"Figures from {run_name}. The Source column says what each bench "
+             "simulates: the drawn core's extraction (capacitance only) with the bias, "
+             "buffer and spirals as schematics and models, or one block's schematic alone. "
+             "fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column "
+             "gives the worst of six fixed-seed samples at tt. A blank cell was not run "
+             "there, and a row marked not built stands in `signoff/pending`.", "",
+             "| Row | Limit | Unit | Source | " + " | ".join(CORNERS) + " | mismatch |",
+             "|---|---|---|---|" + "---|" * (len(CORNERS) + 1)]
+    for paths, run_dir in zip(CONFIGS, (altank_run, core_run)):
+        lines += table_lines(load_rows(root, paths), load_values(run_dir))
     table = "\n".join(lines)
 
     readme = open(os.path.join(root, "README.md")).read()
@@ -70,6 +96,6 @@ def main(run_dir, run_name, root="."):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
+    if len(sys.argv) != 4:
         sys.exit(__doc__)
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:])

@@ -8,7 +8,9 @@ tank of two lumped spiral models. A 2-bit binary bank of cap_cmim with sg13_lv
 switches picks the band, and an inversion-mode NMOS varactor tunes between the
 codes. The tail is mirrored from the radio's 50 uA reference, and a fast-charge
 path from a boosted replica diode brings it to its final current within about
-60 ns of enable. A CML buffer drives the input of the radio's divider.
+60 ns of enable. A CML buffer drives the input of the radio's divider. The core (pair, tail,
+varactor, bank and fixed capacitance) is drawn in Magic, and every bench
+simulates its extraction.
 
 ```
  vdd ──┬────────────── centre tap ────────────────┐
@@ -76,6 +78,36 @@ The whole `.ci/run` took 455 s on 8 cores in that run. The verdict was
 `SIGNOFF OPEN`: every binding row that has its part built is met, and what
 fails is on the pending list.
 
+## Layout
+
+![altank_core layout](doc/altank_core.png)
+
+The core is one Magic cell, `altank_core`, 185 by 191 um, drawn by
+`layout/altank_core.tcl` with the kit's device generators and wired by hand.
+It is mirror-symmetric about its vertical axis, with the tankp side on the
+left. The eight 43 um cap_cmim squares of the vtune decoupling fill the bottom,
+in two rows of four, directly under the varactor, whose two halves sit side by
+side above them with their gates on the tank buses and both diffusions on the
+vtune bus. The tail and its foot switch follow, each split into two halves,
+and above them the cross-coupled pair runs as one row of twenty 10-finger
+units in ABBA order with a shorted dummy at each end, so that the pair is
+common-centroid. The three bank units are stacked above the pair, each with
+its two cap_cmim mirrored under the two tank rails and its switch and bias
+resistors on the axis, and the fixed capacitors and code inverters close the
+top. The tank rails run on TopMetal2, 4 um wide, from the varactor to the
+tankp and tankn pins at the top edge, where the spiral model connects. Every
+other port is a labelled pin at an edge: vdd, b0 and b1 at the top, vss along
+the bottom, vtune and vbt on the left and en on the right. Substrate ties are
+joined in metal to vss.
+
+The extraction is capacitance only and puts about 115 fF of wiring on each
+tank net. Magic writes each finger as its own transistor, and
+`scripts/merge_fingers.py` joins fingers that share nets and parameters into
+one instance with `m`, which the kit's model multiplies exactly, so that the
+whole-circuit transients run at the schematic's speed. The kit's KLayout deck
+(DRC) and Magic with netgen (LVS) are run by `signoff`, and `layout/rules.py`
+measures LU.b and the spacing beside wide metal on the GDS as well.
+
 ## Building and testing
 
 The project needs the machine's `signoff` command, its sign-off tool, beside
@@ -84,7 +116,11 @@ scipy and pytest runs the measurement package.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells and runs the whole-circuit bench at tt |
+| `make` | netlists the xschem leaf cells, draws and extracts the core, and runs the whole-circuit bench at tt |
+| `make layout` | writes `build/layout/altank_core.gds` from `layout/altank_core.tcl` |
+| `make extracted` | extracts the core (`signoff extract`) and merges its fingers into the netlist that the benches simulate |
+| `make png` | draws `doc/altank_core.png` from the GDS (`scripts/layout_png.py`) |
+| `make crossings` | runs each block's bench at the crossings of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
@@ -97,9 +133,10 @@ which also lists every part of the specification not built yet.
 |---|---|
 | `xschem/` | leaf cells (altank_pair, altank_varactor, altank_bank, altank_bias, altank_buffer); `draw_bank.sh` and `draw_bias.py` typed out the bank and bias schematics |
 | `spice/` | hand-written levels above the leaf cells (`altank_core.spice`, `altank.spice`) and the spiral model |
-| `benches/` | ngspice benches, their post scripts and bench elements (reference, divider load) |
+| `layout/` | `altank_core.tcl` (Magic script of the core), `rules.py` (LU.b and wide-metal spacing on a GDS), `extract.toml` (the core's extraction) |
+| `benches/` | ngspice benches, their post scripts, bench elements (reference, divider load) and `crossings.toml` |
 | `altank/` | measurement package (frequency, envelope, coverage, worst case, phase-noise estimate) |
-| `signoff/` | `altank.toml`, the locked `altank.limits.toml`, and `pending` |
+| `signoff/` | `altank.toml` (whole circuit), `core.toml` (the drawn core), the locked `altank.limits.toml` and `core.limits.toml`, and `pending` |
 | `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted-bug patches |
-| `scripts/` | `results_table.py`, which writes the results table above from a run's `spec/values.csv` |
-| `doc/` | `design_review.rst`, `failures.rst` |
+| `scripts/` | `results_table.py` (writes the results table above from a run's `spec/values.csv`), `merge_fingers.py`, `layout_png.py` |
+| `doc/` | `design_review.rst`, `failures.rst`, `crossings.rst`, `altank_core.png` (made by `scripts/layout_png.py`) |
