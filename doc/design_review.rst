@@ -28,8 +28,8 @@ them; those parts stand in ``signoff/pending``.
        and above 2.2 at slow_hot. The fixed cap_cmim (0.38 pF after R20 and
        R22) absorbs the pair's capacitance.
      - ``loopgain`` bench: locked row ``loop_gain`` at slow_hot and project
-       row ``loop_gain_typical`` at tt; planted fault F1 (tail at half its
-       units) fails ``loop_gain``; ``tune`` bench ``range_pct`` at every
+       row ``loop_gain_typical`` at tt; planted fault F1 (bias diode of two
+       units, so the tails carry half their current) fails ``loop_gain``; ``tune`` bench ``range_pct`` at every
        corner.
    * - R2
      - Bias settling stated for vbt at 5% leaves the tail current far from

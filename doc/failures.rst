@@ -139,3 +139,13 @@ At ff, 1.32 V, 85 C with wcs passives the one-shot of the bias block lasted
 60.4 ns, against 60 ns (``bias`` bench in the crossings run). The one-shot's
 rppd went from 70 to 60 um, which gave 55.0 ns there and at most 55 ns at the
 corners and the other crossings.
+
+Fault F1 after drawing
+----------------------
+
+F1 halved the tail in the pair's schematic. Once the benches simulate the
+extracted core, that slip no longer reaches the tank, and LVS of the core
+would catch it first. Drawing the half tail in the layout script as well broke
+the layout's tail wiring (LVS found the tail shorted to vss). F1 now draws the
+bias diode with two mirror units, a slip in a block that stays a schematic,
+which halves every tail current and must fail ``loop_gain``.

@@ -8,9 +8,9 @@ tank of two lumped spiral models. A 2-bit binary bank of cap_cmim with sg13_lv
 switches picks the band, and an inversion-mode NMOS varactor tunes between the
 codes. The tail is mirrored from the radio's 50 uA reference, and a fast-charge
 path from a boosted replica diode brings it to its final current within about
-60 ns of enable. A CML buffer drives the input of the radio's divider. The core (pair, tail,
-varactor, bank and fixed capacitance) is drawn in Magic, and every bench
-simulates its extraction.
+60 ns of enable. A CML buffer drives the input of the radio's divider. The
+core (pair, tail, varactor, bank and fixed capacitance) is drawn in Magic, and
+every bench simulates its extraction.
 
 ```
  vdd ──┬────────────── centre tap ────────────────┐
@@ -29,7 +29,7 @@ simulates its extraction.
 | vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd |
 | en | in | CMOS | 1 runs, 0 powers down |
 | iref | in | 50 uA into the pin | from the radio's bias block, which turns it off with en |
-| vtune | in | 0.2 to 1.0 V | varactor control, from the loop filter |
+| vtune | in | 0.2 to 1.0 V | varactor control, from the loop filter; about 22 pF to vss inside the core holds the varactor's ripple under 10 mV and adds a pole to the loop filter |
 | b1, b0 | in | CMOS | band code, 0 has the fewest capacitors (highest frequency) |
 | outp, outn | out | CML | buffered differential output |
 
