@@ -8,7 +8,7 @@ CORE_PARTS := build/xschem/altank_pair.spice build/xschem/altank_varactor.spice 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout extracted png top crossings check test signoff pending clean
+.PHONY: all netlists layout extracted rules png top crossings check test signoff pending clean
 
 all: netlists layout extracted top
 
@@ -37,6 +37,13 @@ build/extracted/altank_core_merged.spice: build/layout/altank_core.gds build/cor
   scripts/merge_fingers.py
 	signoff extract layout/extract.toml altank_core
 	python3 scripts/merge_fingers.py build/extracted/altank_core.spice $@
+
+# the project's own LU.b and wide-metal spacing measurement on the GDS, which
+# fails on any violation; signoff will not take it as a bench (signoff/pending)
+rules: layout
+	python3 layout/rules.py build/layout/altank_core.gds > build/layout/rules.txt
+	@cat build/layout/rules.txt
+	@grep -qx 'violations = 0' build/layout/rules.txt
 
 png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/altank_core.gds doc/altank_core.png
@@ -69,7 +76,7 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the sign-off run says
-check: test netlists extracted
+check: test netlists extracted rules
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

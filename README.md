@@ -106,7 +106,8 @@ tank net. Magic writes each finger as its own transistor, and
 one instance with `m`, which the kit's model multiplies exactly, so that the
 whole-circuit transients run at the schematic's speed. The kit's KLayout deck
 (DRC) and Magic with netgen (LVS) are run by `signoff`, and `layout/rules.py`
-measures LU.b and the spacing beside wide metal on the GDS as well.
+measures LU.b and the spacing beside wide metal on the GDS as well (`make
+rules`).
 
 ## Building and testing
 
@@ -119,9 +120,10 @@ scipy and pytest runs the measurement package.
 | `make` | netlists the xschem leaf cells, draws and extracts the core, and runs the whole-circuit bench at tt |
 | `make layout` | writes `build/layout/altank_core.gds` from `layout/altank_core.tcl` |
 | `make extracted` | extracts the core (`signoff extract`) and merges its fingers into the netlist that the benches simulate |
+| `make rules` | measures LU.b and the spacing beside wide metal on the core's GDS (`layout/rules.py`) and fails on any violation; part of `make check` |
 | `make png` | draws `doc/altank_core.png` from the GDS (`scripts/layout_png.py`) |
 | `make crossings` | runs each block's bench at the crossings of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
-| `make check` | the test command: pytest, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | the test command: pytest, the layout and its own rule measurement, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, `signoff/pending`,
