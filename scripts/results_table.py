@@ -67,7 +67,7 @@ def table_lines(rows, values):
                 pick = min(found) if "min" in row else max(found)
                 cells.append(f"{pick:.4g}")
         bench = row["figure"].split(".")[0]
-        source = SOURCES.get(bench, "not built") if measured else "not built"
+        source = SOURCES.get(bench, "unknown") if measured else "no figure"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {source} | "
                      + " | ".join(cells) + " |")
@@ -80,7 +80,7 @@ def main(altank_run, core_run, run_name, root="."):
              "buffer and spirals as schematics and models, or one block's schematic alone. "
              "fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column "
              "gives the worst of six fixed-seed samples at tt. A blank cell was not run "
-             "there, and a row marked not built stands in `signoff/pending`.", "",
+             "there, and every row with no figure stands in `signoff/pending` with its reason.", "",
              "| Row | Limit | Unit | Source | " + " | ".join(CORNERS) + " | mismatch |",
              "|---|---|---|---|" + "---|" * (len(CORNERS) + 1)]
     for paths, run_dir in zip(CONFIGS, (altank_run, core_run)):

@@ -36,47 +36,61 @@ every bench simulates its extraction.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run (`bash .ci/run`, `make check`) of commit 4120f8a in a fresh clone on 2026-12-24, signoff 1.6c, simulated from the configured, schematic netlists (no layout is extracted yet). A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and a row with no figure is not built yet (see `signoff/pending`).
+Figures from the CI run (`bash .ci/run`, `make check`) of commit d5ecad6 in a fresh clone with an empty HOME on 2026-12-25, signoff 1.6c. The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
-| Row | Limit | Unit | tt | slow_cold | slow_hot | fast_cold | fast_hot | mismatch |
-|---|---|---|---|---|---|---|---|---|
-| coverage | ≥ 0 | MHz | 219.7 | 222 | 200.4 | 202.7 | 155.2 |  |
-| overlap | ≥ 20 | % | 65.61 | 65.67 | 63.81 | 64.8 | 58.11 |  |
-| tuning_range | ≥ 18 | % | 24.21 | 26.02 | 24.86 | 22.12 | 19.98 |  |
-| coverage_mismatch | ≥ 0 | MHz |  |  |  |  |  | 216.8 |
-| overlap_mismatch | ≥ 20 | % |  |  |  |  |  | 65.37 |
-| startup | ≤ 200 | ns | 18.22 | 22.63 | 25.69 | 13.11 | 15.77 |  |
-| startup_mismatch | ≤ 200 | ns |  |  |  |  |  | 16.36 |
-| loop_gain | ≥ 2 |  |  |  | 2.393 |  |  |  |
-| phase_noise | ≤ -108 | dBc/Hz |  |  |  |  |  |  |
-| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz |  |  |  |  |  |  |
-| supply_current | ≤ 4 | mA | 3.491 |  |  |  |  |  |
-| powerdown_current | ≤ 2 | uA |  |  |  |  | 0.6951 |  |
-| function_typical | ≥ 300 | mV | 495.8 |  |  |  |  |  |
-| function | ≥ 300 | mV | 495.8 | 510.5 | 491.8 | 482 | 463.5 |  |
-| model_agreement | ≤ 1 | % |  |  |  |  |  |  |
-| startup_q53 (stretch) | ≤ 200 | ns | 31.3 |  |  |  |  |  |
-| bandsel_bench | ≤ 0 |  |  |  |  |  |  |  |
-| bandsel_reset | ≤ 0 |  |  |  |  |  |  |  |
-| bandsel_routed | ≤ 0 |  |  |  |  |  |  |  |
-| bandsel_slack_slow | ≥ 0 | ns |  |  |  |  |  |  |
-| bandsel_slack_fast | ≥ 0 | ns |  |  |  |  |  |  |
-| bank_q_bit0 | ≥ 22 |  | 38.55 | 29.63 | 25.15 | 53.57 | 42.47 |  |
-| bank_q_bit1 | ≥ 22 |  | 40.08 | 30.81 | 26.15 | 55.7 | 44.15 |  |
-| spiral_q | ≥ 9.8 and ≤ 10.2 |  | 10.02 | 10.02 | 10.02 | 10.02 | 10.02 |  |
-| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | 5.295 | 5.295 | 5.295 | 5.295 | 5.295 |  |
-| spiral_srf | ≥ 8 | GHz | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
-| loop_gain_typical | ≥ 2.5 |  | 2.71 |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | 77.74 | 83.96 | 67.72 | 75.93 | 37.7 |  |
-| tank_swing | ≥ 400 | mV | 577.9 | 521.1 | 512.2 | 641.6 | 611.9 |  |
-| bias_settle | ≤ 60 | ns | 48.74 | 52.03 | 50.37 | 42.49 | 46.64 |  |
-| bias_early | ≤ 20 | ns | 5.055 | 7.723 | 7.597 | 2.443 | 2.584 |  |
-| buffer_swing | ≥ 340 | mV | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 |  |
+| Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
+|---|---|---|---|---|---|---|---|---|---|---|
+| coverage | ≥ 0 | MHz | extracted core | 188.3 | 221.9 | 217.8 | 161.1 | 159.3 | 173.8 |  |
+| overlap | ≥ 20 | % | extracted core | 66.95 | 64.53 | 61.77 | 68 | 62.14 | 51.05 |  |
+| tuning_range | ≥ 18 | % | extracted core | 25.1 | 27.8 | 26.69 | 22.23 | 20.52 | 21.23 |  |
+| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 186.3 |
+| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 66.69 |
+| startup | ≤ 200 | ns | extracted core | 16.56 | 19.17 | 22.02 | 11.42 | 13.46 | 14.68 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 15.35 |
+| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.578 |  |  |  |  |
+| phase_noise | ≤ -108 | dBc/Hz | no figure |  |  |  |  |  |  |  |
+| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | no figure |  |  |  |  |  |  |  |
+| supply_current | ≤ 4 | mA | extracted core | 3.501 |  |  |  |  |  |  |
+| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6887 |  |  |
+| function_typical | ≥ 300 | mV | extracted core | 482.1 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 482.1 | 499 | 492.8 | 463.4 | 456.6 | 524 |  |
+| model_agreement | ≤ 1 | % | no figure |  |  |  |  |  |  |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 21.84 |  |  |  |  |  |  |
+| bandsel_bench | ≤ 0 |  | no figure |  |  |  |  |  |  |  |
+| bandsel_reset | ≤ 0 |  | no figure |  |  |  |  |  |  |  |
+| bandsel_routed | ≤ 0 |  | no figure |  |  |  |  |  |  |  |
+| bandsel_slack_slow | ≥ 0 | ns | no figure |  |  |  |  |  |  |  |
+| bandsel_slack_fast | ≥ 0 | ns | no figure |  |  |  |  |  |  |  |
+| bank_q_bit0 | ≥ 22 |  | bank schematic | 35.19 | 27.05 | 22.96 | 48.91 | 38.77 | 31.77 |  |
+| bank_q_bit1 | ≥ 22 |  | bank schematic | 37.13 | 28.54 | 24.23 | 51.6 | 40.91 | 33.52 |  |
+| spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 | 10.02 | 10.02 | 10.02 | 10.02 | 10.02 |  |
+| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 | 5.295 | 5.295 | 5.295 | 5.295 | 5.295 |  |
+| spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
+| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.918 |  |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 96.35 | 78.54 | 65.21 | 83.86 | 45.01 | 46.09 |  |
+| vtune_ripple | ≤ 10 | mV | extracted core | 4.14 | 1.7 | 2.18 | 4.49 | 4.1 | 4.73 |  |
+| tank_swing | ≥ 400 | mV | extracted core | 629 | 571.3 | 558.7 | 693 | 658.1 | 594 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 44.2 | 46.29 | 44.73 | 38.88 | 43.01 | 55.02 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 5.064 | 7.777 | 7.641 | 2.451 | 2.592 | 2.672 |  |
+| buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.531 | 1.512 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.732 | 1.717 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core | 0.9317 | 0.9901 | 0.9467 | 0.9318 | 0.8899 | 0.8511 |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core | 0.9156 | 0.9759 | 0.9292 | 0.9167 | 0.8724 | 0.831 |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core | 0.9317 | 0.9901 | 0.9467 | 0.9318 | 0.8899 | 0.8511 |  |
+| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.655 | 1.641 |  |  |
+| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.656 | 1.643 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core | 0.7447 | 0.8055 | 0.7663 | 0.7329 | 0.6973 | 0.689 |  |
+| core_tuning_range | ≥ 18 | % | extracted core | 25.31 | 27.97 | 26.86 | 22.43 | 20.68 |  |  |
+| core_rules | ≤ 0 |  | no figure |  |  |  |  |  |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 455 s on 8 cores in that run. The verdict was
-`SIGNOFF OPEN`: every binding row that has its part built is met, and what
-fails is on the pending list.
+The whole `.ci/run` took 1166 s on 8 cores in that run, with the core drawn,
+extracted and checked. The verdict of both configurations was `SIGNOFF OPEN`:
+every row whose part is built is met, except the device-stress exceptions and
+the rules row that signoff cannot take as a bench, all of which stand in
+`signoff/pending` with their figures. `make rules` in the same run measured 0
+LU.b and 0 wide-metal spacing violations on the core's GDS.
 
 ## Layout
 
