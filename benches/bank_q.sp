@@ -22,7 +22,8 @@ i2 n2 p2 dc 0 ac 1
 
 .control
 * bit 0 works up to the top of code 1, bit 1 up to the top of code 2;
-* 2.87 and 2.72 GHz lie above both tops at every corner and crossing
+* 2.87 and 2.72 GHz lie above both tops of the extracted core at every
+* corner and crossing
 ac lin 21 2.7g 2.9g
 let yoff = 1/(v(p0) - v(n0))
 let ybit0 = 1/(v(p1) - v(n1)) - yoff * 2 / 3

@@ -24,8 +24,8 @@ xload outp outn vdd 0 altank_divider_load
 itank tankn tankp dc 0 ac 1
 
 * the pair alone, on its own copy of the bias, fed through chokes; its
-* schematic stands in for the drawn pair, whose fingers have the same
-* conductances and only a little more capacitance, which the real part ignores
+* schematic stands in for the drawn pair, which cannot be driven apart from
+* the extracted core
 xref2 en iref2 vdd 0 altank_reference
 xbias2 en iref2 vbt2 vdd 0 altank_bias
 xpair2 pairp pairn vbt2 en 0 altank_pair

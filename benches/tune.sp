@@ -16,7 +16,7 @@ vb0 b0_src 0 {vdd*(code-2*(code>1.5)>0.5)}
 rb0 b0_src b0 1k
 
 * loop-filter impedance; vtune starts settled at its level, because the
-* decoupling behind 10 kohm settles with a time constant near 90 ns
+* decoupling behind 10 kohm settles with a time constant near 220 ns
 vtune tune_src 0 {level}
 rtune tune_src vtune 10k
 

@@ -55,7 +55,8 @@ them; those parts stand in ``signoff/pending``.
      - serious
      - 64 um switches at minimum length per bit-0 unit.
      - ``bank_q`` bench: project rows ``bank_q_bit0`` and ``bank_q_bit1``
-       at every corner, at 2.62 and 2.52 GHz.
+       at every corner, at 2.87 and 2.72 GHz, above both tops of the
+       extracted core at every corner and crossing.
    * - R5
      - The bench reference keeps drawing current, or forces current into an
        open pin, in power-down.
@@ -172,8 +173,9 @@ them; those parts stand in ``signoff/pending``.
        bench now runs one transient per code and end with vtune settled.
      - ``tune`` bench prints ``vtune_ripple_mv``, held under 10 mV by the
        project row ``vtune_ripple`` at every corner. A run with vtune from an
-       ideal source (schematic, tt and fast_hot, every code at both ends)
-       gave frequencies within 0.14% of the bench's.
+       ideal source (schematic with 0.45 pF of fixed capacitance, tt and
+       fast_hot, every code at both ends) gave frequencies within 0.14% of the
+       bench's.
    * - R20
      - Tuning range at fast_hot was 19.98% against 18% before drawing, and
        the drawn core adds tank capacitance.

@@ -64,7 +64,7 @@ with 1 pF of decoupling behind the loop filter's 10 kohm it rippled vtune by
 tens of millivolts. Four 39 um squares of cap_cmim (9.1 pF) still left 17 mV
 peak at tt and 22 mV at fast_hot (schematic, ``tune`` bench run per corner
 while designing), against 10 mV. Eight 43 um squares (about 22 pF) brought it
-to 7.3 mV at most over the corners and crossings on the schematic, and the
+to 7.5 mV at most over the corners and crossings on the schematic, and the
 frequencies then lie within 0.14% of those with vtune driven from an ideal
 source (tt and fast_hot, codes 0 to 3 at both ends, schematic).
 
@@ -119,8 +119,8 @@ Extracted transients ten times slower
 -------------------------------------
 
 With the core as Magic's flat netlist of about 570 single-finger
-transistors, one tune transient took about five minutes against 40 s on the
-schematic, which would have put CI far past its aim. ``scripts/merge_fingers.py``
+transistors, one tune transient took several minutes against under one
+minute on the schematic, which would have put CI far past its aim. ``scripts/merge_fingers.py``
 now joins fingers that share nets and parameters into one instance with
 ``m``, which the kit's model multiplies exactly (the AC tank capacitance of
 the merged and unmerged netlists agrees to 0.1 fF), and signoff simulates
