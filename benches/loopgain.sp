@@ -5,8 +5,8 @@ Altank loop gain: AC conductances of the pair and of everything else on the tank
 .include $ROOT/benches/divider_load.spice
 .include $ROOT/build/xschem/altank_pair.spice
 
-* code 3 at vtune 0.2 V has the most capacitance and the lowest tank
-* resistance, so it is the worst case for loop gain by construction
+* code 3 has the most capacitance and the lowest tank resistance; the
+* varactor's loss peaks inside the tuning range, so every tune level counts
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
@@ -34,22 +34,37 @@ lfeedn vdd pairn 1
 ipair pairn pairp dc 0 ac 1
 
 .control
-ac lin 401 1.5g 3.0g
-let ytotal = 1/(v(tankp) - v(tankn))
-let ypair = 1/(v(pairp) - v(pairn))
-let btotal = imag(ytotal)
-meas ac f_res when btotal=0
-let gpair = -real(ypair)
-let grest = real(ytotal - ypair)
-meas ac g_pair find gpair at=f_res
-meas ac g_rest find grest at=f_res
-let ratio = g_pair / g_rest
-let f_res_ghz = f_res / 1e9
-let g_pair_ms = g_pair * 1e3
-let g_rest_ms = g_rest * 1e3
-echo "f_res_ghz = $&f_res_ghz"
-echo "g_pair_ms = $&g_pair_ms"
-echo "g_rest_ms = $&g_rest_ms"
-echo "ratio = $&ratio"
+set worst = 1e9
+foreach level 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.85 0.90 0.95 1.00
+  alter vtune dc = $level
+  ac lin 401 1.5g 3.0g
+  let ytotal = 1/(v(tankp) - v(tankn))
+  let ypair = 1/(v(pairp) - v(pairn))
+  let btotal = imag(ytotal)
+  meas ac f_res when btotal=0
+  let gpair = -real(ypair)
+  let grest = real(ytotal - ypair)
+  meas ac g_pair find gpair at=f_res
+  meas ac g_rest find grest at=f_res
+  let ratio_here = g_pair / g_rest
+  let g_rest_ms = g_rest * 1e3
+  echo "ratio_tune_$level = $&ratio_here"
+  echo "g_rest_ms_tune_$level = $&g_rest_ms"
+  if ratio_here < $worst
+    set worst = $&ratio_here
+    set worst_level = $level
+    let f_res_ghz = f_res / 1e9
+    let g_pair_ms = g_pair * 1e3
+    set worst_f = $&f_res_ghz
+    set worst_pair = $&g_pair_ms
+    set worst_rest = $&g_rest_ms
+  end
+  destroy all
+end
+echo "worst_tune_v = $worst_level"
+echo "f_res_ghz = $worst_f"
+echo "g_pair_ms = $worst_pair"
+echo "g_rest_ms = $worst_rest"
+echo "ratio = $worst"
 .endc
 .end

@@ -2,7 +2,7 @@
 set pair(w) 200;   set pair(l) 0.13;  set pair(ng) 100; set pair(unit) 10; set pair(cov) 50
 set tail(w) 192;   set tail(l) 1.0;   set tail(ng) 48
 set foot(w) 192;   set foot(l) 0.13;  set foot(ng) 48
-set var(w) 170;    set var(l) 0.5;    set var(ng) 85;   set var(cov) 50
+set var(w) 192;    set var(l) 0.35;   set var(ng) 96;   set var(cov) 50
 set decap(n) 8;    set decap(side) 43
 set bankcap(side) 14.14
 set fixcap(side) 11.2

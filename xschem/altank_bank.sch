@@ -18,7 +18,7 @@ C {lab_pin.sym} -60 -90 0 0 {name=l02 sig_type=std_logic lab=sw0a}
 C {sg13g2_pr/cap_cmim.sym} 60 -120 0 0 {name=C0b model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 60 -150 0 0 {name=l03 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 60 -90 0 0 {name=l04 sig_type=std_logic lab=sw0b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M0 l=0.13u w=2u ng=1 m=32 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l05 sig_type=std_logic lab=sw0a}
 C {lab_pin.sym} -20 0 0 0 {name=l06 sig_type=std_logic lab=gate0}
 C {lab_pin.sym} 20 30 0 1 {name=l07 sig_type=std_logic lab=sw0b}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 180 -90 0 0 {name=l12 sig_type=std_logic lab=sw1a}
 C {sg13g2_pr/cap_cmim.sym} 300 -120 0 0 {name=C1b model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -150 0 0 {name=l13 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 300 -90 0 0 {name=l14 sig_type=std_logic lab=sw1b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=M1 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 240 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=32 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l15 sig_type=std_logic lab=sw1a}
 C {lab_pin.sym} 220 0 0 0 {name=l16 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 260 30 0 1 {name=l17 sig_type=std_logic lab=sw1b}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 420 -90 0 0 {name=l22 sig_type=std_logic lab=sw2a}
 C {sg13g2_pr/cap_cmim.sym} 540 -120 0 0 {name=C2b model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 -150 0 0 {name=l23 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 540 -90 0 0 {name=l24 sig_type=std_logic lab=sw2b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=M2 l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=32 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l25 sig_type=std_logic lab=sw2a}
 C {lab_pin.sym} 460 0 0 0 {name=l26 sig_type=std_logic lab=gate1}
 C {lab_pin.sym} 500 30 0 1 {name=l27 sig_type=std_logic lab=sw2b}

@@ -7,12 +7,12 @@ E {}
 T {cross-coupled pair at minimum length: 200 um a side gives G_active/G_tank
 of 2.7 at typical and 2.4 at slow_hot in code 3 (loopgain bench)} -140 -240 0 0 0.2 0.2 {}
 T {tail: 48 mirror units of 4u/1u from vbt (2.4 mA), long for low 1/f noise, vdsat near 0.25 V} 60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -100 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=100 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} -120 0 0 0 {name=l2 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} -80 30 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -80 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=M2 l=0.13u w=200u ng=100 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 0 0 1 {name=M2 l=0.13u w=2u ng=1 m=100 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 0 {name=l5 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 120 0 0 1 {name=l6 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} 80 30 0 0 {name=l7 sig_type=std_logic lab=tail}

@@ -9,12 +9,12 @@ T {inversion-mode varactor, gate on the tank, source and drain on vtune:
 0.5 um length keeps Q above 40 with 2 um fingers} -160 -220 0 0 0.2 0.2 {}
 T {vtune decoupling, eight 43 um squares of about 2.8 pF: the channel charge pumps vtune at twice
 the oscillation frequency, and behind the loop filter's 10 kohm this holds the ripple under 10 mV} 140 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 0 0 0 {name=M1 l=0.5u w=170u ng=85 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -100 0 0 0 {name=M1 l=0.35u w=2u ng=1 m=96 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -120 0 0 0 {name=l2 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} -80 30 0 1 {name=l3 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -80 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 0 0 1 {name=M2 l=0.5u w=170u ng=85 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 0 0 1 {name=M2 l=0.35u w=2u ng=1 m=96 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 80 -30 0 0 {name=l5 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 120 0 0 1 {name=l6 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} 80 30 0 0 {name=l7 sig_type=std_logic lab=vtune}

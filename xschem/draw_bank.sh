@@ -7,7 +7,7 @@ C {lab_pin.sym} $((x-60)) -90 0 0 {name=l${k}2 sig_type=std_logic lab=sw${k}a}
 C {sg13g2_pr/cap_cmim.sym} $((x+60)) -120 0 0 {name=C${k}b model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} $((x+60)) -150 0 0 {name=l${k}3 sig_type=std_logic lab=tankn}
 C {lab_pin.sym} $((x+60)) -90 0 0 {name=l${k}4 sig_type=std_logic lab=sw${k}b}
-C {sg13g2_pr/sg13_lv_nmos.sym} $x 0 0 0 {name=M${k} l=0.13u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} $x 0 0 0 {name=M${k} l=0.13u w=2u ng=1 m=32 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} $((x+20)) -30 0 1 {name=l${k}5 sig_type=std_logic lab=sw${k}a}
 C {lab_pin.sym} $((x-20)) 0 0 0 {name=l${k}6 sig_type=std_logic lab=$g}
 C {lab_pin.sym} $((x+20)) 30 0 1 {name=l${k}7 sig_type=std_logic lab=sw${k}b}
