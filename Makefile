@@ -45,7 +45,7 @@ build/extracted/altank_core_merged.spice: build/layout/altank_core.gds build/cor
 	python3 scripts/merge_fingers.py build/extracted/altank_core.spice $@
 
 # the project's own LU.b and wide-metal spacing measurement on the GDS, which
-# fails on any violation; signoff will not take it as a bench (signoff/pending)
+# fails on any violation; signoff runs it too, as the rules bench
 rules: layout
 	python3 layout/rules.py build/layout/altank_core.gds > build/layout/rules.txt
 	@cat build/layout/rules.txt
@@ -92,7 +92,7 @@ pending:
 	@cat signoff/pending
 
 # the pending list is printed whatever the sign-off run says
-check: test netlists model extracted rules
+check: test netlists model extracted
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

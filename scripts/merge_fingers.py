@@ -9,7 +9,8 @@ instance with m set to their count, which the kit's model multiplies exactly.
 Merging into one instance with ng instead drops about 0.8 fF of fixed gate
 capacitance a finger in the PSP model (67 fF on one varactor half), so it is
 not done. Every other line, the wiring capacitance included, is copied
-unchanged.
+unchanged. Parameters such as rfmode, which signoff's extraction copies from
+the schematic, are part of the match and stay on the merged instance.
 """
 import sys
 
@@ -39,14 +40,20 @@ def parse_device(line, number):
 def merge(lines):
     groups = {}
     output = []
+    scope = 0
     for number, line in enumerate(lines, start=1):
         if line.startswith("+"):
             raise ValueError(f"line {number}: continuation lines are not handled")
+
+        # fingers merge only within one subcircuit
+        if line.lower().startswith((".subckt", ".ends")):
+            scope += 1
         device = line.startswith(("X", "x")) and parse_device(line, number)
         if not device:
             output.append(line)
             continue
         name, key, multiplier = device
+        key = (scope, *key)
         if key not in groups:
             groups[key] = [name, 0]
             output.append(key)
@@ -57,7 +64,7 @@ def merge(lines):
         if isinstance(item, str):
             text.append(item)
             continue
-        drain, gate, source, bulk, model, params = item
+        _, drain, gate, source, bulk, model, params = item
         name, count = groups[item]
         fields = [name, drain, gate, source, bulk, model]
         fields += [f"{key}={value}" for key, value in params] + [f"m={count}"]

@@ -55,6 +55,22 @@ def test_capacitance_copied_unchanged(tmp_path):
         assert line in lines
 
 
+def test_groups_restart_at_each_subcircuit(tmp_path):
+    path = tmp_path / "merged.spice"
+    merge_fingers.main(str(CASE.with_name("fingers_two_cells.spice")), str(path))
+    cells, cell = {}, None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if line.startswith(".subckt"):
+            cell = fields[1]
+            cells[cell] = []
+        elif fields and fields[0].startswith("X"):
+            params = dict(field.split("=") for field in fields if "=" in field)
+            cells[cell].append((fields[0], params.get("rfmode"), params["m"]))
+    assert cells["first"] == [("X0", None, "2")]
+    assert cells["second"] == [("X0", None, "3"), ("X3", "1", "2")]
+
+
 @pytest.mark.parametrize("content", [
     "",
     "X0 a g b vss sg13_lv_nmos w=2u l=0.13u\n",
