@@ -32,18 +32,25 @@ def merged(tmp_path):
 def test_fingers_merge_across_swapped_source_and_drain(merged):
     main = merged["X0"]
     assert main["nets"] == ("a", "g", "b", "vss")
-    assert main["m"] == "3"
+    assert main["m"] == "5"
     assert (main["w"], main["l"]) == ("2u", "0.13u")
-    # the swapped finger's areas follow its nets, so it joins the other two
-    assert (main["ad"], main["as"], main["pd"], main["ps"]) == ("0.38p", "0.40p", "2.38u", "2.40u")
 
 
-def test_other_gate_length_areas_and_dummy_stay_apart(merged):
-    assert sorted(merged) == ["X0", "X3", "X4", "X5", "X7"]
+def test_junction_totals_kept(merged):
+    # five fingers: drain areas 0.38, 0.38, 0.38 and 0.5 pm2 twice once the
+    # swapped ones follow their nets, so the mean is 2.14 / 5
+    main = merged["X0"]
+    assert float(main["ad"]) == pytest.approx(0.428e-12, rel=1e-6)
+    assert float(main["as"]) == pytest.approx(0.40e-12, rel=1e-6)
+    assert float(main["pd"]) == pytest.approx(2.38e-6, rel=1e-6)
+    assert float(main["ps"]) == pytest.approx(2.40e-6, rel=1e-6)
+
+
+def test_other_gate_length_and_dummy_stay_apart(merged):
+    assert sorted(merged) == ["X0", "X3", "X4", "X5"]
     assert merged["X3"]["nets"] == ("a", "h", "b", "vss") and merged["X3"]["m"] == "1"
     assert merged["X4"]["l"] == "1u" and merged["X4"]["m"] == "1"
     assert merged["X5"]["nets"] == ("vss",) * 4 and merged["X5"]["w"] == "1u"
-    assert merged["X7"]["ad"] == "0.5p" and merged["X7"]["m"] == "2"
 
 
 def test_capacitance_copied_unchanged(tmp_path):
@@ -77,6 +84,7 @@ def test_groups_restart_at_each_subcircuit(tmp_path):
     ".subckt cell a b\nX0 a g b vss sg13_lv_nmos l=0.13u\n.ends\n",
     ".subckt cell a b\nX0 a g b vss sg13_lv_nmos w=2u l=0.13u\n+ ad=1p\n.ends\n",
     ".subckt cell a b\nX0 a g b vss sg13_lv_nmos w=2u l=0.13u m=0\n.ends\n",
+    ".subckt cell a b\nX0 a g b vss sg13_lv_nmos w=2u l=0.13u ad=0.4x\n.ends\n",
     ".subckt cell a b\nCw0 a b 1f\n.ends\n",
 ])
 def test_garbled_netlist_fails(tmp_path, content):
