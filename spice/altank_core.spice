@@ -10,4 +10,15 @@ xbank tankp tankn b1 b0 vdd vss altank_bank
 xfixp tankp tankn cap_cmim w=11.2e-6 l=11.2e-6
 xfixn tankn tankp cap_cmim w=11.2e-6 l=11.2e-6
 
+* supply decoupling at the centre tap, about 22 pF, which resonates with the
+* package's 1 nH near 1.1 GHz, well below f0
+xsupply1 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply2 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply3 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply4 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply5 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply6 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply7 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply8 vdd vss cap_cmim w=43e-6 l=43e-6
+
 .ends altank_core
