@@ -9,7 +9,7 @@ set fixcap(side) 11.2
 set switch(w) 64;  set switch(l) 0.13; set switch(ng) 32
 set bias(w) 0.5;   set bias(l) 38
 set inv(pw) 2;     set inv(nw) 1;     set inv(l) 0.13
-set supply(n) 8;   set supply(side) 43; set supply(strap) 14
+set supply(n) 8;   set supply(row) 4;   set supply(side) 43; set supply(strap) 14
 
 # floorplan
 set rail(w) 4.0
@@ -117,10 +117,11 @@ set sw [expr {double($switch(w)) / $switch(ng)}]
 
 # vertical plan, bottom up
 set supplycell [expr {$supply(side) + 1.2}]
+set supplypitch [expr {$supplycell + 2.0}]
+set supplyrows [expr {$supply(n) / $supply(row)}]
 set y(supply) 2.5
-set y(supply2) [expr {$y(supply) + $supplycell + 2.0}]
 set capcell [expr {$decap(side) + 1.2}]
-set y(decap) [expr {$y(supply2) + $supplycell + 2.0}]
+set y(decap) [expr {$y(supply) + $supplyrows * $supplypitch}]
 set y(decap2) [expr {$y(decap) + $capcell + 2.0}]
 set y(vtune) [expr {$y(decap2) + $capcell + 2.0}]
 set y(var) [expr {$y(vtune) + $bus(h) + 0.55}]
@@ -250,33 +251,35 @@ for {set i 0} {$i < $decap(n)} {incr i} {
     }
 }
 
-# supply decoupling from vdd to vss under the vtune decoupling, in two rows:
+# supply decoupling from vdd to vss under the vtune decoupling, in rows:
 # bottom plates on Metal5 down to the vss strip and up to the vtune row's
 # plates, top plates joined on TopMetal1
-set supplypitch [expr {$supplycell + 2.0}]
-set supplyrow [expr {$supply(n) / 2}]
-set supplyx [expr {-($supplyrow * $supplypitch - 2.0) / 2.0}]
+set supplyx [expr {-($supply(row) * $supplypitch - 2.0) / 2.0}]
 for {set i 0} {$i < $supply(n)} {incr i} {
-    set column [expr {$i % $supplyrow}]
+    set column [expr {$i % $supply(row)}]
+    set level [expr {$i / $supply(row)}]
     set x [expr {$supplyx + $column * $supplypitch}]
-    set yd [expr {$i < $supplyrow ? $y(supply) : $y(supply2)}]
+    set yd [expr {$y(supply) + $level * $supplypitch}]
     set cx [expr {$x + $supplycell / 2.0}]
     set ym [expr {$yd + $supplycell / 2.0}]
     gen cap_cmim [list w $supply(side) l $supply(side) wmax $supply(side) lmax $supply(side) doports 0] $x $yd
-    if {$column < $supplyrow - 1} {
+    if {$column < $supply(row) - 1} {
         rect m6 [expr {$cx + 10.0}] [expr {$ym - 5.0}] [expr {$cx + $supplypitch - 10.0}] [expr {$ym + 5.0}]
     }
-    if {$i < $supplyrow} {
-        rect m6 [expr {$cx - 10.0}] [expr {$yd + $supplycell - 2.0}] [expr {$cx + 10.0}] [expr {$y(supply2) + 2.0}]
+    if {$level < $supplyrows - 1} {
+        set ynext [expr {$yd + $supplypitch}]
+        rect m6 [expr {$cx - 10.0}] [expr {$yd + $supplycell - 2.0}] [expr {$cx + 10.0}] [expr {$ynext + 2.0}]
         foreach dx {-16.0 12.0} {
-            rect m5 [expr {$cx + $dx}] [expr {$yd + $supplycell - 0.5}] [expr {$cx + $dx + 4.0}] [expr {$y(supply2) + 0.5}]
+            rect m5 [expr {$cx + $dx}] [expr {$yd + $supplycell - 0.5}] [expr {$cx + $dx + 4.0}] [expr {$ynext + 0.5}]
         }
+    }
+    if {$level == 0} {
         rect m5 [expr {$cx - 4.0}] 0.1 [expr {$cx + 4.0}] [expr {$yd + 1.0}]
         stack [expr {$cx - 4.0}] 0.1 [expr {$cx + 4.0}] 1.1 1 5
     }
 }
 set platesend [expr {max(-$supplyx, -$capx)}]
-rect m5 [expr {-$platesend}] [expr {$y(supply2) + $supplycell - 0.5}] $platesend [expr {$y(decap) + 0.5}]
+rect m5 [expr {-$platesend}] [expr {$y(decap) - 2.5}] $platesend [expr {$y(decap) + 0.5}]
 
 # vdd strap on TopMetal2 down the axis, from the vdd line in the top band to
 # the two middle plates of each row; the band's TopMetal1 bridges leave room
@@ -286,7 +289,8 @@ set b [expr {$y(bank) + 3 * $band(h)}]
 stack [expr {-$strap}] [expr {$b + 8.4}] $strap [expr {$b + 10.3}] 3 7
 rect m3 2.0 [expr {$b + 10.0}] 7.0 [expr {$b + 12.2}]
 rect m7 [expr {-$strap}] [expr {$y(supply) + 6.0}] $strap [expr {$b + 10.3}]
-foreach yd [list $y(supply) $y(supply2)] {
+for {set level 0} {$level < $supplyrows} {incr level} {
+    set yd [expr {$y(supply) + $level * $supplypitch}]
     foreach side {-1 1} {
         set x1 [expr {$side * 2.5}]
         set x2 [expr {$side * ($strap - 0.5)}]

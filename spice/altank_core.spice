@@ -11,7 +11,7 @@ xfixp tankp tankn cap_cmim w=11.2e-6 l=11.2e-6
 xfixn tankn tankp cap_cmim w=11.2e-6 l=11.2e-6
 
 * supply decoupling at the centre tap, about 22 pF, which resonates with the
-* package's 1 nH near 1.1 GHz, well below f0
+* package's 1 nH near 1 GHz, well below f0
 xsupply1 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply2 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply3 vdd vss cap_cmim w=43e-6 l=43e-6
