@@ -74,3 +74,15 @@ def chosen_code(ranges, target=2.4418e9):
     if margins[code] < 0:
         raise ValueError(f"no code holds {target:g} Hz")
     return code
+
+
+def pushing_mhz_per_v(low, high):
+    """Frequency pushing in MHz/V from two (supply in V, frequency in Hz) points."""
+    (v_low, f_low), (v_high, f_high) = low, high
+    if not all(math.isfinite(x) for x in (v_low, f_low, v_high, f_high)):
+        raise ValueError("non-finite supply or frequency")
+    if not v_high > v_low:
+        raise ValueError(f"supplies {v_low} and {v_high} are not in rising order")
+    if f_low <= 0 or f_high <= 0:
+        raise ValueError("frequencies must be positive")
+    return (f_high - f_low) / (v_high - v_low) / 1e6

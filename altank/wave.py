@@ -171,3 +171,14 @@ def peak_ripple(t, v, start, stop):
         raise ValueError(f"fewer than {MIN_ROWS} samples in {start} to {stop}")
     window = v[inside]
     return float(np.max(np.abs(window - np.mean(window))))
+
+
+def peak_deviation(t, v, reference, t_from):
+    """Largest deviation of v from reference, from t_from to the end."""
+    t, v = _check_trace(t, v)
+    if not np.isfinite(reference):
+        raise ValueError("non-finite reference")
+    after = t >= t_from
+    if np.count_nonzero(after) < MIN_ROWS or t[0] >= t_from:
+        raise ValueError(f"{t_from} is not inside the trace with {MIN_ROWS} samples after it")
+    return float(np.max(np.abs(v[after] - reference)))

@@ -3,6 +3,7 @@ Altank loop gain: AC conductances of the pair and of everything else on the tank
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/package.spice
 .include $ROOT/build/xschem/altank_pair.spice
 
 * code 3 has the most capacitance and the lowest tank resistance; the
@@ -17,9 +18,10 @@ rtune tune_src vtune 10k
 
 * the whole tank, built as in altank so that its nets can be driven
 xref en iref vdd 0 altank_reference
-xblocks tankp tankn vdd 0 en iref vtune b1 b0 outp outn altank_blocks
-xspiralp tankp vdd 0 altank_spiral
-xspiraln tankn vdd 0 altank_spiral
+xpackage vdd vdd_pin altank_package
+xblocks tankp tankn vdd_pin 0 en iref vtune b1 b0 outp outn altank_blocks
+xspiralp tankp vdd_pin 0 altank_spiral
+xspiraln tankn vdd_pin 0 altank_spiral
 xload outp outn vdd 0 altank_divider_load
 itank tankn tankp dc 0 ac 1
 

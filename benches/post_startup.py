@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from altank import envelope, final_swing, read_wrdata, t90
+from altank import envelope, final_swing, peak_deviation, peak_ripple, read_wrdata, t90
 
 T_ENABLE = 1.05e-9
 FINAL_WINDOW = 50e-9
@@ -25,7 +25,7 @@ def settle_time(t, x, t_from, tolerance):
 
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 name = sys.argv[1] if len(sys.argv) > 1 else "startup"
-data = read_wrdata(os.path.join(run_dir, f"{name}.dat"), ["vdiff", "v(xdut.xblocks.vbt)", "idd"])
+data = read_wrdata(os.path.join(run_dir, f"{name}.dat"), ["vdiff", "v(xdut.xblocks.vbt)", "idd", "v(vdd)", "v(vdd_pin)"])
 t, v = data["time"], data["vdiff"]
 
 t_env, env = envelope(t, v)
@@ -40,3 +40,11 @@ if growing.size == 0:
 seed = env[(t_env > T_ENABLE) & (t_env < t_env[growing[0]])]
 print(f"min_seed_uv = {(np.min(seed) if seed.size else env[growing[0]]) * 1e6:.4g}")
 print(f"vbt_settle_ns = {settle_time(t, data['v(xdut.xblocks.vbt)'], T_ENABLE, 0.01) * 1e9:.2f}")
+
+# vdd pin behind the package: ripple once settled, and the largest excursion
+# from the board supply after enable. The transient's start kicks the pin,
+# which then rings for a few ns, so nothing before enable is the reference.
+pin = data["v(vdd_pin)"]
+board = float(np.mean(data["v(vdd)"]))
+print(f"vdd_ripple_mv = {peak_ripple(t, pin, t[-1] - FINAL_WINDOW, t[-1]) * 1e3:.3f}")
+print(f"vdd_deviation_mv = {peak_deviation(t, pin, board, T_ENABLE) * 1e3:.3f}")

@@ -3,6 +3,7 @@ Altank start-up bench: enable from power-down in code 3 at vtune 0.2 V
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/package.spice
 
 vdd vdd 0 {vdd}
 * enable edge of 100 ps at 1 ns through a driver resistance
@@ -16,12 +17,13 @@ vtune tune_src 0 0.2
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
-xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xpackage vdd vdd_pin altank_package
+xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
 .ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
 .options method=gear reltol=1e-4
-.save v(xdut.tankp) v(xdut.tankn) v(xdut.xblocks.vbt) i(vdd)
+.save v(xdut.tankp) v(xdut.tankn) v(xdut.xblocks.vbt) i(vdd) v(vdd) v(vdd_pin)
 
 .control
 set wr_singlescale
@@ -29,6 +31,6 @@ set wr_vecnames
 tran 5p 400n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let idd = -i(vdd)
-wrdata startup.dat vdiff v(xdut.xblocks.vbt) idd
+wrdata startup.dat vdiff v(xdut.xblocks.vbt) idd v(vdd) v(vdd_pin)
 .endc
 .end

@@ -3,6 +3,7 @@ Altank device stress: peak terminal voltages of the varactor, pair and an off ba
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/package.spice
 
 * codes 0 and 3, each at vtune 0.2 and 1.0 V, and the post script keeps
 * the largest peak of each figure, because the worst point moves: at the
@@ -23,7 +24,8 @@ vtune tune_src 0 {tune}
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
-xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xpackage vdd vdd_pin altank_package
+xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
 .ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}

@@ -3,6 +3,7 @@ Altank supply bench: running and power-down current of the circuit and its refer
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/package.spice
 
 .param enable=1
 
@@ -19,7 +20,8 @@ vtune tune_src 0 0.2
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
-xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xpackage vdd vdd_pin altank_package
+xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd_div 0 altank_divider_load
 
 .ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}

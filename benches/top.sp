@@ -3,6 +3,7 @@ Altank whole-circuit bench: enable from power-down, buffer into the divider inpu
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/package.spice
 
 * the two ends of the tuning plan are the worst cases by construction:
 * code 3 at 0.2 V has the lowest tank resistance, code 0 at 1.0 V the
@@ -20,7 +21,8 @@ vtune tune_src 0 {tune}
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
-xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xpackage vdd vdd_pin altank_package
+xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
 .ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}

@@ -3,6 +3,7 @@ Altank tune bench: one transient for each code at each end of the tuning range
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
+.include $ROOT/benches/package.spice
 
 .param code=0 level=0.2
 
@@ -21,7 +22,8 @@ vtune tune_src 0 {level}
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
-xdut vdd 0 en iref vtune b1 b0 outp outn altank
+xpackage vdd vdd_pin altank_package
+xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
 .ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from altank import band_margin_mhz, chosen_code, overlap_pct, range_pct
+from altank import band_margin_mhz, chosen_code, overlap_pct, pushing_mhz_per_v, range_pct
 
 MHZ = 1e6
 
@@ -126,3 +126,25 @@ def test_chosen_code_other_target():
 def test_chosen_code_none_holds_target():
     with pytest.raises(ValueError, match="no code"):
         chosen_code(mhz((2450, 2600), (2300, 2440)))
+
+
+# frequency pushing
+
+def test_pushing_known_answer():
+    assert pushing_mhz_per_v((1.15, 2.4400e9), (1.25, 2.4312e9)) == pytest.approx(-88.0, abs=1e-6)
+    assert pushing_mhz_per_v((1.15, 2.4312e9), (1.25, 2.4400e9)) == pytest.approx(88.0, abs=1e-6)
+
+
+def test_pushing_uses_the_step():
+    assert pushing_mhz_per_v((1.175, 2.44e9), (1.225, 2.445e9)) == pytest.approx(100.0, abs=1e-6)
+
+
+def test_pushing_rejects_bad_input():
+    with pytest.raises(ValueError):
+        pushing_mhz_per_v((1.25, 2.44e9), (1.15, 2.43e9))
+    with pytest.raises(ValueError):
+        pushing_mhz_per_v((1.2, 2.44e9), (1.2, 2.43e9))
+    with pytest.raises(ValueError):
+        pushing_mhz_per_v((1.15, float("nan")), (1.25, 2.43e9))
+    with pytest.raises(ValueError):
+        pushing_mhz_per_v((1.15, 0.0), (1.25, 2.43e9))

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from altank import envelope, final_swing, frequency, peak_ripple, read_wrdata, t90
+from altank import (envelope, final_swing, frequency, peak_deviation, peak_ripple,
+                    read_wrdata, t90)
 
 CASES = Path(__file__).parent / "cases"
 SINE = CASES / "sine_wrdata.dat"
@@ -267,3 +268,45 @@ def test_peak_ripple_empty_window():
     t = np.linspace(0, 100e-9, 101)
     with pytest.raises(ValueError):
         peak_ripple(t, np.zeros_like(t), 200e-9, 300e-9)
+
+
+# deviation of the vdd pin after enable
+
+def test_peak_deviation_known_dip():
+    t = np.linspace(0, 100e-9, 20001)
+    v = np.full_like(t, 1.2)
+    v[t >= 1e-9] -= 0.0007
+    v += np.where((t > 5e-9) & (t < 6e-9), -0.004, 0.0)
+    assert peak_deviation(t, v, 1.2, 1e-9) == pytest.approx(0.0047, rel=1e-6)
+
+
+def test_peak_deviation_sign_and_window():
+    t = np.linspace(0, 100e-9, 20001)
+    rise = 1.2 + np.where(t > 50e-9, 0.003, 0.0)
+    dip = 1.2 - np.where(t > 50e-9, 0.005, 0.0)
+    assert peak_deviation(t, rise, 1.2, 1e-9) == pytest.approx(0.003, rel=1e-6)
+    assert peak_deviation(t, dip, 1.2, 1e-9) == pytest.approx(0.005, rel=1e-6)
+    # a kick before t_from is left out
+    kick = np.where(t < 0.5e-9, 1.26, 1.2)
+    assert peak_deviation(t, kick, 1.2, 1e-9) == pytest.approx(0.0, abs=1e-12)
+    assert peak_deviation(t, kick, 1.2, 0.1e-9) == pytest.approx(0.06, rel=1e-6)
+
+
+def test_peak_deviation_window_outside_trace():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(ValueError):
+        peak_deviation(t, np.zeros_like(t), 0.0, 99.5e-9)
+    with pytest.raises(ValueError):
+        peak_deviation(t[10:], np.zeros_like(t[10:]), 0.0, 1e-9)
+
+
+def test_peak_deviation_garbled_input():
+    t = np.linspace(0, 100e-9, 101)
+    v = np.zeros_like(t)
+    v[40] = np.nan
+    with pytest.raises(ValueError):
+        peak_deviation(t, v, 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        peak_deviation(t[::-1], np.zeros_like(t), 0.0, 10e-9)
+    with pytest.raises(ValueError):
+        peak_deviation(t, np.zeros_like(t), float("nan"), 10e-9)
