@@ -8,7 +8,7 @@ CORE_PARTS := build/xschem/altank_pair.spice build/xschem/altank_varactor.spice 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists model layout extracted rules png plots top crossings flow check test signoff pending clean
+.PHONY: all netlists model layout extracted rules png plots top crossings pushing flow check test signoff pending clean
 
 all: netlists model layout extracted top flow
 
@@ -75,6 +75,10 @@ CROSSINGS := ff_wcs_cold_lv,ff_bcs_hot_lv,ss_bcs_hot_lv,ss_bcs_cold_hv,ss_wcs_co
 crossings: netlists extracted
 	signoff sim benches/crossings.toml tune bank_q loopgain bias buffer stress \
 	  --corner $(CROSSINGS) --samples 0 --out build/signoff/crossings
+
+# frequency pushing at tt for the datasheet, outside CI
+pushing: netlists extracted
+	signoff sim benches/pushing.toml pushing --corner tt --samples 0 --out build/signoff/pushing
 
 # the band-select counter through the kit's stock flow; the bandsel_flow
 # bench runs the same script again under signoff
