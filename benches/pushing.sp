@@ -24,7 +24,7 @@ xpackage vdd vdd_pin altank_package
 xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
-.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+.ic v(xdut.tankp)={vdd+step+0.5u} v(xdut.tankn)={vdd+step-0.5u}
 .options method=gear reltol=1e-4
 .save v(xdut.tankp) v(xdut.tankn) v(vdd)
 
