@@ -26,7 +26,7 @@ every bench simulates its extraction.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd |
+| vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd; about 22 pF of cap_cmim from vdd to vss inside the core decouples it |
 | en | in | CMOS | 1 runs, 0 powers down |
 | iref | in | 50 uA into the pin | from the radio's bias block, which turns it off with en |
 | vtune | in | 0.2 to 1.0 V | varactor control, from the loop filter; about 22 pF to vss inside the core holds the varactor's ripple under 10 mV and adds a pole to the loop filter |
@@ -124,13 +124,16 @@ at slow_cold (code 0, vtune 1.0 V).
 
 ![altank_core layout](doc/altank_core.png)
 
-The core is one Magic cell, `altank_core`, 185 by 191 um, drawn by
+The core is one Magic cell, `altank_core`, 185 by 283 um, drawn by
 `layout/altank_core.tcl` with the kit's device generators and wired by hand.
 It is mirror-symmetric about its vertical axis, with the tankp side on the
-left. The eight 43 um cap_cmim squares of the vtune decoupling fill the bottom,
-in two rows of four, directly under the varactor, whose two halves sit side by
-side above them with their gates on the tank buses and both diffusions on the
-vtune bus. The tail and its foot switch follow, each split into two halves,
+left. The supply decoupling fills the bottom, eight 43 um cap_cmim squares
+from vdd to vss (about 22 pF) in two rows of four. Their bottom plates join
+the vss strip along the bottom edge on Metal5, and their top plates are fed
+from the vdd line at the top by a 14 um TopMetal2 strap on the axis. The
+eight squares of the vtune decoupling follow in two more rows, directly under
+the varactor, whose two halves sit side by side above them with their gates
+on the tank buses and both diffusions on the vtune bus. The tail and its foot switch follow, each split into two halves,
 and above them the cross-coupled pair runs as one row of twenty 10-finger
 units in ABBA order with a shorted dummy at each end, so that the pair is
 common-centroid. The three bank units are stacked above the pair, each with

@@ -33,7 +33,7 @@ the core's tankp and tankn pins.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd |
+| vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd; about 22 pF of cap_cmim from vdd to vss inside the core decouples it |
 | en | in | CMOS | 1 runs, 0 powers down |
 | iref | in | 50 uA into the pin | from the radio's bias block, which turns it off with en; pulled to vss inside in power-down |
 | vtune | in | 0.2 to 1.0 V | varactor control from the loop filter; about 22 pF to vss inside the core |
@@ -154,6 +154,27 @@ the extracted core (the `startup` bench in the CI run of commit 01590c7, drawn
 by `scripts/plots.py`). The fast-charge path brings the tail to within 3% of its
 final current in about 55 ns at the worst corner.
 
+## Supply
+
+The spiral's centre tap is the vdd pin, and the core holds about 22 pF of
+cap_cmim from vdd to vss (eight 43 um plates). Every whole-circuit bench feeds
+the pin from its supply through a package of 1 nH in series with 0.2 ohm
+(`benches/package.spice`), with the reference, the code drivers and the
+divider load left on the bench supply. The package and the decoupling
+resonate at 0.99 GHz at tt (`supply_z` bench, row supply_resonance), where
+the pin's impedance peaks at 108 ohm, against 2.8 ohm at 2.4418 GHz and
+1.7 ohm at twice that frequency.
+
+| Figure (code 3, vtune 0.2 V, start-up bench at tt) | Value | Unit |
+|---|---|---|
+| Peak ripple at the vdd pin, settled (row supply_ripple, limit 5) | 1.97 | mV |
+| Largest deviation of the vdd pin from the supply after enable | 3.27 | mV |
+| Peak ripple at the vdd pin with no decoupling in the core | 7.2 | mV |
+
+The last line comes from the same bench on the extraction before the
+decoupling was drawn. The ripple is at 2 f0, and the deviation after enable
+is the dip while the tail's fast charge draws current through the package.
+
 ## Phase noise
 
 The phase noise is an estimate, not a simulated phase noise, because ngspice
@@ -209,7 +230,7 @@ the loss from transients of the core driven across the tank at its swing.
 
 ![altank_core layout](altank_core.png)
 
-The core is one Magic cell, 185 by 191 um, drawn by `layout/altank_core.tcl`
+The core is one Magic cell, 185 by 283 um, drawn by `layout/altank_core.tcl`
 with the kit's device generators. It is mirror-symmetric about its vertical
 axis, and the tank rails run on TopMetal2 to tankp and tankn at the top edge.
 
