@@ -23,15 +23,23 @@ def settle_time(t, x, t_from, tolerance):
     return t[outside[-1] + 1] - t_from
 
 
+def read(name):
+    return read_wrdata(os.path.join(run_dir, f"{name}.dat"),
+                       ["vdiff", "v(xdut.xblocks.vbt)", "idd", "v(vdd)", "v(vdd_pin)"])
+
+
+# the start-up run, and a second run for the swing and the supply ripple
+# where the bench has one
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 name = sys.argv[1] if len(sys.argv) > 1 else "startup"
-data = read_wrdata(os.path.join(run_dir, f"{name}.dat"), ["vdiff", "v(xdut.xblocks.vbt)", "idd", "v(vdd)", "v(vdd_pin)"])
+data = read(name)
+swing_data = read(sys.argv[2]) if len(sys.argv) > 2 else data
 t, v = data["time"], data["vdiff"]
 
 t_env, env = envelope(t, v)
 final = final_swing(t_env, env, FINAL_WINDOW)
-print(f"swing_mv = {final * 1e3:.1f}")
 print(f"t90_ns = {t90(t_env, env, T_ENABLE, final) * 1e9:.2f}")
+print(f"swing_mv = {final_swing(*envelope(swing_data['time'], swing_data['vdiff']), FINAL_WINDOW) * 1e3:.1f}")
 
 # the seed decays until the pair's gain passes the tank loss
 growing = np.nonzero((t_env > T_ENABLE) & (env > 0.1 * final))[0]
@@ -44,7 +52,9 @@ print(f"vbt_settle_ns = {settle_time(t, data['v(xdut.xblocks.vbt)'], T_ENABLE, 0
 # vdd pin behind the package: ripple once settled, and the largest excursion
 # from the board supply after enable. The transient's start kicks the pin,
 # which then rings for a few ns, so nothing before enable is the reference.
-pin = data["v(vdd_pin)"]
-board = float(np.mean(data["v(vdd)"]))
-print(f"vdd_ripple_mv = {peak_ripple(t, pin, t[-1] - FINAL_WINDOW, t[-1]) * 1e3:.3f}")
-print(f"vdd_deviation_mv = {peak_deviation(t, pin, board, T_ENABLE) * 1e3:.3f}")
+ripple = peak_ripple(swing_data["time"], swing_data["v(vdd_pin)"],
+                     swing_data["time"][-1] - FINAL_WINDOW, swing_data["time"][-1])
+deviation = max(peak_deviation(run["time"], run["v(vdd_pin)"], float(np.mean(run["v(vdd)"])), T_ENABLE)
+                for run in (data, swing_data))
+print(f"vdd_ripple_mv = {ripple * 1e3:.3f}")
+print(f"vdd_deviation_mv = {deviation * 1e3:.3f}")

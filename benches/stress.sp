@@ -44,13 +44,13 @@ set switch_gate = xdut.xblocks.xcore.xbank_gate0
 
 save v(xdut.tankp) v(xdut.tankn) v(vtune) v($tail) v($switch_a) v($switch_b) v($switch_gate)
 
-* output only from 140 ns, the window that the post script checks is settled
+* output only from 60 ns, the window that the post script checks is settled
 foreach code 0 3
   foreach tune 0.2 1.0
     alterparam code = $code
     alterparam tune = $tune
     reset
-    tran 5p 200n 140n
+    tran 5p 100n 60n
     let tankp = v(xdut.tankp)
     let tankn = v(xdut.tankn)
     let tune = v(vtune)

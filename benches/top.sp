@@ -5,10 +5,10 @@ Altank whole-circuit bench: enable from power-down, buffer into the divider inpu
 .include $ROOT/benches/divider_load.spice
 .include $ROOT/benches/package.spice
 
-* the two ends of the tuning plan are the worst cases by construction:
-* code 3 at 0.2 V has the lowest tank resistance, code 0 at 1.0 V the
-* highest frequency, where the buffer's output pole takes the most
-.param code=3 tune=0.2
+* code 3 at the varactor's loss peak (vtune 0.45 V below vdd) has the
+* smallest tank swing (start-up bench runs from 0.2 to 0.85 V), code 0 at
+* 1.0 V the highest frequency, where the buffer's output pole takes the most
+.param code=3 tune={vdd-0.45}
 
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
@@ -32,13 +32,13 @@ xload outp outn vdd 0 altank_divider_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 300n
+tran 5p 200n
 let vout = v(outp) - v(outn)
 wrdata top_low.dat vout
 alterparam code = 0
 alterparam tune = 1.0
 reset
-tran 5p 300n
+tran 5p 200n
 let vout = v(outp) - v(outn)
 wrdata top_high.dat vout
 .endc

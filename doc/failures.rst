@@ -231,3 +231,96 @@ the schematic (signoff extract reported tankp and tankn shorted), so the
 model bench could not have run and the fault would have counted as a crash,
 not a catch. F2 is now every bank unit at a quarter of its capacitance in the
 schematic and the layout alike.
+
+Varactor loss hidden by the quasi-static card
+---------------------------------------------
+
+The kit's MOS subcircuits default to rfmode 0, a quasi-static PSP card with
+no gate resistance and no non-quasi-static channel. On it the landed
+varactor half (85 fingers of 2/0.5 um) had a Q of 400 to 1900 at 2.44 GHz,
+so the tank's loss came from the spirals and the pair alone. On the kit's RF
+card (rfmode 1) the same half has its Q minimum of 7.8 where the channel is
+weakly inverted and 24% more capacitance at the top. One instance with
+ng = 85 on the RF card reads Q 1.3, because the card's gate-resistance offset
+is not divided among the fingers, so the RF card is used in the form ng = 1
+with m = N, which Magic's extraction has once its fingers are merged and
+which PSP's mult scales exactly. Every tank device (pair, varactor, bank
+switches) now uses the RF card in its xschem leaf, and signoff's extraction
+copies rfmode to every drawn finger whose gate net is an RF device's gate in
+the schematic.
+
+The half's capacitance and Q at 2.44 GHz, from ``benches/varactor_q.sp``
+(``signoff sim benches/design.toml varactor_q --corner tt``, commit f360ac7):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - 2/0.5 um x 85, rfmode 0
+     - 2/0.5 um x 85, rfmode 1
+     - 2/0.35 um x 96, rfmode 1
+   * - 0.2
+     - 1051 fF, Q 404
+     - 1381 fF, Q 36
+     - 1115 fF, Q 57
+   * - 0.6
+     - 950 fF, Q 448
+     - 1246 fF, Q 20
+     - 999 fF, Q 35
+   * - 0.7
+     - 858 fF, Q 496
+     - 1121 fF, Q 13
+     - 884 fF, Q 23
+   * - 0.8
+     - 605 fF, Q 704
+     - 774 fF, Q 7.8
+     - 568 fF, Q 16
+   * - 0.9
+     - 266 fF, Q 1601
+     - 347 fF, Q 17
+     - 318 fF, Q 51
+   * - 1.0
+     - 224 fF, Q 1900
+     - 299 fF, Q 56
+     - 298 fF, Q 99
+
+Loop gain under 2 with the tank's real loss
+-------------------------------------------
+
+With the tank's devices on the RF card and the spiral's series resistance
+given TopMetal2's temperature coefficient of 3800 ppm/K (the kit's process
+specification, section 2.13, referenced to 27 C), the loop gain of the
+landed core in code 3 fell to 1.93 at slow_hot, lowest at vtune 0.6 V where
+the varactor's loss peaks (``loopgain`` bench over tune levels, extracted
+core, commit 0581521 before its varactor change). The channel's
+non-quasi-static resistance grows with the square of the gate length, so the
+fingers were shortened from 0.5 to 0.35 um and 96 of them a side keep the
+large-signal range. The loss at the peak fell to about a third (0.56 against
+1.61 mS a half at slow_hot), the worst loop gain rose to 2.17 at slow_hot
+and 2.93 at tt, and the lowest point moved back to vtune 0.2 V, where the
+spiral's loss is highest. The tail and the pair kept their sizes, so the
+supply current did not move.
+
+Off bank switches stalled the time step
+---------------------------------------
+
+On the RF card the first tune transients took 20 minutes a code at tt. In
+every code with an off bank unit ngspice took steps of about 0.25 ps, with a
+quarter of them rejected, while code 3, with every switch on, stepped at the
+4 ps limit. The off switch's non-quasi-static charges are far below the
+default chgtol of 1e-14 C, and the truncation-error test held them to it.
+With chgtol at 1e-13 C code 0 ran seven times faster and its frequency moved
+by 0.013% (2.566547 against 2.566874 GHz, tune transient at tt); code 3 did
+not move. Both configurations set it in ``[spice] options``.
+
+Forty nodes for each RF instance
+--------------------------------
+
+Each instance on the RF card adds about 40 internal nodes, and the merged
+extraction held 15 RF instances, because end fingers and the finger that
+Magic gives a whole shared diffusion differ in their junction areas. The
+whole circuit went from 365 to 965 equations. ``scripts/merge_fingers.py``
+now merges fingers that differ only in ad, as, pd and ps and gives the group
+the mean of each, which keeps PSP's junction totals exactly. The RF devices
+are now seven instances, the circuit 609 equations, and a step about 30%
+cheaper.

@@ -9,7 +9,7 @@ set fixcap(side) 11.2
 set switch(w) 64;  set switch(l) 0.13; set switch(ng) 32
 set bias(w) 0.5;   set bias(l) 38
 set inv(pw) 2;     set inv(nw) 1;     set inv(l) 0.13
-set supply(n) 8;   set supply(row) 4;   set supply(side) 43; set supply(strap) 14
+set supply(n) 16;  set supply(row) 4;   set supply(side) 43; set supply(strap) 14
 
 # floorplan
 set rail(w) 4.0

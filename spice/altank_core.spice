@@ -10,8 +10,9 @@ xbank tankp tankn b1 b0 vdd vss altank_bank
 xfixp tankp tankn cap_cmim w=11.2e-6 l=11.2e-6
 xfixn tankn tankp cap_cmim w=11.2e-6 l=11.2e-6
 
-* supply decoupling at the centre tap, about 22 pF, which resonates with the
-* package's 1 nH near 1 GHz, well below f0
+* supply decoupling at the centre tap, about 44 pF, which resonates with the
+* package's 1 nH near 0.75 GHz, well below f0; the varactor's common-mode
+* charge at 2 f0 put 11 mV of ripple on the tap at mid tune with half of it
 xsupply1 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply2 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply3 vdd vss cap_cmim w=43e-6 l=43e-6
@@ -20,5 +21,13 @@ xsupply5 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply6 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply7 vdd vss cap_cmim w=43e-6 l=43e-6
 xsupply8 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply9 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply10 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply11 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply12 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply13 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply14 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply15 vdd vss cap_cmim w=43e-6 l=43e-6
+xsupply16 vdd vss cap_cmim w=43e-6 l=43e-6
 
 .ends altank_core
