@@ -5,6 +5,8 @@ from pathlib import Path
 import numpy as np
 from scipy.constants import Boltzmann, zero_Celsius
 
+from .wave import rising_crossings
+
 SUPPLIES = ("vss", "vdd")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
@@ -165,19 +167,24 @@ def commutated_tail_factor(tail_density, conductance, temp_c):
     return noise_factor(tail_density, conductance, temp_c) / math.pi ** 2
 
 
-def excess_noise_factor(rest_density, conductance, pair_conductance, temp_c):
+def excess_noise_factor(rest_density, conductance, pair_conductance, temp_c, reference=None):
     """Noise factor of what the tank's other devices make beyond thermal noise.
 
     rest_density is the port noise of every device but the pair and tail,
     which is 4kT (G - G_pair) for passive losses. What lies above that
     (channel noise of a varactor near threshold, say) counts as active noise;
-    none is counted below it.
+    none is counted below it. The factor is taken against reference, the
+    loss that Rs is drawn from, where that is not the small-signal G.
     """
     thermal = conductance - pair_conductance
     if not thermal > 0:
         raise ValueError(f"no loss besides the pair's: {conductance:g}, {pair_conductance:g}")
     excess = noise_factor(rest_density, conductance, temp_c) - thermal / conductance
-    return max(excess, 0.0)
+    if reference is None:
+        return max(excess, 0.0)
+    if not (math.isfinite(reference) and reference > 0):
+        raise ValueError(f"reference conductance {reference} is not positive")
+    return max(excess, 0.0) * conductance / reference
 
 
 def settled_swing(t_env, env, start, stop, tolerance=0.01):
@@ -199,6 +206,205 @@ def settled_swing(t_env, env, start, stop, tolerance=0.01):
         raise ValueError(f"swing not settled: halves {np.mean(first):.4g} "
                          f"and {np.mean(second):.4g} V")
     return mean
+
+
+def cycle_window(t, v, start, stop, min_cycles=10):
+    """First and last rising zero crossings of v within [start, stop].
+
+    Averages and fundamentals taken between them span whole cycles. Raises
+    ValueError on fewer than min_cycles cycles.
+    """
+    crossings = rising_crossings(t, v)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if len(crossings) - 1 < min_cycles:
+        raise ValueError(f"{max(len(crossings) - 1, 0)} cycles in {start:g} to {stop:g} s, "
+                         f"at least {min_cycles} needed")
+    return float(crossings[0]), float(crossings[-1]), len(crossings) - 1
+
+
+def _window_integral(t, x, begin, end, weight=None):
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if t.shape != x.shape or t.ndim != 1:
+        raise ValueError("t and x must be 1-D arrays of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(x))):
+        raise ValueError("NaN or infinite sample")
+    if not np.all(np.diff(t) > 0):
+        raise ValueError("time is not strictly increasing")
+    if not t[0] <= begin < end <= t[-1]:
+        raise ValueError(f"window {begin:g} to {end:g} s is not inside the record")
+    inside = (t > begin) & (t < end)
+    times = np.concatenate([[begin], t[inside], [end]])
+    values = np.concatenate([[np.interp(begin, t, x)], x[inside], [np.interp(end, t, x)]])
+    if weight is not None:
+        values = values * weight(times)
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2))
+
+
+def cycle_average(t, x, begin, end):
+    """Time average of x over [begin, end], ends interpolated."""
+    return float(_window_integral(t, x, begin, end) / (end - begin))
+
+
+def fundamental(t, x, begin, end, cycles):
+    """Complex peak amplitude of the fundamental of x over whole cycles.
+
+    [begin, end] holds exactly cycles periods. A cosine of amplitude a gives
+    a, a sine gives -1j a.
+    """
+    omega = 2 * math.pi * cycles / (end - begin)
+    real = _window_integral(t, x, begin, end, lambda times: np.cos(omega * times))
+    imag = _window_integral(t, x, begin, end, lambda times: -np.sin(omega * times))
+    return complex(real, imag) * 2 / (end - begin)
+
+
+def large_signal_conductance(t, v, i, start, stop, min_cycles=10):
+    """Tank loss conductance at the settled swing, from the pair's current.
+
+    v is the differential tank voltage and i the differential current that
+    the pair drives into the tank, half the difference of the currents it
+    draws from the two sides. In steady state the pair's fundamental current
+    is the loss current of the rest of the tank, so G = Re(I1 V1*) / |V1|^2.
+    The window is cut to whole cycles of v.
+    """
+    begin, end, cycles = cycle_window(t, v, start, stop, min_cycles)
+    v1 = fundamental(t, v, begin, end, cycles)
+    i1 = fundamental(t, i, begin, end, cycles)
+    conductance = (i1 * v1.conjugate()).real / abs(v1) ** 2
+    if not conductance > 0:
+        raise ValueError(f"the pair's fundamental current gives {conductance:g} S, "
+                         "not a loss")
+    return conductance
+
+
+def tank_resonance(freqs, y_total, y21, y12):
+    """Resonance and tank conductance from an AC sweep of the tank.
+
+    The resonance is where the susceptance of y_total (the tank with the
+    pair in it) rises through zero, interpolated between sweep points; there
+    must be exactly one. The admittances are interpolated to it and the
+    pair's cross-coupling is taken out as in tank_conductance. Returns
+    (f_r, G_tank).
+    """
+    freqs = np.asarray(freqs, dtype=float)
+    values = [np.asarray(y, dtype=complex) for y in (y_total, y21, y12)]
+    if any(y.shape != freqs.shape for y in values) or freqs.ndim != 1 or len(freqs) < 2:
+        raise ValueError("the sweep's vectors differ in length or are too short")
+    if not (np.all(np.isfinite(freqs)) and all(np.all(np.isfinite(y)) for y in values)):
+        raise ValueError("NaN or infinite value in the sweep")
+    if not np.all(np.diff(freqs) > 0):
+        raise ValueError("frequency is not strictly increasing")
+    susceptance = values[0].imag
+    rising = np.flatnonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))
+    falling = np.flatnonzero((susceptance[:-1] >= 0) & (susceptance[1:] < 0))
+    if len(rising) != 1 or len(falling):
+        raise ValueError(f"{len(rising)} resonances and {len(falling)} antiresonances "
+                         f"in {freqs[0]:g} to {freqs[-1]:g} Hz, one resonance needed")
+    index = rising[0]
+    share = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    at = [y[index] + share * (y[index + 1] - y[index]) for y in values]
+    f_r = freqs[index] + share * (freqs[index + 1] - freqs[index])
+    return float(f_r), tank_conductance(*at)
+
+
+def tank_quality(f_hz, conductance, inductance):
+    """Q = 1 / (w L G) of a tank with parallel loss G."""
+    return 1 / (2 * math.pi * f_hz * inductance * conductance)
+
+
+def tuning_gain(freqs_by_level):
+    """Steepest chord of frequency against vtune, in Hz/V.
+
+    freqs_by_level maps tune levels in V to frequencies in Hz at one code.
+    The magnitude is returned, so the sign of the varactor's slope does not
+    matter.
+    """
+    levels = sorted(freqs_by_level)
+    if len(levels) < 2:
+        raise ValueError("a tuning gain needs at least two tune levels")
+    slopes = [abs(freqs_by_level[high] - freqs_by_level[low]) / (high - low)
+              for low, high in zip(levels[:-1], levels[1:])]
+    if not all(math.isfinite(slope) for slope in slopes):
+        raise ValueError(f"bad frequencies {freqs_by_level}")
+    return max(slopes)
+
+
+def tune_level_at(freqs_by_level, target):
+    """Tune level where the frequency reaches target, interpolated between the
+    two simulated levels that hold it."""
+    levels = sorted(freqs_by_level)
+    for low, high in zip(levels[:-1], levels[1:]):
+        f_low, f_high = freqs_by_level[low], freqs_by_level[high]
+        if min(f_low, f_high) <= target <= max(f_low, f_high) and f_low != f_high:
+            return low + (target - f_low) / (f_high - f_low) * (high - low)
+    raise ValueError(f"no two tune levels hold {target:g} Hz")
+
+
+def vtune_noise_density(gain_hz_per_v, pn_dbc, offset_hz, added_db=1.0):
+    """Noise density on vtune, in V/sqrt(Hz), that adds added_db to pn_dbc.
+
+    Noise of one-sided density Sv on vtune gives L = Kv^2 Sv / (2 df^2).
+    Adding added_db to L asks for (10^(added_db/10) - 1) L of it.
+    """
+    for name, value in (("gain_hz_per_v", gain_hz_per_v), ("offset_hz", offset_hz),
+                        ("added_db", added_db)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, not {value}")
+    if not math.isfinite(pn_dbc):
+        raise ValueError(f"phase noise {pn_dbc} is not finite")
+    allowed = (10 ** (added_db / 10) - 1) * 10 ** (pn_dbc / 10)
+    return math.sqrt(2 * offset_hz ** 2 * allowed / gain_hz_per_v ** 2)
+
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.strip().startswith("+") and lines:
+            lines[-1] += " " + line.strip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def probe_pair(text, cell, names, tank=("tankp", "tankn")):
+    """The netlist with an ammeter between each tank net and the pair.
+
+    Every terminal of the named instances on a tank net moves to the net
+    NET_pair, and vprobe_NET joins the two inside the cell, so i(vprobe_NET)
+    is the current that the pair draws from NET. Other cards and cells are
+    kept, with continuation lines joined.
+    """
+    names = {name.lower() for name in names}
+    tank = [net.lower() for net in tank]
+    lowered = text.lower()
+    for net in tank:
+        for taken in (f"{net}_pair", f"vprobe_{net}"):
+            if taken in lowered:
+                raise ValueError(f"{taken} is already in the netlist")
+
+    output, inside, found, done = [], False, set(), False
+    for line in _joined(text):
+        words = line.split()
+        lower = [word.lower() for word in words]
+        if lower[:2] == [".subckt", cell.lower()] and not done:
+            inside = True
+        elif inside and lower[:1] == [".ends"]:
+            output += [f"vprobe_{net} {net} {net}_pair dc 0" for net in tank]
+            inside, done = False, True
+        elif inside and lower and lower[0] in names:
+            positional = [index for index, word in enumerate(words[1:], start=1)
+                          if "=" not in word]
+            for index in positional[:-1]:
+                if lower[index] in tank:
+                    words[index] = f"{lower[index]}_pair"
+            line = " ".join(words)
+            found.add(lower[0])
+        output.append(line)
+    if not done:
+        raise ValueError(f"no complete subcircuit {cell}")
+    if found != names:
+        raise ValueError(f"not in {cell}: {sorted(names - found)}")
+    return "\n".join(output) + "\n"
 
 
 def _subckt_cards(text, cell):

@@ -1,6 +1,6 @@
-Altank phase-noise bench, transient: settled swing and frequency of the core on the spiral pair
+Altank phase-noise bench, transient: settled swing, frequency, pair current and mean node voltages of the core on the spiral pair
 .include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
+.include pnoise_probed.spice
 .include $ROOT/benches/reference.spice
 .include $ROOT/benches/divider_load.spice
 .include $ROOT/build/xschem/altank_buffer.spice
@@ -9,6 +9,8 @@ Altank phase-noise bench, transient: settled swing and frequency of the core on 
 
 .include $ROOT/benches/core_fixture.spice
 
+* pnoise_probed.spice is the given netlist with ammeters between the tank
+* nets and the pair's drains and gates
 xdut tankp tankn iref en vtune b1 b0 vdd 0 altank_core
 xspiralp tankp vdd 0 altank_spiral
 xspiraln tankn vdd 0 altank_spiral
@@ -19,22 +21,24 @@ xload outp outn vdd 0 altank_divider_load
 * cycles: the 30 mV offset drives a DC current through each spiral, which
 * rings at release, so the run needs no growth from noise.
 .ic v(tankp)={vdd+0.03} v(tankn)={vdd-0.03}
+
 .options method=gear reltol=1e-4
-.save v(tankp) v(tankn)
+.save $SAVES
 
 .control
 set wr_singlescale
 set wr_vecnames
-set levels = ( 0.2 1.0 )
-foreach c 0 1 2 3
-  foreach index 1 2
-    alterparam code = $c
-    alterparam level = $levels[$index]
-    reset
-    tran 4p 38n
-    let vdiff = v(tankp) - v(tankn)
-    wrdata pnoise_code{$c}_$index vdiff
-  end
+set codes = ( $CODES )
+set levels = ( $LEVELS )
+foreach n $CASES
+  alterparam code = $codes[$n]
+  alterparam level = $levels[$n]
+  reset
+  tran 4p $STOP
+  let vdiff = v(tankp) - v(tankn)
+  let ipair = (i(v.xdut.vprobe_tankn) - i(v.xdut.vprobe_tankp))/2
+$HELD
+  wrdata $PREFIX_{$n} vdiff ipair $MEANS
 end
 .endc
 .end

@@ -4,9 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from altank.pnoise import (inductance, noise_factor, noise_summary, pair_and_tail,
-                           pair_self_conductance, port_noise, print_values, read_print,
-                           series_loss, settled_swing, tank_conductance)
+from altank.pnoise import (cycle_average, cycle_window, inductance, large_signal_conductance,
+                           mos_instances, noise_factor, noise_summary, pair_and_tail,
+                           pair_self_conductance, port_noise, print_values, probe_pair,
+                           read_print, series_loss, settled_swing, tank_conductance,
+                           tank_quality, tank_resonance, tune_level_at, tuning_gain,
+                           vtune_noise_density)
 
 CASES = Path(__file__).parent / "cases"
 DIVIDER = CASES / "pnoise_divider_noise.txt"
@@ -239,3 +242,167 @@ def test_excess_noise_factor_by_hand():
     assert excess_noise_factor(four_kt * 2.0e-3, 3e-3, 0.5e-3, 27) == 0.0
     with pytest.raises(ValueError):
         excess_noise_factor(four_kt * 2e-3, 3e-3, 3e-3, 27)
+
+
+# whole cycles, averages and fundamentals
+
+F_TEST = 2.5e9
+T_TEST = np.arange(0, 12e-9, 2e-12)
+
+
+def test_cycle_average_and_window():
+    v = 0.8 * np.sin(2 * math.pi * F_TEST * T_TEST)
+    tail = 0.35 + 0.1 * np.cos(4 * math.pi * F_TEST * T_TEST)
+    begin, end, cycles = cycle_window(T_TEST, v, 2e-9, 10e-9)
+    assert cycles == 20
+    assert (end - begin) * F_TEST == pytest.approx(20, rel=1e-4)
+    assert cycle_average(T_TEST, tail, begin, end) == pytest.approx(0.35, abs=1e-5)
+    with pytest.raises(ValueError, match="cycles"):
+        cycle_window(T_TEST, v, 2e-9, 3e-9)
+    with pytest.raises(ValueError, match="inside the record"):
+        cycle_average(T_TEST, tail, 1e-9, 13e-9)
+
+
+def test_large_signal_conductance_by_hand():
+    # 1.2 mA in phase on 0.8 V peak is 1.5 mS; quadrature, harmonics and dc add nothing
+    phase = 2 * math.pi * F_TEST * T_TEST
+    v = 0.8 * np.sin(phase)
+    i = (1.2e-3 * np.sin(phase) + 0.9e-3 * np.cos(phase) + 0.4e-3 * np.sin(3 * phase)
+         + 0.2e-3 * np.cos(2 * phase) + 2e-3)
+    assert large_signal_conductance(T_TEST, v, i, 2e-9, 11e-9) == pytest.approx(1.5e-3, rel=1e-3)
+    assert large_signal_conductance(T_TEST, 2 * v, i, 2e-9, 11e-9) == pytest.approx(0.75e-3, rel=1e-3)
+    # a square wave of +-1 mA has 4/pi mA of fundamental
+    square = 1e-3 * np.sign(np.sin(phase))
+    assert large_signal_conductance(T_TEST, v, square, 2e-9, 11e-9) == pytest.approx(
+        4 / math.pi * 1e-3 / 0.8, rel=2e-3)
+
+
+def test_large_signal_conductance_rejects():
+    phase = 2 * math.pi * F_TEST * T_TEST
+    v = 0.8 * np.sin(phase)
+    # the current with its sign swapped is a gain, not a loss
+    with pytest.raises(ValueError, match="not a loss"):
+        large_signal_conductance(T_TEST, v, -1.2e-3 * np.sin(phase), 2e-9, 11e-9)
+    garbled = 1.2e-3 * np.sin(phase)
+    garbled[3000] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        large_signal_conductance(T_TEST, v, garbled, 2e-9, 11e-9)
+    with pytest.raises(ValueError, match="equal length"):
+        large_signal_conductance(T_TEST, v, garbled[:-5], 2e-9, 11e-9)
+    with pytest.raises(ValueError, match="cycles"):
+        large_signal_conductance(T_TEST, np.zeros_like(v), garbled, 2e-9, 11e-9)
+
+
+def test_excess_noise_factor_against_the_large_signal_loss():
+    from scipy.constants import Boltzmann, zero_Celsius
+
+    from altank.pnoise import excess_noise_factor
+    four_kt = 4 * Boltzmann * (27 + zero_Celsius)
+    # 0.9 mS of excess over 4kT against 1.5 mS of large-signal loss is 0.6
+    assert excess_noise_factor(four_kt * 3.4e-3, 3e-3, 0.5e-3, 27, reference=1.5e-3) \
+        == pytest.approx(0.6)
+    with pytest.raises(ValueError):
+        excess_noise_factor(four_kt * 3.4e-3, 3e-3, 0.5e-3, 27, reference=0.0)
+
+
+# resonance and Q from an AC sweep
+
+def sweep_of(g_rest, f_r, capacitance, gm):
+    freqs = np.linspace(2.0e9, 3.0e9, 21)
+    omega, omega_r = 2 * math.pi * freqs, 2 * math.pi * f_r
+    inductance = 1 / (omega_r ** 2 * capacitance)
+    y_total = g_rest - gm / 2 + 1j * (omega * capacitance - 1 / (omega * inductance))
+    y21 = np.full(len(freqs), 2 * gm + 0j)
+    return freqs, y_total, y21, np.zeros(len(freqs), dtype=complex), inductance
+
+
+def test_tank_resonance_by_hand():
+    freqs, y_total, y21, y12, inductance = sweep_of(2e-3, 2.437e9, 1.5e-12, 10e-3)
+    f_r, g = tank_resonance(freqs, y_total, y21, y12)
+    assert f_r == pytest.approx(2.437e9, rel=1e-3)
+    assert g == pytest.approx(2e-3, rel=1e-9)
+    # Q = 1 / (w L G) = w C / G = 11.48
+    assert tank_quality(f_r, g, inductance) == pytest.approx(11.485, rel=2e-3)
+
+
+@pytest.mark.parametrize("how", ["none", "two", "nan", "short"])
+def test_tank_resonance_rejects(how):
+    freqs, y_total, y21, y12, _ = sweep_of(2e-3, 2.437e9, 1.5e-12, 10e-3)
+    if how == "none":
+        freqs, y_total, y21, y12 = freqs[:5], y_total[:5], y21[:5], y12[:5]
+    elif how == "two":
+        y_total = y_total.real + 1j * np.cos(np.linspace(0, 6 * math.pi, len(freqs)))
+    elif how == "nan":
+        y_total[7] = complex(math.nan, 0)
+    elif how == "short":
+        y21 = y21[:-1]
+    with pytest.raises(ValueError):
+        tank_resonance(freqs, y_total, y21, y12)
+
+
+# tuning gain and the noise that vtune may carry
+
+def test_tuning_gain_by_hand():
+    freqs = {0.2: 2.30e9, 0.6: 2.50e9, 1.0: 2.56e9}
+    assert tuning_gain(freqs) == pytest.approx(500e6)
+    assert tuning_gain(dict(reversed(list(freqs.items())))) == pytest.approx(500e6)
+    assert tuning_gain({0.2: 2.56e9, 1.0: 2.30e9}) == pytest.approx(325e6)
+    with pytest.raises(ValueError):
+        tuning_gain({0.2: 2.3e9})
+
+
+def test_tune_level_at_by_hand():
+    freqs = {0.2: 2.30e9, 0.6: 2.50e9, 1.0: 2.56e9}
+    assert tune_level_at(freqs, 2.4418e9) == pytest.approx(0.4836)
+    assert tune_level_at(freqs, 2.53e9) == pytest.approx(0.8)
+    # a falling curve is read the same way
+    assert tune_level_at({0.2: 2.56e9, 1.0: 2.30e9}, 2.4418e9) == pytest.approx(0.5637, rel=1e-4)
+    with pytest.raises(ValueError):
+        tune_level_at(freqs, 2.6e9)
+    with pytest.raises(ValueError):
+        tune_level_at({0.2: 2.3e9}, 2.3e9)
+
+
+def test_vtune_noise_density_by_hand():
+    # -113 dBc/Hz at 1 MHz with 500 MHz/V: Sv = 2e12 x 0.2589 x 5.012e-12 / 2.5e17
+    density = vtune_noise_density(500e6, -113, 1e6)
+    assert density == pytest.approx(3.2217e-9, rel=1e-3)
+    # the noise it allows adds exactly 1 dB
+    added = 10 * math.log10(10 ** -11.3 + (500e6 * density) ** 2 / (2 * 1e12))
+    assert added == pytest.approx(-112, abs=1e-6)
+    assert vtune_noise_density(1000e6, -113, 1e6) == pytest.approx(density / 2)
+    for args in ((0, -113, 1e6), (500e6, math.nan, 1e6), (500e6, -113, -1e6)):
+        with pytest.raises(ValueError):
+            vtune_noise_density(*args)
+
+
+# ammeters on the pair
+
+def test_probe_pair():
+    text = CORE.read_text()
+    pair, _, _ = pair_and_tail(text, "altank_core")
+    probed = probe_pair(text, "altank_core", [device[0] for device in pair])
+    devices = {device[0]: device[1:5] for device in mos_instances(probed, "altank_core")}
+    assert devices["x1"] == ("tankn_pair", "tankp_pair", "xpair_tail", "vss")
+    assert devices["x22"] == ("tankp_pair", "tankn_pair", "xpair_tail", "vss")
+    before = {device[0]: device[1:5] for device in mos_instances(text, "altank_core")}
+    for name, nets in devices.items():
+        if name not in ("x1", "x22", "x29", "x97"):
+            assert nets == before[name]
+    # the other cell's X1 is not the pair
+    assert mos_instances(probed, "other")[0][1:5] == ("tankp", "tankn", "vss", "vss")
+
+    lines = [line.lower().split() for line in probed.splitlines()]
+    ends = lines.index([".ends"])
+    assert lines[ends - 2:ends] == [["vprobe_tankp", "tankp", "tankp_pair", "dc", "0"],
+                                    ["vprobe_tankn", "tankn", "tankn_pair", "dc", "0"]]
+
+
+def test_probe_pair_rejects():
+    text = CORE.read_text()
+    with pytest.raises(ValueError, match="not in"):
+        probe_pair(text, "altank_core", ["x1", "x9999"])
+    with pytest.raises(ValueError, match="no complete"):
+        probe_pair(text, "nokit_core", ["x1"])
+    with pytest.raises(ValueError, match="already"):
+        probe_pair(text + "\n* tankp_pair\n", "altank_core", ["x1"])

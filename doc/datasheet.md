@@ -158,18 +158,48 @@ final current in about 55 ns at the worst corner.
 
 The phase noise is an estimate, not a simulated phase noise, because ngspice
 has no periodic noise analysis. It is L = kT Rs (1+F) / (A²/2) (ω0/Δω)² at
-1 MHz offset. A and f0 come from a transient of the extracted core on the
-spirals, Rs is the tank's total equivalent series loss from AC conductances
-at f0 (every loss, including the pair's own), and F is the noise current
-that the pair and tail put into the tank port in `.noise` at their balanced
-operating point, over 4kT G_tank. At that point the tail's noise is common
-mode and does not reach the differential port, so the tail's own drain noise
-at 2 f0 is read from a copy of the extracted tail devices at the same bias,
-and 1/π² of it is added, the share that the fundamental of the switching
-moves to f0. Noise that the tank's other devices make beyond the thermal
-noise of their loss counts in F as well (up to 1.32 times that noise, in
-code 0 at vtune 1.0 V at fast_hot). The estimate is judged at every code at both
-tune ends.
+1 MHz offset, taken at the mean operating point of the oscillation. A transient
+of the extracted core on the spirals gives A, f0, the tank loss and the
+time-averaged node voltages, each over whole cycles between 12 and 24 ns.
+
+Rs is (ω0 L_diff)² G, where G is the tank's loss at the settled swing. An
+ammeter between each tank net and the pair's drains and gates reads the
+current that the pair drives into the tank. In steady state its fundamental
+supplies every other loss on the tank, so G is the in-phase part of that
+fundamental over the fundamental of the differential tank voltage.
+
+F is the noise current that the pair and tail put into the tank port in
+`.noise`, over 4kT G, with the pair and tail held at their time-averaged node
+voltages (tank nets, tail, foot, tail gate and enable) through 1 H, which is
+open at f0. At that bias the tail's noise is common mode and does not reach
+the differential port, so the tail's own drain noise at 2 f0 is read from a
+copy of the extracted tail devices at the same bias, and 1/π² of it is added,
+the share that the fundamental of the switching moves to f0. Noise that the
+tank's other devices make beyond the thermal noise of their small-signal
+loss counts in F as well.
+
+The estimate is judged at every code at both tune ends and at the tune level
+of that code's lowest tank Q. That level comes from an AC sweep of vtune from
+0.2 to 1.0 V in 0.05 V steps, with Q = 1/(ω L_diff G_tank) at the
+small-signal resonance, where G_tank is the loss without the pair's
+cross-coupled gain.
+
+Noise on vtune is outside the estimate. With a one-sided density Sv on vtune
+and a tuning gain Kv, it adds Kv² Sv / (2 Δf²). The tuning gain is taken at
+the chosen code from transients 50 mV either side of the level that gives
+2.4418 GHz, and the bench prints the density that adds 1 dB to that code's
+estimate.
+
+| Figure | Meaning |
+| --- | --- |
+| `pn_1mhz_dbc` | worst estimate over every code and tune level, at the mean operating point |
+| `pn_code0_dbc` to `pn_code3_dbc` | worst estimate of each code |
+| `pn_worst_code`, `pn_worst_vtune_v` | where the worst estimate lies |
+| `pn_balanced_1mhz_dbc` | worst estimate with the small-signal G_tank and F at the balanced DC point |
+| `q_min_vtune_code0_v` to `q_min_vtune_code3_v` | tune level of each code's lowest tank Q |
+| `chosen_code`, `chosen_vtune_v` | code and tune level that give 2.4418 GHz |
+| `tuning_gain_mhz_per_v` | Kv at the chosen code and level |
+| `vtune_noise_nv_rthz` | vtune noise density at 1 MHz that adds 1 dB to the chosen code's estimate |
 
 ## Band selection
 
