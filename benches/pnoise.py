@@ -194,12 +194,12 @@ cases = [(code, level) for code in range(4)
          for level in sorted(set(ENDS) | {q_min_level[code]})]
 
 # settled swing, frequency, tank loss and mean node voltages from the transient
-names = [f"held{index}" for index in range(1, len(core_nets) + 1)]
+names = [f"mean{index}" for index in range(1, len(core_nets) + 1)]
 simulate(write_deck("pnoise_tran.sp", PREFIX="pnoise_tran",
                     SAVES=" ".join(["i(v.xdut.vprobe_tankp)", "i(v.xdut.vprobe_tankn)"]
                                    + [f"v({bench_net(net)})" for net in core_nets]),
-                    HELD="\n".join(f"  let {name} = v({bench_net(net)})"
-                                   for name, net in zip(names, core_nets)),
+                    VECTORS="\n".join(f"  let {name} = v({bench_net(net)})"
+                                      for name, net in zip(names, core_nets)),
                     MEANS=" ".join(names),
                     CODES=" ".join(str(code) for code, _ in cases),
                     LEVELS=" ".join(f"{level:.2f}" for _, level in cases),
@@ -269,7 +269,7 @@ target_level = tune_level_at({level: f0[code, level] for code, level in cases if
 gain_levels = [max(ENDS[0], target_level - GAIN_STEP), min(ENDS[1], target_level + GAIN_STEP)]
 simulate(write_deck("pnoise_tran.sp", "pnoise_gain.sp", PREFIX="pnoise_gain",
                     SAVES="v(tankp) v(tankn) i(v.xdut.vprobe_tankp) i(v.xdut.vprobe_tankn)",
-                    HELD="", MEANS="", CODES=f"{chosen} {chosen}",
+                    VECTORS="", MEANS="", CODES=f"{chosen} {chosen}",
                     LEVELS=" ".join(f"{level:.4f}" for level in gain_levels),
                     CASES="1 2", STOP=f"{STOP:.6e}"))
 gain_freqs = {}

@@ -37,7 +37,7 @@ foreach n $CASES
   tran 4p $STOP
   let vdiff = v(tankp) - v(tankn)
   let ipair = (i(v.xdut.vprobe_tankn) - i(v.xdut.vprobe_tankp))/2
-$HELD
+$VECTORS
   wrdata $PREFIX_{$n} vdiff ipair $MEANS
 end
 .endc
