@@ -88,8 +88,19 @@ flow:
 test:
 	python3 -m pytest -q tests
 
+# the configurations run side by side, each into its own log, which is
+# printed whole once both have ended; the target fails if either fails
 signoff: netlists model extracted
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs; rm -f build/logs/*.status; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	  code=$$(cat build/logs/$$name.status 2>/dev/null || echo 1); \
+	  [ "$$code" = 0 ] || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending, every open row and every part not built yet:"

@@ -23,23 +23,31 @@ def settle_time(t, x, t_from, tolerance):
     return t[outside[-1] + 1] - t_from
 
 
-def read(name):
-    return read_wrdata(os.path.join(run_dir, f"{name}.dat"),
-                       ["vdiff", "v(xdut.xblocks.vbt)", "idd", "v(vdd)", "v(vdd_pin)"])
-
-
-# the start-up run, and a second run for the swing and the supply ripple
-# where the bench has one
+# --settled prints only the settled figures, for a run whose bias line
+# carries the varactor's 2 f0 ripple beyond the settling test's 1%
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
-name = sys.argv[1] if len(sys.argv) > 1 else "startup"
-data = read(name)
-swing_data = read(sys.argv[2]) if len(sys.argv) > 2 else data
+arguments = [argument for argument in sys.argv[1:] if argument != "--settled"]
+settled_only = "--settled" in sys.argv[1:]
+name = arguments[0] if arguments else "startup"
+data = read_wrdata(os.path.join(run_dir, f"{name}.dat"),
+                   ["vdiff", "v(xdut.xblocks.vbt)", "idd", "v(vdd)", "v(vdd_pin)"])
 t, v = data["time"], data["vdiff"]
 
 t_env, env = envelope(t, v)
 final = final_swing(t_env, env, FINAL_WINDOW)
+print(f"swing_mv = {final * 1e3:.1f}")
+
+# vdd pin behind the package: ripple once settled, and the largest excursion
+# from the board supply after enable. The transient's start kicks the pin,
+# which then rings for a few ns, so nothing before enable is the reference.
+pin = data["v(vdd_pin)"]
+board = float(np.mean(data["v(vdd)"]))
+print(f"vdd_ripple_mv = {peak_ripple(t, pin, t[-1] - FINAL_WINDOW, t[-1]) * 1e3:.3f}")
+print(f"vdd_deviation_mv = {peak_deviation(t, pin, board, T_ENABLE) * 1e3:.3f}")
+if settled_only:
+    sys.exit(0)
+
 print(f"t90_ns = {t90(t_env, env, T_ENABLE, final) * 1e9:.2f}")
-print(f"swing_mv = {final_swing(*envelope(swing_data['time'], swing_data['vdiff']), FINAL_WINDOW) * 1e3:.1f}")
 
 # the seed decays until the pair's gain passes the tank loss
 growing = np.nonzero((t_env > T_ENABLE) & (env > 0.1 * final))[0]
@@ -48,13 +56,3 @@ if growing.size == 0:
 seed = env[(t_env > T_ENABLE) & (t_env < t_env[growing[0]])]
 print(f"min_seed_uv = {(np.min(seed) if seed.size else env[growing[0]]) * 1e6:.4g}")
 print(f"vbt_settle_ns = {settle_time(t, data['v(xdut.xblocks.vbt)'], T_ENABLE, 0.01) * 1e9:.2f}")
-
-# vdd pin behind the package: ripple once settled, and the largest excursion
-# from the board supply after enable. The transient's start kicks the pin,
-# which then rings for a few ns, so nothing before enable is the reference.
-ripple = peak_ripple(swing_data["time"], swing_data["v(vdd_pin)"],
-                     swing_data["time"][-1] - FINAL_WINDOW, swing_data["time"][-1])
-deviation = max(peak_deviation(run["time"], run["v(vdd_pin)"], float(np.mean(run["v(vdd)"])), T_ENABLE)
-                for run in (data, swing_data))
-print(f"vdd_ripple_mv = {ripple * 1e3:.3f}")
-print(f"vdd_deviation_mv = {deviation * 1e3:.3f}")

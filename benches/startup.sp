@@ -1,4 +1,4 @@
-Altank start-up bench: enable from power-down in code 3, at vtune 0.2 V and at the varactor's loss peak
+Altank start-up bench: enable from power-down in code 3 at vtune 0.2 V
 .include $ROOT/spice/altank.spice
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
@@ -9,17 +9,12 @@ vdd vdd 0 {vdd}
 * enable edge of 100 ps at 1 ns through a driver resistance
 ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_src en 1k
-* Code 3 has the most capacitance and the lowest tank resistance. Its loop
-* gain is lowest at vtune 0.2 V (loopgain sweep at tt and slow_hot), so the
-* growth is slowest there. The swing is smallest where the varactor's loss
-* peaks, with its channel weakly inverted about 0.45 V below its gate at vdd:
-* of runs from 0.2 to 0.85 V the swing was lowest at 0.65 V at slow_hot and
-* at 0.75 V at tt. The second run takes that level, and the supply ripple too,
-* since the varactor's charge at 2 f0 is largest there.
-.param swingrun=0
+* code 3 has the most capacitance and the lowest tank resistance, and its
+* loop gain is lowest at vtune 0.2 V (loopgain sweep at tt and slow_hot), so
+* the growth is slowest there; the swing bench takes the smallest swing
 rb1 vdd b1 1k
 rb0 vdd b0 1k
-vtune tune_src 0 {0.2 + swingrun * (vdd - 0.65)}
+vtune tune_src 0 0.2
 rtune tune_src vtune 10k
 
 xref en iref vdd 0 altank_reference
@@ -34,15 +29,9 @@ xload outp outn vdd 0 altank_divider_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 200n
+tran 5p 160n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let idd = -i(vdd)
 wrdata startup.dat vdiff v(xdut.xblocks.vbt) idd v(vdd) v(vdd_pin)
-alterparam swingrun = 1
-reset
-tran 5p 200n
-let vdiff = v(xdut.tankp) - v(xdut.tankn)
-let idd = -i(vdd)
-wrdata startup_swing.dat vdiff v(xdut.xblocks.vbt) idd v(vdd) v(vdd_pin)
 .endc
 .end

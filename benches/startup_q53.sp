@@ -28,7 +28,7 @@ xload outp outn vdd 0 altank_divider_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 200n
+tran 5p 160n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let idd = -i(vdd)
 wrdata startup_q53.dat vdiff v(xdut.xblocks.vbt) idd v(vdd) v(vdd_pin)

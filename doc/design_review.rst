@@ -5,9 +5,13 @@ The plan was reviewed before design work by readers who had only the
 specification, the locked limits and the plan, and who worked concrete cases
 through it by hand. A second reading of the plan added R12 to R14, and a reading
 of the rewritten band-select plan added R15 to R18. R19 to R22 come from a
-reading of the first cut's netlists and waveforms. The table keeps each
-finding that held, its severity, the fix, and the bench, row or run that
-covers it.
+reading of the first cut's netlists and waveforms. R23 to R34 come from a
+reading of the signed core, model and counter, with runs of the reviewers'
+own on the extracted core in the kit's RF MOS card, and R35 to R39 from a
+reading of the plan as changed for them (hand estimates). The table keeps
+each finding that held, its severity, the fix, and the bench, row or run that
+covers it. Findings whose fix is left to the next piece of work stand in
+``signoff/pending`` under ``review_R<number>``.
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +234,130 @@ covers it.
        corner ``fast_hot_wcs`` of ``signoff/altank.toml``.
      - ``tune`` bench at ``fast_hot_wcs`` (``coverage`` and every other row
        without its own corners); the crossings run.
+   * - R23
+     - The tank's devices ran in the kit's quasi-static MOS card, which has
+       no gate resistance and no non-quasi-static channel, so the varactor
+       was nearly loss-free (Q 400 to 1900). On the RF card its Q falls to
+       7.8 where the channel is weakly inverted, and the loop gain at
+       slow_hot fell below 2.
+     - serious
+     - Pair, varactor and bank switches on the RF card (rfmode 1) as
+       one-finger instances with m, in the xschem leaves and, through
+       signoff's extraction and ``scripts/merge_fingers.py``, in the merged
+       extraction. Varactor fingers shortened from 0.5 to 0.35 um (96 a
+       side). Loop gain judged at the worst tune level.
+     - ``loopgain`` bench over vtune 0.2 to 1.0 V in 0.05 V steps (rows
+       ``loop_gain`` at slow_hot and ``loop_gain_typical`` at tt);
+       ``varactor_q`` design bench (``benches/design.toml``) for the C and Q
+       table in ``doc/failures.rst``; every bench on the extracted core.
+   * - R24
+     - The spiral's series loss had no temperature coefficient, so its Q
+       stayed 10.0 at 85 C.
+     - serious
+     - TopMetal2's 3800 ppm/K (process specification, section 2.13) on the
+       series resistance, referenced to 27 C.
+     - ``spiral_q`` row at tt (10.02); the bench prints 8.26 at slow_hot and
+       13.29 at fast_cold; ``loopgain`` at slow_hot.
+   * - R25
+     - Device stress was read only in settled oscillation, not over the
+       enable transient, whose overshoot takes the off switch and the
+       varactor past the kit's limits.
+     - serious
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R25`` and the stress rows).
+   * - R26
+     - The centre tap sat on an ideal supply with almost no decoupling, and
+       the pushing was not given.
+     - serious
+     - Package of 1 nH and 0.2 ohm in every whole-circuit bench; 44 pF of
+       cap_cmim from vdd to vss drawn in the core (22 pF left 10.6 mV of
+       ripple at tt at mid tune).
+     - Rows ``supply_ripple`` (start-up bench, at the varactor's loss peak)
+       and ``supply_resonance`` (``supply_z`` bench); ``make pushing`` for
+       the datasheet.
+   * - R27
+     - The model's agreement was judged only at its fit points.
+     - serious
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R27``).
+   * - R28
+     - The phase-noise estimate took Rs and F at the balanced DC point, and
+       its tank loss needed more fundamental current than the tail gives.
+     - moderate
+     - F from .noise with the pair and tail held at the time-averaged node
+       voltages of the settled oscillation; Rs from the pair's fundamental
+       current at the settled swing; the balanced-point figure printed
+       beside it; tuning gain and the vtune noise that adds 1 dB printed.
+     - ``pnoise`` bench, rows ``phase_noise`` and ``phase_noise_typical``.
+   * - R29
+     - The band-select bench counts windows of W = 256, the product W = 1024.
+     - serious
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R29``).
+   * - R30
+     - The count bus into the clk_ref domain is not timed.
+     - moderate
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R30``).
+   * - R31
+     - tankp and tankn take different routes, and their extracted
+       capacitances are not compared.
+     - moderate
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R31``).
+   * - R32
+     - Tank buses on 1 um Metal1 fed at one point and single-cut via stacks
+       in the tail path, with no resistance or current-density check.
+     - moderate
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R32``).
+   * - R33
+     - The finger merge grouped fingers across subcircuits.
+     - minor
+     - Groups restart at each subcircuit.
+     - ``tests/test_merge_fingers.py``, two subcircuits with identical
+       fingers (``tests/cases/fingers_two_cells.spice``).
+   * - R34
+     - The rules row stood as a 'tool:' exception in the analog
+       configuration.
+     - minor
+     - The rules bench and its row moved to ``signoff/altank.toml`` as a
+       command with no cell and no corners.
+     - ``rules`` bench, row ``core_rules``; ``signoff run signoff/core.toml``
+       with nothing pending.
+   * - R35
+     - With both loss changes the loop gain would be about 1.9 at slow_hot at
+       the varactor's Q minimum, and neither the tail nor the pair alone can
+       restore it within the supply and range limits.
+     - serious
+     - Varactor fingers of 0.35 um, 96 a side (the loss at its peak falls to
+       about a third); tail and pair unchanged.
+     - ``loopgain`` bench at slow_hot over tune levels (2.17, lowest at
+       0.2 V), at tt (2.93); ``tune`` rows at every corner.
+   * - R36
+     - The model's varactor loss is a parabola through three tune levels.
+     - serious
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R36``).
+   * - R37
+     - One RF instance a finger would make CI run for hours, and one
+       instance with ng leaves the gate-resistance offset undivided.
+     - serious
+     - ng = 1 with m = N after the merge, which now also joins fingers that
+       differ only in junction area (seven RF instances); chgtol of 1e-13 C
+       for the off switches' charges.
+     - The whole CI run, timed in the closing note; merge tests.
+   * - R38
+     - The fast_cold swing rises with the spiral's lower loss when cold, and
+       the off switch biased at vdd then peaks past the limits.
+     - serious
+     - Pending with the next piece of work.
+     - ``signoff/pending`` (``review_R38``).
+   * - R39
+     - At the varactor's Q minimum the estimate rises, the 10 kohm's noise on
+       vtune is of the same order, and small decoupling at the tap would
+       resonate at f0 or 2 f0.
+     - moderate
+     - The estimate is judged at every code's lowest tank Q as well as both
+       tune ends; 44 pF at the tap (resonance near 0.73 GHz).
+     - ``pnoise`` bench; ``supply_z`` bench and ``supply_resonance`` row.

@@ -5,7 +5,7 @@ set foot(w) 192;   set foot(l) 0.13;  set foot(ng) 48
 set var(w) 192;    set var(l) 0.35;   set var(ng) 96;   set var(cov) 50
 set decap(n) 8;    set decap(side) 43
 set bankcap(side) 14.14
-set fixcap(side) 11.2
+set fixcap(side) 12.0
 set switch(w) 64;  set switch(l) 0.13; set switch(ng) 32
 set bias(w) 0.5;   set bias(l) 38
 set inv(pw) 2;     set inv(nw) 1;     set inv(l) 0.13

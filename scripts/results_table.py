@@ -20,6 +20,7 @@ CONFIGS = [("signoff/altank.limits.toml", "signoff/altank.toml"),
 # instantiated, the leaf schematics where a bench holds one block alone
 SOURCES = {
     "tune": "extracted core", "startup": "extracted core", "startup_q53": "extracted core",
+    "swing": "extracted core", "supply_z": "extracted core",
     "loopgain": "extracted core, pair schematic", "supply": "extracted core",
     "top": "extracted core", "stress": "extracted core", "core": "extracted core",
     "bank_q": "bank schematic", "bias": "bias schematic", "buffer": "buffer schematic",

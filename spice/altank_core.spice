@@ -5,10 +5,10 @@ xpair tankp tankn vbt en vss altank_pair
 xvaractor tankp tankn vtune vss altank_varactor
 xbank tankp tankn b1 b0 vdd vss altank_bank
 
-* fixed tank capacitance, 0.38 pF differential, sets the band position
+* fixed tank capacitance, 0.44 pF differential, sets the band position
 * two plates turned opposite ways keep the bottom-plate load symmetric
-xfixp tankp tankn cap_cmim w=11.2e-6 l=11.2e-6
-xfixn tankn tankp cap_cmim w=11.2e-6 l=11.2e-6
+xfixp tankp tankn cap_cmim w=12.0e-6 l=12.0e-6
+xfixn tankn tankp cap_cmim w=12.0e-6 l=12.0e-6
 
 * supply decoupling at the centre tap, about 44 pF, which resonates with the
 * package's 1 nH near 0.75 GHz, well below f0; the varactor's common-mode
