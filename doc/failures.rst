@@ -299,7 +299,8 @@ large-signal range. The loss at the peak fell to about a third (0.56 against
 1.61 mS a half at slow_hot), the worst loop gain rose to 2.17 at slow_hot
 and 2.93 at tt, and the lowest point moved back to vtune 0.2 V, where the
 spiral's loss is highest. The tail and the pair kept their sizes, so the
-supply current did not move.
+supply current did not move. The band's later move down (below) took the
+slow_hot figure to 2.11.
 
 Off bank switches stalled the time step
 ---------------------------------------
@@ -324,3 +325,52 @@ now merges fingers that differ only in ad, as, pd and ps and gives the group
 the mean of each, which keeps PSP's junction totals exactly. The RF devices
 are now seven instances, the circuit 609 equations, and a step about 30%
 cheaper.
+
+Swing smallest at the varactor's loss peak
+------------------------------------------
+
+The start-up bench read the tank swing in code 3 at vtune 0.2 V, the end
+with the most capacitance. With the varactor's loss on the RF card, runs of
+the bench at tune levels from 0.2 to 0.85 V gave the smallest swing where
+the loss peaks, 435 mV at 0.65 V against 455 mV at 0.2 V at slow_hot, and
+592 mV at 0.75 V against 628 mV at tt. The peak sits about 0.45 V below the
+varactor's gate at vdd. The tank_swing row now reads a ``swing`` bench at
+vtune = vdd - 0.45 V, and the ``top`` bench takes its code-3 case there,
+while the start-up time stays at 0.2 V, where the loop gain is lowest.
+
+Supply ripple at mid tune
+-------------------------
+
+The first supply decoupling, 22 pF, was sized for about 1 mA at 2 f0 at the
+centre tap. At the varactor's loss peak its channel charge adds several
+milliamperes of common-mode current at 2 f0, and the start-up bench at
+vtune 0.75 V read 10.6 mV of ripple on the vdd pin at tt and 8.7 mV at
+0.7 V at slow_hot, against 1.6 mV at 0.2 V. The decoupling was doubled to
+44 pF (sixteen 43 um squares), which gave 4.8 mV at tt and 6.8 mV at
+fast_cold, and the supply_ripple row (10 mV) is read at the loss peak.
+
+Band bottom thin at a crossing
+------------------------------
+
+With the 0.35 um varactor the band sat high: the crossings run at commit
+a058e26 put code 3's bottom at 2.3485 GHz at ss, 1.08 V, 85 C with bcs
+passives, 51.5 MHz below the band, against the 60 MHz kept beyond each band
+edge, while the top had 305 MHz or more to spare. The fixed capacitors went
+from 11.2 to 12.0 um squares (0.38 to 0.44 pF differential), which gave
+92.2 MHz there and 144 MHz at fast_hot. The lower resonance costs spiral
+loss, and the loop gain at slow_hot fell from 2.17 to 2.11.
+
+CI time on the RF card
+----------------------
+
+After the chgtol fix the RF card still made each step about 1.2 times dearer
+than the quasi-static card, and an estimate from single-bench runs put the
+whole CI near 45 minutes. The decks hold Newton's reltol at 1e-4, and the
+truncation-error test was the limit on the step in oscillation. With trtol
+at 70, which tests the truncation error as the default reltol of 1e-3 would,
+the tune bench at tt took 57% of its time, its frequencies moved by 0.04 to
+0.06%, the pnoise estimate moved by 0.05 dB and the model's worst error from
+0.19 to 0.23%. Benches also run only as long as their windows need (the tune
+bench 60 ns, start-up 160 ns, stress 100 ns), and the stress bench runs at
+the fast corners alone, where every one of its rows is judged.
+

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {cross-coupled pair at minimum length: 200 um a side gives G_active/G_tank
-of 2.7 at typical and 2.4 at slow_hot in code 3 (loopgain bench)} -140 -240 0 0 0.2 0.2 {}
+T {cross-coupled pair at minimum length, one-finger rf devices: 200 um a side gives
+G_active/G_tank of 2.86 at typical and 2.11 at slow_hot in code 3 at its worst tune level (loopgain bench)} -140 -240 0 0 0.2 0.2 {}
 T {tail: 48 mirror units of 4u/1u from vbt (2.4 mA), long for low 1/f noise, vdsat near 0.25 V} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -100 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=100 rfmode=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 sig_type=std_logic lab=tankp}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {inversion-mode varactor, gate on the tank, source and drain on vtune:
-170 um a side gives about 0.33 pF of large-signal delta C differential at typical, 0.25 pF at fast_hot;
-0.5 um length keeps Q above 40 with 2 um fingers} -160 -220 0 0 0.2 0.2 {}
+T {inversion-mode varactor, gate on the tank, source and drain on vtune, on the kit's rf card:
+96 fingers of 2/0.35 um a side. The channel's loss grows with the square of the length, and 0.5 um
+fingers left a q of 7.8 where the channel is weakly inverted (about 16 at 0.35 um, tt)} -160 -220 0 0 0.2 0.2 {}
 T {vtune decoupling, eight 43 um squares of about 2.8 pF: the channel charge pumps vtune at twice
 the oscillation frequency, and behind the loop filter's 10 kohm this holds the ripple under 10 mV} 140 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -100 0 0 0 {name=M1 l=0.35u w=2u ng=1 m=96 rfmode=1 model=sg13_lv_nmos spiceprefix=X}

@@ -44,8 +44,8 @@ S {}
 E {}
 T {typed out by draw_bank.sh} -400 -460 0 0 0.2 0.2 {}
 T {bit 0 unit: cap_cmim, switch, cap_cmim. 14.14 um squares give 0.30 pF a side, a 0.13 pF step differential} -400 -420 0 0 0.2 0.2 {}
-T {switch 64 um at minimum length: ron about 11 ohm at typical, so on-state Q is 25
-at slow_hot with wcs cap_cmim at 2.62 GHz, above the top of code 1 (bank_q bench)} -400 -380 0 0 0.2 0.2 {}
+T {switch 64 um at minimum length, 32 one-finger rf devices: ron about 11 ohm at typical, so on-state Q
+is 23 at slow_hot with wcs cap_cmim at 2.87 GHz, above the top of code 1 (bank_q bench)} -400 -380 0 0 0.2 0.2 {}
 T {rppd 0.5 um x 38 um (about 20 kohm) tie the switch nodes to the code's complement:
 vss when on, vdd when off, so the off switch stays off and its junctions are reverse biased} -400 -330 0 0 0.2 0.2 {}
 T {bit 1 is two bit-0 units} -400 -280 0 0 0.2 0.2 {}

@@ -9,8 +9,11 @@ switches picks the band, and an inversion-mode NMOS varactor tunes between the
 codes. The tail is mirrored from the radio's 50 uA reference, and a fast-charge
 path from a boosted replica diode brings it to its final current within about
 60 ns of enable. A CML buffer drives the input of the radio's divider. The
-core (pair, tail, varactor, bank and fixed capacitance) is drawn in Magic, and
-every bench simulates its extraction.
+core (pair, tail, varactor, bank, fixed capacitance and 44 pF of supply
+decoupling at the centre tap) is drawn in Magic, and every bench simulates
+its extraction. The tank's devices run on the kit's RF MOS card, the spiral's
+loss follows the top metal's temperature coefficient, and the whole-circuit
+benches feed vdd through a package of 1 nH and 0.2 ohm.
 
 ```
  vdd ──┬────────────── centre tap ────────────────┐
@@ -124,11 +127,11 @@ at slow_cold (code 0, vtune 1.0 V).
 
 ![altank_core layout](doc/altank_core.png)
 
-The core is one Magic cell, `altank_core`, 185 by 283 um, drawn by
+The core is one Magic cell, `altank_core`, drawn by
 `layout/altank_core.tcl` with the kit's device generators and wired by hand.
 It is mirror-symmetric about its vertical axis, with the tankp side on the
-left. The supply decoupling fills the bottom, eight 43 um cap_cmim squares
-from vdd to vss (about 22 pF) in two rows of four. Their bottom plates join
+left. The supply decoupling fills the bottom, sixteen 43 um cap_cmim squares
+from vdd to vss (about 44 pF) in four rows of four. Their bottom plates join
 the vss strip along the bottom edge on Metal5, and their top plates are fed
 from the vdd line at the top by a 14 um TopMetal2 strap on the axis. The
 eight squares of the vtune decoupling follow in two more rows, directly under
@@ -146,10 +149,12 @@ the bottom, vtune and vbt on the left and en on the right. Substrate ties are
 joined in metal to vss.
 
 The extraction is capacitance only and puts about 115 fF of wiring on each
-tank net. Magic writes each finger as its own transistor, and
-`scripts/merge_fingers.py` joins fingers that share nets and parameters into
-one instance with `m`, which the kit's model multiplies exactly, so that the
-whole-circuit transients run at the schematic's speed. The kit's KLayout deck
+tank net. Magic writes each finger as its own transistor, and signoff's
+extraction gives rfmode 1 to every finger whose gate net is an RF device's
+gate in the schematic. `scripts/merge_fingers.py` joins fingers that share
+nets, w, l and rfmode into one instance with `m` and the mean of their
+junction areas, which keeps the kit's totals exactly, so that each tank
+device is one RF instance and the whole-circuit transients stay affordable. The kit's KLayout deck
 (DRC) and Magic with netgen (LVS) are run by `signoff`, and `layout/rules.py`
 measures LU.b and the spacing beside wide metal on the GDS as well (`make
 rules`).
@@ -171,10 +176,11 @@ CI).
 | `make plots RUN=build/signoff/altank` | draws the datasheet's tuning and start-up plots from a sign-off run (`scripts/plots.py`) |
 | `make layout` | writes `build/layout/altank_core.gds` from `layout/altank_core.tcl` |
 | `make extracted` | extracts the core (`signoff extract`) and merges its fingers into the netlist that the benches simulate |
-| `make rules` | measures LU.b and the spacing beside wide metal on the core's GDS (`layout/rules.py`) and fails on any violation; part of `make check` |
+| `make rules` | measures LU.b and the spacing beside wide metal on the core's GDS (`layout/rules.py`) and fails on any violation; the `rules` bench of `signoff/altank.toml` runs the same script in CI |
+| `make pushing` | frequency pushing at vtune 0.6 V for each code at tt, from tune transients 50 mV either side of the supply, outside CI |
 | `make png` | draws `doc/altank_core.png` from the GDS (`scripts/layout_png.py`) |
 | `make crossings` | runs each block's bench at the crossings of `benches/crossings.toml`, outside CI (`doc/crossings.rst`) |
-| `make check` | the test command: pytest, the layout and its own rule measurement, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make check` | the test command: pytest, the netlists, model, layout and extraction, then `signoff run` on every configuration in `signoff/` side by side (each log printed whole when both end), then prints `signoff/pending` |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is on the pending list, `signoff/pending`,
@@ -187,7 +193,7 @@ which also lists every part of the specification not built yet.
 | `xschem/` | leaf cells (altank_pair, altank_varactor, altank_bank, altank_bias, altank_buffer); `draw_bank.sh` and `draw_bias.py` typed out the bank and bias schematics |
 | `spice/` | hand-written levels above the leaf cells (`altank_core.spice`, `altank.spice`) and the spiral model |
 | `layout/` | `altank_core.tcl` (Magic script of the core), `rules.py` (LU.b and wide-metal spacing on a GDS), `extract.toml` (the core's extraction) |
-| `benches/` | ngspice benches, their post scripts, bench elements (reference, divider load) and `crossings.toml` |
+| `benches/` | ngspice benches, their post scripts, bench elements (reference, divider load, package), `crossings.toml`, `pushing.toml` and `design.toml` (the varactor's C and Q in both MOS cards, `signoff sim benches/design.toml varactor_q`) |
 | `altank/` | measurement package (frequency, envelope, coverage, worst case, model fitting, phase-noise estimate) |
 | `model/` | `altank_vco.va`, the Verilog-A model of frequency and amplitude against vtune and code |
 | `rtl/` | `altank_bandsel.sv`, the band-select counter, with its reset testbench and the wrapper that ngspice's d_cosim runs |
