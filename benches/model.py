@@ -32,8 +32,8 @@ MID_LEVEL = 0.6
 CV_LEVELS = np.round(np.arange(-0.35, 1.651, 0.05), 3)
 
 # the drive amplitudes bracket the settled swing of every code and corner
-DRIVES = (0.4, 0.6, 0.8, 1.0)
-END_SCALES = (0.85, 1.15, 1.45)
+DRIVES = (0.4, 0.6, 0.8, 1.0, 1.2)
+END_SCALES = (0.8, 1.15, 1.5, 1.9)
 DRIVE_SETTLE = 3e-9
 DRIVE_CYCLES = 10
 

@@ -6,8 +6,10 @@ and wcs passives, and fast transistors with a high supply and bcs passives.
 The ranges allow other combinations, and each block's bench was run once at
 the crossings below, outside CI, with ``make crossings`` (configuration
 ``benches/crossings.toml``). The run was made on 2026-12-25 on the circuit
-and layout of commit 702c6e3, with every whole-circuit bench on the extracted
-core and the bank, bias and buffer benches on their schematics.
+and layout of commit cd063d4, with the tank's devices on the kit's RF MOS
+card, the spiral's loss following its temperature coefficient and the supply
+fed through the package, every whole-circuit bench on the extracted core and
+the bank, bias and buffer benches on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -67,53 +69,53 @@ Results
      - ss_wcs_cold_hv
      - fast_hot_wcs
    * - coverage (MHz)
-     - at least 0
-     - 255.8
-     - 150.7
-     - 105.7
-     - 119.6
-     - 229.6
-     - 173.8
+     - at least 0, 60 kept
+     - 254.6
+     - 135.3
+     - 92.2
+     - 109.6
+     - 220.0
+     - 233.2
    * - overlap (%)
      - at least 20
-     - 66.5
-     - 73.1
-     - 71.2
+     - 63.8
+     - 71.5
      - 69.7
-     - 57.7
-     - 51.1
+     - 68.5
+     - 56.3
+     - 49.3
    * - tuning range (%)
      - at least 18
-     - 26.5
      - 24.8
-     - 26.1
+     - 27.1
+     - 29.0
+     - 24.1
      - 24.5
-     - 25.3
-     - 21.2
+     - 23.6
    * - chosen code's band margin (MHz)
      - at least 0
-     - 76.5
-     - 75.9
-     - 93.4
-     - 65.6
-     - 41.1
-     - 46.1
+     - 80.4
+     - 71.6
+     - 92.2
+     - 67.5
+     - 36.8
+     - 66.5
    * - vtune ripple (mV)
      - at most 10
-     - 2.6
-     - 2.5
-     - 1.7
+     - 3.6
+     - 1.8
+     - 1.4
+     - 5.4
+     - 7.7
      - 3.9
-     - 5.2
-     - 4.7
-   * - loop gain
+   * - loop gain, worst tune level
      - at least 2
-     - 2.95
-     - 2.80
-     - 2.87
-     - 3.50
-     - 3.17
-     - 2.60
+     - 3.72
+     - 2.29
+     - 2.35
+     - 4.40
+     - 4.01
+     - 2.13
    * - bank Q, bit 0 / bit 1
      - at least 22
      - 30.9 / 32.6
@@ -148,42 +150,46 @@ Results
      - 510.5
    * - varactor gate to channel (V)
      - at most 1.5
-     - 1.25
-     - 1.26
-     - 1.27
-     - 1.54
-     - 1.52
-     - 1.49
+     - 1.32
+     - 1.18
+     - 1.19
+     - 1.62
+     - 1.60
+     - 1.42
    * - tank to vss (V)
      - at most 1.5
-     - 1.47
+     - 1.53
+     - 1.41
      - 1.46
-     - 1.51
-     - 1.74
-     - 1.72
-     - 1.70
+     - 1.83
+     - 1.80
+     - 1.62
    * - off switch gate to drain (V)
      - at most 1.5
-     - 1.43
+     - 1.48
+     - 1.37
      - 1.41
-     - 1.45
-     - 1.66
-     - 1.66
-     - 1.64
+     - 1.74
+     - 1.73
+     - 1.58
    * - pair gate to source (V)
      - at most 1.5
-     - 0.94
-     - 0.92
-     - 0.99
-     - 0.99
-     - 0.94
-     - 0.85
+     - 1.06
+     - 0.80
+     - 0.87
+     - 1.09
+     - 1.05
+     - 0.71
 
-Every block works at every crossing. Two findings came from this run and the
-ones before it, and both were mended: the band top at fast_hot_wcs (design
-review R22), now a corner, and the bias block's tail settling at the same
-crossing (60.4 ns before the one-shot was shortened, ``doc/failures.rst``).
-The device-stress figures of the varactor, the tank and the off switch exceed
+Every block works at every crossing, and the band keeps at least 92 MHz
+beyond each band edge, at ss_bcs_hot_lv, where the band bottom sits highest.
+An earlier run of this design with 0.38 pF of fixed capacitance gave 51.5 MHz
+there, and the fixed capacitance was raised to 0.44 pF
+(``doc/failures.rst``). Earlier runs found the band top at fast_hot_wcs
+(design review R22), now a corner, and the bias block's tail settling at the
+same crossing. The loop gain is lowest at fast_hot_wcs (2.13), and the
+loop_gain_typical row, which holds tt alone, is not judged here. The
+device-stress figures of the varactor, the tank and the off switch exceed
 1.5 V at every crossing with a 1.32 V supply, as at the fast corners, and the
-tank against vss reaches 1.51 V at ss_bcs_hot_lv as well. They stand as
+tank against vss reaches 1.53 V at ff_wcs_cold_lv as well. They stand as
 exceptions in ``signoff/pending``.

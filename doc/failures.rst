@@ -374,3 +374,16 @@ the tune bench at tt took 57% of its time, its frequencies moved by 0.04 to
 bench 60 ns, start-up 160 ns, stress 100 ns), and the stress bench runs at
 the fast corners alone, where every one of its rows is judged.
 
+
+Model drives short of the swing at slow_cold
+--------------------------------------------
+
+With the varactor's loss peak at mid tune, the settled swing at each tune
+end lies further above the mid-tune swing than before, most where the
+spiral's loss is lowest. At slow_cold the ``model`` bench stopped with no
+drive bracketing the settled swing at 0.85, 1.15 and 1.45 times the mid-tune
+swing (the excess current was still positive at 1.45). At fast_cold, where
+the spiral's loss is lowest, even the mid-tune swing lay at the top drive of
+1.0 V. The mid-tune drives now reach 1.2 V, each tune end is driven at 0.8,
+1.15, 1.5 and 1.9 times the mid-tune swing, and the bench still fails when
+none brackets it.
