@@ -308,6 +308,12 @@ def main():
     g_tune = [np.mean([extra[code, level] - g_bank[code] for code in CODES]) for level in LEVELS]
     g_var1, g_var2 = tune_loss_fit(LEVELS, g_tune)
 
+    # each code's departure from the common parabola: averaged over the codes
+    # the loss left code 0 at vtune 1.0 V 188 mV high in swing at slow_cold
+    g_code = {code: tune_loss_fit(LEVELS, [extra[code, level] - g_bank[code] - common
+                                           for level, common in zip(LEVELS, g_tune)])
+              for code in CODES}
+
     # the varactor's floor is part of the fixed capacitance, because the
     # small-signal sweep cannot tell it from the rest of the core
     params = {
@@ -321,6 +327,8 @@ def main():
     for code in (1, 2, 3):
         params[f"c_bank{code}"] = fixed[code] - fixed[0]
         params[f"g_bank{code}"] = g_bank[code]
+    for code in CODES:
+        params[f"g_var1_code{code}"], params[f"g_var2_code{code}"] = g_code[code]
 
     model = model_runs(params)
     core = core_runs()

@@ -387,3 +387,17 @@ the spiral's loss is lowest, even the mid-tune swing lay at the top drive of
 1.0 V. The mid-tune drives now reach 1.2 V, each tune end is driven at 0.8,
 1.15, 1.5 and 1.9 times the mid-tune swing, and the bench still fails when
 none brackets it.
+
+Model amplitude at slow_cold
+----------------------------
+
+With the varactor on the RF card the model's worst frequency error at
+slow_cold rose to 1.022%, in code 0 at vtune 1.0 V, where its swing was
+188 mV high (``model`` bench, commit a058e26 with the widened drives). The
+tune-dependent loss was one parabola for every code, the mean of the four
+codes' losses at each fit level, while the varactor's loss at a tune end
+moves with the code's frequency and swing. Each code now carries its own
+departure from that parabola (parameters g_var1_code0 to g_var2_code3 of the
+Verilog-A model). The agreement is still judged at the model's fit points,
+which the next piece of work replaces with a grid of unfitted tune levels
+(``signoff/pending``, review_R27 and review_R36).

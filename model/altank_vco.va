@@ -31,6 +31,17 @@ module altank_vco(vtune, b1, b0, freq, amp);
     parameter real g_var2 = 0;
     parameter real vtune_mid = 0.6;
 
+    // each code's own departure from the common loss parabola: the varactor's
+    // loss at a tune end moves with the code's frequency and swing
+    parameter real g_var1_code0 = 0;
+    parameter real g_var2_code0 = 0;
+    parameter real g_var1_code1 = 0;
+    parameter real g_var2_code1 = 0;
+    parameter real g_var1_code2 = 0;
+    parameter real g_var2_code2 = 0;
+    parameter real g_var1_code3 = 0;
+    parameter real g_var2_code3 = 0;
+
     // varactor, one side, against gate to channel voltage: the step into
     // inversion and a slower rise in strong inversion
     parameter real cv_min = 0 from [0:inf);
@@ -46,16 +57,20 @@ module altank_vco(vtune, b1, b0, freq, amp);
     parameter integer passes = 12 from [1:100];
 
     real code, c_bank, g_bank, v_gate, c_var, c_side, theta, weight, c_tank;
-    real w0, a, g_tank, g_tune, c_tune, dv, f;
+    real w0, a, g_tank, g_tune, c_tune, dv, f, g_code1, g_code2;
     integer pass, k;
 
     analog begin
         code = (V(b1) > vdd / 2 ? 2 : 0) + (V(b0) > vdd / 2 ? 1 : 0);
         c_bank = code == 1 ? c_bank1 : code == 2 ? c_bank2 : code == 3 ? c_bank3 : 0;
         g_bank = code == 1 ? g_bank1 : code == 2 ? g_bank2 : code == 3 ? g_bank3 : 0;
+        g_code1 = code == 1 ? g_var1_code1 : code == 2 ? g_var1_code2 : code == 3 ? g_var1_code3
+            : g_var1_code0;
+        g_code2 = code == 1 ? g_var2_code1 : code == 2 ? g_var2_code2 : code == 3 ? g_var2_code3
+            : g_var2_code0;
         dv = V(vtune) - vtune_mid;
         c_tune = c_var1 * dv + c_var2 * dv * dv;
-        g_tune = g_var1 * dv + g_var2 * dv * dv;
+        g_tune = (g_var1 + g_code1) * dv + (g_var2 + g_code2) * dv * dv;
 
         // amplitude and frequency depend on each other through the varactor's
         // average and the spiral's parallel loss, so iterate from small signal
