@@ -88,13 +88,17 @@ flow:
 test:
 	python3 -m pytest -q tests
 
-# the configurations run side by side, each into its own log, which is
-# printed whole once both have ended; the target fails if either fails
+# The configurations run side by side, each into its own log, which is
+# printed whole once both have ended; the target fails if either fails.
+# signoff gives each planted fault its cores over the number of faults, so at
+# -j nproc the model bench under F2 ran its six corners two at a time while
+# most cores sat idle; three times the cores lets them run at once.
+JOBS ?= $(shell echo $$((3 * $$(nproc))))
 signoff: netlists model extracted
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	  ( signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
 	done; wait; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \

@@ -147,7 +147,7 @@ def drives(name, runs):
     steps = "\n".join(
         f"  alterparam code = {code}\n  alterparam level = {level}\n"
         f"  alterparam amp = {amplitude:.4f}\n  alterparam fdrive = {freq:.6g}\n  reset\n"
-        f"  tran 2p {DRIVE_SETTLE + DRIVE_CYCLES / freq + 0.1e-9:.6g}\n"
+        f"  tran 4p {DRIVE_SETTLE + DRIVE_CYCLES / freq + 0.1e-9:.6g}\n"
         f"  wrdata {name}_{index} v(tankp) v(tankn) i(vcorep) i(vcoren)"
         for index, (code, level, amplitude, freq) in enumerate(runs))
     body = f"""

@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from altank import frequency, pushing_mhz_per_v, read_wrdata
 
 # the same settled window as the tune bench
-WINDOW = (38e-9, 60e-9)
+WINDOW = (32e-9, 54e-9)
 
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 for code in range(4):

@@ -38,7 +38,7 @@ foreach c 0 1 2 3
     alterparam code = $c
     alterparam step = $steps[$index]
     reset
-    tran 4p 60n
+    tran 4p 54n
     let vdiff = v(xdut.tankp) - v(xdut.tankn)
     wrdata pushing_code{$c}_$sides[$index] vdiff v(vdd)
   end

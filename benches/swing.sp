@@ -31,7 +31,7 @@ xload outp outn vdd 0 altank_divider_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 160n
+tran 5p 130n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
 let idd = -i(vdd)
 wrdata swing.dat vdiff v(xdut.xblocks.vbt) idd v(vdd) v(vdd_pin)

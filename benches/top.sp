@@ -32,13 +32,13 @@ xload outp outn vdd 0 altank_divider_load
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 160n
+tran 5p 130n
 let vout = v(outp) - v(outn)
 wrdata top_low.dat vout
 alterparam code = 0
 alterparam tune = 1.0
 reset
-tran 5p 160n
+tran 5p 130n
 let vout = v(outp) - v(outn)
 wrdata top_high.dat vout
 .endc

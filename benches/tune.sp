@@ -40,7 +40,7 @@ foreach c 0 1 2 3
     alterparam code = $c
     alterparam level = $levels[$index]
     reset
-    tran 4p 60n
+    tran 4p 54n
     let vdiff = v(xdut.tankp) - v(xdut.tankn)
     wrdata tune_code{$c}_$ends[$index] vdiff v(vtune)
   end

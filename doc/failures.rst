@@ -371,9 +371,18 @@ at 70, which tests the truncation error as the default reltol of 1e-3 would,
 the tune bench at tt took 57% of its time, its frequencies moved by 0.04 to
 0.06%, the pnoise estimate moved by 0.05 dB and the model's worst error from
 0.19 to 0.23%. Benches also run only as long as their windows need (the tune
-bench 60 ns, start-up 160 ns, stress 100 ns), and the stress bench runs at
-the fast corners alone, where every one of its rows is judged.
+bench 54 ns, start-up 160 ns, swing and top 130 ns, stress 100 ns), and the
+stress bench runs at the fast corners alone, where every one of its rows is
+judged.
 
+The first whole CI run after these changes (commit 2049585, fresh clone)
+still took 43 minutes: 23.5 for the rows and 19.6 for the planted faults.
+signoff gives each fault the cores over the number of faults, so the model
+bench under F2 ran its six corners two at a time. ``make signoff`` now runs
+signoff with three times the machine's cores, so that F2's corners run at
+once, and the model bench's drives step at 4 ps instead of 2 ps, which took
+its run at tt from 6.1 to 4.7 minutes with its worst error at 0.44% (0.47%
+before).
 
 Model drives short of the swing at slow_cold
 --------------------------------------------

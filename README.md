@@ -127,7 +127,7 @@ at slow_cold (code 0, vtune 1.0 V).
 
 ![altank_core layout](doc/altank_core.png)
 
-The core is one Magic cell, `altank_core`, drawn by
+The core is one Magic cell, `altank_core`, 185 by 376 um, drawn by
 `layout/altank_core.tcl` with the kit's device generators and wired by hand.
 It is mirror-symmetric about its vertical axis, with the tankp side on the
 left. The supply decoupling fills the bottom, sixteen 43 um cap_cmim squares

@@ -251,7 +251,8 @@ the core's fixed capacitance, each code's bank capacitance and the
 varactor's C-V averaged over the swing with a sin² weight. The amplitude is
 the core's fundamental current over the tank's parallel loss, and the two
 are iterated to agreement. The varactor's loss and the capacitance that its
-small-signal C-V misses at the real swing enter as parabolas in vtune. The `model` bench fits every parameter to the
+small-signal C-V misses at the real swing enter as parabolas in vtune, the
+loss with each code's own departure from the common parabola. The `model` bench fits every parameter to the
 extracted core at each corner: the spirals from AC, the varactor's C-V from
 an AC sweep of vtune, and the fixed and bank capacitance, the current and
 the loss from transients of the core driven across the tank at its swing.
@@ -260,7 +261,7 @@ the loss from transients of the core driven across the tank at its swing.
 
 ![altank_core layout](altank_core.png)
 
-The core is one Magic cell, 185 by 283 um, drawn by `layout/altank_core.tcl`
+The core is one Magic cell, 185 by 376 um, drawn by `layout/altank_core.tcl`
 with the kit's device generators. It is mirror-symmetric about its vertical
 axis, and the tank rails run on TopMetal2 to tankp and tankn at the top edge.
 
