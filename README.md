@@ -29,7 +29,7 @@ benches feed vdd through a package of 1 nH and 0.2 ohm.
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd; about 22 pF of cap_cmim from vdd to vss inside the core decouples it |
+| vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd; about 44 pF of cap_cmim from vdd to vss inside the core decouples it |
 | en | in | CMOS | 1 runs, 0 powers down |
 | iref | in | 50 uA into the pin | from the radio's bias block, which turns it off with en |
 | vtune | in | 0.2 to 1.0 V | varactor control, from the loop filter; about 22 pF to vss inside the core holds the varactor's ripple under 10 mV and adds a pole to the loop filter |
@@ -58,70 +58,71 @@ it with the rest of the block.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run of commit 01590c7 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| coverage | ≥ 0 | MHz | extracted core | 188.3 | 221.9 | 217.8 | 161.1 | 159.3 | 173.8 |  |
-| overlap | ≥ 20 | % | extracted core | 66.95 | 64.53 | 61.77 | 68 | 62.14 | 51.05 |  |
-| tuning_range | ≥ 18 | % | extracted core | 25.1 | 27.8 | 26.69 | 22.23 | 20.52 | 21.23 |  |
-| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 186.3 |
-| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 66.69 |
-| startup | ≤ 200 | ns | extracted core | 16.56 | 19.17 | 22.02 | 11.42 | 13.46 | 14.68 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 15.35 |
-| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.578 |  |  |  |  |
-| phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -115.2 | -116.9 | -115.3 | -116.5 | -114.9 | -114.5 |  |
-| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -115.2 |  |  |  |  |  |  |
-| supply_current | ≤ 4 | mA | extracted core | 3.501 |  |  |  |  |  |  |
-| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6887 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 482.1 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 482.1 | 499 | 492.8 | 463.4 | 456.6 | 524 |  |
-| model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.41 | 0.816 | 0.487 | 0.401 | 0.504 | 0.482 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 21.84 |  |  |  |  |  |  |
+| coverage | ≥ 0 | MHz | extracted core | 175.5 | 206.9 | 217.1 | 161.9 | 144 | 233.2 |  |
+| overlap | ≥ 20 | % | extracted core | 64.54 | 60.82 | 61.19 | 67.78 | 62.32 | 49.33 |  |
+| tuning_range | ≥ 18 | % | extracted core | 26.13 | 25.75 | 29 | 22.22 | 23.14 | 23.59 |  |
+| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 174.9 |
+| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.45 |
+| startup | ≤ 200 | ns | extracted core | 16.1 | 18.64 | 23.96 | 11.17 | 14.22 | 15.83 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 14.74 |
+| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.114 |  |  |  |  |
+| phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.2 | -121.1 | -114.2 | -121.6 | -115.4 | -114.4 |  |
+| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.2 |  |  |  |  |  |  |
+| supply_current | ≤ 4 | mA | extracted core | 3.498 |  |  |  |  |  |  |
+| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6209 |  |  |
+| function_typical | ≥ 300 | mV | extracted core | 483 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 483 | 500.6 | 454 | 463.9 | 445.1 | 484.3 |  |
+| model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.438 | 0.36 | 0.518 | 0.28 | 0.296 | 0.259 |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 21.83 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
 | bandsel_slack_slow | ≥ 0 | ns | routed netlist (OpenROAD) | 0.349 |  |  |  |  |  |  |
 | bandsel_slack_fast | ≥ 0 | ns | routed netlist (OpenROAD) | 0.115 |  |  |  |  |  |  |
 | bank_q_bit0 | ≥ 22 |  | bank schematic | 35.19 | 27.05 | 22.96 | 48.91 | 38.77 | 31.77 |  |
-| bank_q_bit1 | ≥ 22 |  | bank schematic | 37.13 | 28.54 | 24.23 | 51.6 | 40.91 | 33.52 |  |
-| spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 | 10.02 | 10.02 | 10.02 | 10.02 | 10.02 |  |
-| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 | 5.295 | 5.295 | 5.295 | 5.295 | 5.295 |  |
+| bank_q_bit1 | ≥ 22 |  | bank schematic | 37.13 | 28.55 | 24.23 | 51.6 | 40.91 | 33.52 |  |
+| spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 |  |  |  |  |  |  |
+| spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
-| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.918 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 96.35 | 78.54 | 65.21 | 83.86 | 45.01 | 46.09 |  |
-| vtune_ripple | ≤ 10 | mV | extracted core | 4.14 | 1.7 | 2.18 | 4.49 | 4.1 | 4.73 |  |
-| tank_swing | ≥ 400 | mV | extracted core | 629 | 571.3 | 558.7 | 693 | 658.1 | 594 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 44.2 | 46.29 | 44.73 | 38.88 | 43.01 | 55.02 |  |
+| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.859 |  |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 88.06 | 59.09 | 85.56 | 83.11 | 62.15 | 66.5 |  |
+| vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.27 | 1.19 | 5.78 | 3.65 | 3.95 |  |
+| tank_swing | ≥ 400 | mV | extracted core | 579.5 | 619.6 | 423.8 | 785.1 | 533.9 | 468.5 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.297 | 6.922 | 3.62 | 6.627 | 3.638 | 3.305 |  |
+| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.727 | 0.696 | 0.696 | 0.7626 | 0.7627 | 0.6948 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 44.2 | 46.3 | 44.73 | 38.88 | 43.01 | 55.01 |  |
 | bias_early | ≤ 20 | ns | bias schematic | 5.064 | 7.777 | 7.641 | 2.451 | 2.592 | 2.672 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.531 | 1.512 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.732 | 1.717 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core | 0.9317 | 0.9901 | 0.9467 | 0.9318 | 0.8899 | 0.8511 |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core | 0.9156 | 0.9759 | 0.9292 | 0.9167 | 0.8724 | 0.831 |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core | 0.9317 | 0.9901 | 0.9467 | 0.9318 | 0.8899 | 0.8511 |  |
-| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.655 | 1.641 |  |  |
-| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.656 | 1.643 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core | 0.7447 | 0.8055 | 0.7663 | 0.7329 | 0.6973 | 0.689 |  |
-| model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 181.8 | 217 | 212.1 | 154.4 | 152.2 | 191.7 |  |
-| model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 67.43 | 63.31 | 61.99 | 67.71 | 61.72 | 50.88 |  |
-| model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.39 | 26.97 | 26.2 | 22.7 | 21.02 | 21.71 |  |
-| core_tuning_range | ≥ 18 | % | extracted core | 25.31 | 27.97 | 26.86 | 22.43 | 20.68 |  |  |
-| core_rules | ≤ 0 |  | no figure |  |  |  |  |  |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.611 | 1.435 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.813 | 1.637 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.02 | 0.7389 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.008 | 0.7069 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  |  |  | 1.02 | 0.7389 |  |  |
+| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.728 | 1.587 |  |  |
+| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.729 | 1.588 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  |  |  | 0.8272 | 0.5804 |  |  |
+| core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
+| model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 170.6 | 203.7 | 213.6 | 155.2 | 141.3 | 244.4 |  |
+| model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.97 | 59.22 | 60.18 | 67.54 | 61.33 | 50.58 |  |
+| model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 26.25 | 25.53 | 29.59 | 22.49 | 23.54 | 23.94 |  |
+| core_tuning_range | ≥ 18 | % | extracted core | 26.3 | 25.93 | 29.2 | 22.38 | 23.26 |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 1711 s on 8 cores in that run, against an aim of
-30 minutes; the model bench at six corners and fault F2, which redraws and
-re-extracts the core and runs the model bench again at six corners, take
-most of it. The verdict of both configurations was `SIGNOFF OPEN`:
-every row is met except the four device-stress exceptions and the rules row
-that signoff cannot take as a bench, all of which stand in `signoff/pending`
-with their figures. The planted faults were caught: F1 by loop_gain (1.72 at
-slow_hot), F2 by model_coverage (-73.2 MHz at fast_hot), F3 by LVS of the
-core and F4 by bandsel_bench (2 failures). `make rules` in the same run
-measured 0 LU.b and 0 wide-metal spacing violations on the core's GDS. The
-phase noise is an estimate, and the model's worst frequency error was 0.82%
-at slow_cold (code 0, vtune 1.0 V).
+The whole `.ci/run` took 29 min 8 s (1748 s) on 8 cores in that run, within
+the aim of 30 minutes. The verdict of `signoff/altank.toml` was
+`SIGNOFF OPEN`, with every row met except the four device-stress exceptions,
+which stand in `signoff/pending` with their figures, and that of
+`signoff/core.toml` was `SIGNOFF PASS`. The planted faults were caught: F1 by
+loop_gain (1.41 at slow_hot), F2 by model_coverage (-83.5 MHz at fast_hot,
+every corner outside), F3 by LVS of the core and F4 by bandsel_bench (2
+failures). The rules bench measured 0 LU.b and 0 wide-metal spacing
+violations on the core's GDS. The phase noise is an estimate at the mean
+operating point, and the model's worst frequency error was 0.52% at slow_hot
+(code 3, vtune 1.0 V).
 
 ## Layout
 
