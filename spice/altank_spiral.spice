@@ -1,5 +1,7 @@
 * one half of the centre-tapped tank spiral, lumped in the form of table 1 of
-* "Design of 1V, 2.5GHz Voltage Controlled Oscillator" (section 3.1)
+* "Design of 1V, 2.5GHz Voltage Controlled Oscillator" (section 3.1); the
+* series loss follows TopMetal2's sheet-resistance temperature coefficient of
+* 3800 ppm/K ("SG13G2 Process Specification", section 2.13), from 27 C
 
 .subckt altank_spiral a b sub
 l1 a mid 1.5n $ half of the 3.0 nH differential tank
