@@ -333,7 +333,7 @@ covers it. Findings whose fix is left to the next piece of work stand in
      - Varactor fingers of 0.35 um, 96 a side (the loss at its peak falls to
        about a third); tail and pair unchanged.
      - ``loopgain`` bench at slow_hot over tune levels (2.11, lowest at
-       0.2 V, CI run of commit 5b2ef64), at tt (2.86); ``tune`` rows at
+       0.2 V, CI run of commit 8092cc4), at tt (2.86); ``tune`` rows at
        every corner; the crossings run.
    * - R36
      - The model's varactor loss is a parabola through three tune levels.

@@ -58,7 +58,7 @@ it with the rest of the block.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -99,12 +99,12 @@ Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). Th
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
 | stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.611 | 1.435 |  |  |
 | stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.813 | 1.637 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.02 | 0.7389 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.008 | 0.7069 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  |  |  | 1.02 | 0.7389 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.008 | 0.7069 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
 | stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.728 | 1.587 |  |  |
 | stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.729 | 1.588 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  |  |  | 0.8272 | 0.5804 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9494 |  | 0.8272 | 0.5804 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
 | model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 170.6 | 203.7 | 213.6 | 155.2 | 141.3 | 244.4 |  |
 | model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.97 | 59.22 | 60.18 | 67.54 | 61.33 | 50.58 |  |
@@ -112,7 +112,7 @@ Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). Th
 | core_tuning_range | ≥ 18 | % | extracted core | 26.3 | 25.93 | 29.2 | 22.38 | 23.26 |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 29 min 8 s (1748 s) on 8 cores in that run, within
+The whole `.ci/run` took 26 min 36 s (1596 s) on 8 cores in that run, within
 the aim of 30 minutes. The verdict of `signoff/altank.toml` was
 `SIGNOFF OPEN`, with every row met except the four device-stress exceptions,
 which stand in `signoff/pending` with their figures, and that of

@@ -81,7 +81,7 @@ which the band top sits lowest.
 ## Characteristics
 
 <!-- results: begin -->
-Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -122,12 +122,12 @@ Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). Th
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
 | stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.611 | 1.435 |  |  |
 | stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.813 | 1.637 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.02 | 0.7389 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.008 | 0.7069 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  |  |  | 1.02 | 0.7389 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.008 | 0.7069 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
 | stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.728 | 1.587 |  |  |
 | stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.729 | 1.588 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  |  |  | 0.8272 | 0.5804 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9494 |  | 0.8272 | 0.5804 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
 | model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 170.6 | 203.7 | 213.6 | 155.2 | 141.3 | 244.4 |  |
 | model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.97 | 59.22 | 60.18 | 67.54 | 61.33 | 50.58 |  |
@@ -140,7 +140,7 @@ Figures from the CI run of commit 5b2ef64 (fresh clone, empty HOME, 8 cores). Th
 ![Tuning curves per code](tuning.png)
 
 Each code's tuning curve comes from the Verilog-A model fitted to the
-extracted core at that corner (lines, from the CI run of commit 5b2ef64, drawn
+extracted core at that corner (lines, from the CI run of commit 8092cc4, drawn
 by `scripts/plots.py`), with the extracted core's own
 transients at vtune 0.2, 0.6 and 1.0 V (dots). The grey band is 2.400 to
 2.4835 GHz. The code chosen for the band centre holds the whole band at every
@@ -153,7 +153,7 @@ corner (row chosen_code_band), but the counter picks a code for each channel.
 The envelope is the peak differential tank swing from enable, in code 3 at
 vtune 0.2 V, where the loop gain is lowest, from a 1 uV differential initial
 condition on the extracted core (the `startup` bench in the CI run of commit
-5b2ef64, drawn by `scripts/plots.py`). The fast-charge path brings the tail to
+8092cc4, drawn by `scripts/plots.py`). The fast-charge path brings the tail to
 within 3% of its final current in about 55 ns at the worst corner. The
 smallest settled swing lies at the varactor's loss peak, about 0.45 V below
 vdd on vtune (row tank_swing, `swing` bench).
@@ -170,7 +170,7 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 0.45 V below vdd). The package and the decoupling resonate well below the
 band (`supply_z` bench).
 
-| Figure (CI run of commit 5b2ef64, extracted core) | tt | slow_hot | fast_cold | fast_hot | Unit |
+| Figure (CI run of commit 8092cc4, extracted core) | tt | slow_hot | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|---|
 | Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.30 | 3.62 | 6.63 | 3.64 | mV |
 | Largest deviation of the vdd pin from the supply after enable | 6.76 | 4.95 | 8.89 | 5.36 | mV |
@@ -237,7 +237,7 @@ estimate.
 | `tuning_gain_mhz_per_v` | Kv at the chosen code and level |
 | `vtune_noise_nv_rthz` | vtune noise density at 1 MHz that adds 1 dB to the chosen code's estimate |
 
-| Corner (CI run of commit 5b2ef64, estimate) | Mean operating point (dBc/Hz) | Where | Balanced point (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
+| Corner (CI run of commit 8092cc4, estimate) | Mean operating point (dBc/Hz) | Where | Balanced point (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
 |---|---|---|---|---|---|---|
 | tt | -118.21 | code 3, 0.75 V | -114.70 | 2, 0.597 V | 527 | 1.57 |
 | slow_cold | -121.14 | code 3, 0.60 V | -116.80 | 2, 0.568 V | 536 | 1.06 |
