@@ -305,13 +305,14 @@ slow_hot figure to 2.11.
 Off bank switches stalled the time step
 ---------------------------------------
 
-On the RF card the first tune transients took 20 minutes a code at tt. In
-every code with an off bank unit ngspice took steps of about 0.25 ps, with a
+On the RF card the first tune run at tt had not finished its first code after
+18 minutes and was stopped. In every code with an off bank unit ngspice took
+steps of about 0.25 ps, with a
 quarter of them rejected, while code 3, with every switch on, stepped at the
 4 ps limit. The off switch's non-quasi-static charges are far below the
 default chgtol of 1e-14 C, and the truncation-error test held them to it.
-With chgtol at 1e-13 C code 0 ran seven times faster and its frequency moved
-by 0.013% (2.566547 against 2.566874 GHz, tune transient at tt); code 3 did
+With chgtol at 1e-13 C code 0 took 6.6 times fewer steps and its frequency
+moved by 0.013% (2.566547 against 2.566874 GHz, tune transient at tt); code 3 did
 not move. Both configurations set it in ``[spice] options``.
 
 Forty nodes for each RF instance
