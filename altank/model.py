@@ -126,15 +126,16 @@ def spiral_conductance(l_tank, r_series, omega):
     return r_series / (r_series ** 2 + (omega * l_tank) ** 2)
 
 
-def settled_swing(amplitudes, in_phase, capacitance, l_tank, r_series, c_par):
+def settled_swing(amplitudes, in_phase, capacitance, l_tank, r_series, c_par, reach=0.0):
     """Swing at which the core's fundamental current feeds the spiral's loss.
 
     in_phase is the fundamental current into the core in phase with each
     drive (negative where the core delivers power) and capacitance its
     fundamental capacitance there. Each drive's spiral loss is taken at the
     resonance of its own capacitance. The balance is interpolated between
-    the two drives that bracket it. Returns the swing, the capacitance and
-    the net fundamental current at that swing.
+    the two drives that bracket it, or found along the outer pair when it
+    lies within reach (a share of their span) past the drives. Returns the
+    swing, the capacitance and the net fundamental current at that swing.
     """
     amplitudes = np.asarray(amplitudes, dtype=float)
     in_phase = np.asarray(in_phase, dtype=float)
@@ -147,57 +148,25 @@ def settled_swing(amplitudes, in_phase, capacitance, l_tank, r_series, c_par):
     supplied = [spiral_conductance(l_tank, r_series, resonance(l_tank, r_series, c + c_par)) * a
                 for a, c in zip(amplitudes, capacitance)]
     excess = -in_phase - np.array(supplied)
+
+    def at(index, share):
+        amplitude = amplitudes[index] + share * (amplitudes[index + 1] - amplitudes[index])
+        c = capacitance[index] + share * (capacitance[index + 1] - capacitance[index])
+        current = -(in_phase[index] + share * (in_phase[index + 1] - in_phase[index]))
+        return float(amplitude), float(c), float(current)
+
     for index in range(len(amplitudes) - 1):
         if excess[index] > 0 >= excess[index + 1]:
-            share = excess[index] / (excess[index] - excess[index + 1])
-            amplitude = amplitudes[index] + share * (amplitudes[index + 1] - amplitudes[index])
-            c = capacitance[index] + share * (capacitance[index + 1] - capacitance[index])
-            current = -(in_phase[index] + share * (in_phase[index + 1] - in_phase[index]))
-            return float(amplitude), float(c), float(current)
+            return at(index, excess[index] / (excess[index] - excess[index + 1]))
+
+    # past either end, along the last pair of drives, at most reach of their span
+    for index, outside in ((0, lambda share: share < 0), (len(amplitudes) - 2, lambda share: share > 1)):
+        step = excess[index] - excess[index + 1]
+        if step > 0:
+            share = excess[index] / step
+            if outside(share) and -reach <= share <= 1 + reach:
+                return at(index, share)
     raise ValueError(f"no drive brackets the settled swing: excess current {excess}")
-
-
-def large_signal_fit(cases, vdd, varactor, levels):
-    """Each code's fixed capacitance, and what the small-signal C-V misses, from drives.
-
-    cases maps (code, vtune) to (amplitude, capacitance) of a drive at the
-    settled swing, at each of three evenly spaced tune levels. What is left
-    after the first-harmonic varactor (varactor: cv_delta, cv_v0, cv_vs,
-    cv_delta2, cv_v02, cv_vs2) is each code's constant at the middle level
-    and, common to every code, a parabola in vtune that is zero there. It
-    stands for the part of the gates' swing that a sinusoid about vdd does
-    not describe (the tank's common mode at twice the frequency, and the
-    channel charge that vtune's own node supplies). Returns the constant
-    per code, the parabola's slope and curvature, and the largest residual.
-    """
-    low, middle, high = levels
-    codes = sorted({code for code, _ in cases})
-    missing = [(code, level) for code in codes for level in levels if (code, level) not in cases]
-    if missing:
-        raise ValueError(f"no drive at {missing}")
-    rest = {key: c - varactor_first_harmonic(vdd - key[1], a, 0.0, *varactor)
-            for key, (a, c) in cases.items()}
-    base = {code: rest[code, middle] for code in codes}
-    ends = [float(np.mean([rest[code, level] - base[code] for code in codes]))
-            for level in levels]
-    slope, curvature = tune_loss_fit(levels, ends)
-    residual = max(abs(rest[code, level] - base[code] - slope * (level - middle)
-                       - curvature * (level - middle) ** 2)
-                   for code in codes for level in levels)
-    return base, slope, curvature, float(residual)
-
-
-def tune_loss_fit(levels, extra):
-    """Parabola against vtune through three levels, relative to the middle one.
-
-    Returns slope and curvature of extra - extra_middle about the middle level.
-    """
-    (v_low, v_mid, v_high), (g_low, g_mid, g_high) = levels, extra
-    if not (v_low < v_mid < v_high and math.isclose(v_high - v_mid, v_mid - v_low)):
-        raise ValueError(f"levels must be evenly spaced and rising: {levels}")
-    step = v_mid - v_low
-    low, high = g_low - g_mid, g_high - g_mid
-    return (high - low) / (2 * step), (high + low) / (2 * step ** 2)
 
 
 def worst_error_pct(model, core):
@@ -207,3 +176,62 @@ def worst_error_pct(model, core):
     errors = {key: 100 * abs(model[key] - core[key]) / core[key] for key in core}
     key = max(errors, key=errors.get)
     return errors[key], key
+
+
+def conductance_table(v_gate, conductance, start, step, count):
+    """Uniform table of a C-V sweep's conductance above its floor.
+
+    The floor is the conductance at the lowest gate voltage, where the
+    varactor is depleted; the rest of the core's loss holds it.
+    """
+    v_gate = np.asarray(v_gate, dtype=float)
+    conductance = np.asarray(conductance, dtype=float)
+    if v_gate.shape != conductance.shape or len(v_gate) < 2:
+        raise ValueError("need two or more points, one conductance each")
+    if not np.all(np.isfinite(conductance)):
+        raise ValueError("non-finite conductance")
+    order = np.argsort(v_gate)
+    v_gate, conductance = v_gate[order], conductance[order]
+    grid = start + step * np.arange(count)
+    if grid[0] < v_gate[0] - 1e-9 or grid[-1] > v_gate[-1] + 1e-9:
+        raise ValueError(f"table {grid[0]:g} to {grid[-1]:g} V outside the sweep "
+                         f"{v_gate[0]:g} to {v_gate[-1]:g} V")
+    return np.interp(grid, v_gate, conductance) - conductance[0]
+
+
+def swing_average(v_bias, amplitude, start, step, table, points=64):
+    """Differential conductance of the varactor pair at the fundamental.
+
+    The table is the pair's differential small-signal conductance against
+    gate to channel voltage, linear between its points and held past its
+    ends. It is weighted by sin^2 over the cycle of a swing of half the
+    differential amplitude about v_bias, as a series loss carries the
+    capacitor's current. This is the model's own equation, in numpy.
+    """
+    table = np.asarray(table, dtype=float)
+    theta = math.pi * (np.arange(points) + 0.5) / points
+    v_gate = v_bias + 0.5 * amplitude * np.cos(theta)
+    grid = start + step * np.arange(len(table))
+    return 2 * float(np.mean(np.interp(v_gate, grid, table) * np.sin(theta) ** 2))
+
+
+def swing_slope(amplitudes, capacitance):
+    """Slope of a capacitance against swing, least squares over the drives."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if amplitudes.shape != capacitance.shape or len(amplitudes) < 2:
+        raise ValueError("need two or more drives, one capacitance each")
+    if np.ptp(amplitudes) <= 0:
+        raise ValueError("drives at one amplitude give no slope")
+    return float(np.polyfit(amplitudes, capacitance, 1)[0])
+
+
+def smallest_gain(levels, freqs):
+    """Smallest df/dvtune between neighbouring points, with the level where it lies."""
+    levels = np.asarray(levels, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if levels.shape != freqs.shape or len(levels) < 2 or not np.all(np.diff(levels) > 0):
+        raise ValueError("need two or more rising tune levels, one frequency each")
+    gains = np.diff(freqs) / np.diff(levels)
+    index = int(np.argmin(gains))
+    return float(gains[index]), float(0.5 * (levels[index] + levels[index + 1]))

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from altank import frequency, read_wrdata  # noqa: E402
-from altank.model import (cv_fit, large_signal_fit, phasor, resonance,  # noqa: E402
-                          settled_swing, spiral_conductance, spiral_fit, tune_loss_fit,
-                          worst_error_pct)
+from altank.model import (conductance_table, cv_fit, phasor, resonance,  # noqa: E402
+                          settled_swing, smallest_gain, spiral_conductance, spiral_fit,
+                          swing_average, swing_slope, varactor_first_harmonic, worst_error_pct)
 from altank.tuning import band_margin_mhz, overlap_pct, range_pct  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -25,21 +26,37 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 OSDI = ROOT / "build" / "model" / "altank_vco.osdi"
 
 CODES = (0, 1, 2, 3)
-LEVELS = (0.2, 0.6, 1.0)
 MID_LEVEL = 0.6
+
+# the large-signal loss is fitted at these tune levels, and the model is
+# judged on a grid between them; three of them are also run on the core
+FIT_LEVELS = tuple(round(0.2 + 0.1 * step, 3) for step in range(9))
+FIT_POINTS = (0.2, 0.6, 1.0)
+GRID = (0.25, 0.45, 0.65, 0.85, 0.95)
 
 # varactor sweep wide enough to hold the gate's swing about vdd at both tune ends
 CV_LEVELS = np.round(np.arange(-0.35, 1.651, 0.05), 3)
+F_AC = 2.44e9
 
-# the drive amplitudes bracket the settled swing of every code and corner
+# conductance table against gate to channel voltage, as the model declares it
+TABLE_POINTS = 21
+TABLE_STEP = 0.1
+
+# drives at mid tune span the swings of every code and corner; at the other
+# levels two drives about each code's swing at mid tune
 DRIVES = (0.4, 0.6, 0.8, 1.0, 1.2)
-END_SCALES = (0.8, 1.15, 1.5, 1.9)
+LEVEL_SCALES = (0.85, 1.2)
+REACH = 0.5
 DRIVE_SETTLE = 3e-9
 DRIVE_CYCLES = 10
 
-# free-running core: kicked near its swing, read after the amplitude settles
-RUN_STOP = 34e-9
-WINDOW = (14e-9, 34e-9)
+# free-running core, kicked at the model's swing: read over 42 cycles once
+# the envelope is within about 1% of its final value
+RUN_SETTLE = 10e-9
+RUN_CYCLES = 42
+
+# the dc sweep of the model, fine enough for its smallest tuning gain
+SWEEP_STEP = 0.01
 
 FIXTURE = f"""
 .include {ROOT / 'benches' / 'core_fixture.spice'}
@@ -117,16 +134,15 @@ wrdata spiral yr yi
 
 
 def small_signal():
-    """The core's differential capacitance against vtune (code 0) and per code."""
-    points = "\n".join(f"  alterparam level = {level}\n  reset\n  ac lin 1 2.44g 2.44g\n"
-                       "  let y = (i(vdrvn) - i(vdrvp)) / 2\n"
-                       "  let c = imag(y) / (2 * pi * 2.44e9)\n"
-                       f"  echo \"cv {level} $&c\"" for level in CV_LEVELS)
+    """The core's differential admittance against vtune (code 0) and per code."""
+    measure = ("  ac lin 1 {f:g} {f:g}\n"
+               "  let y = (i(vdrvn) - i(vdrvp)) / 2\n"
+               "  let c = imag(y) / (2 * pi * {f:g})\n"
+               "  let g = real(y)\n").format(f=F_AC)
+    points = "\n".join(f"  alterparam level = {level}\n  reset\n{measure}"
+                       f"  echo \"cv {level} $&c $&g\"" for level in CV_LEVELS)
     codes = "\n".join(f"  alterparam level = {MID_LEVEL}\n  alterparam code = {code}\n  reset\n"
-                      "  ac lin 1 2.44g 2.44g\n"
-                      "  let y = (i(vdrvn) - i(vdrvp)) / 2\n"
-                      "  let c = imag(y) / (2 * pi * 2.44e9)\n"
-                      f"  echo \"bank {code} $&c\"" for code in CODES)
+                      f"{measure}  echo \"bank {code} $&c $&g\"" for code in CODES)
     body = f"""
 vdrvp tankp 0 dc {{vdd}} ac 0.5
 vdrvn tankn 0 dc {{vdd}} ac 0.5 180
@@ -138,19 +154,30 @@ vdrvn tankn 0 dc {{vdd}} ac 0.5 180
 """
     log = simulate("small_signal", deck("small signal", {"code": 0, "level": MID_LEVEL}, body))
     cv = np.array(echoed(log, "cv"))
-    bank = {int(code): c for code, c in echoed(log, "bank")}
+    bank = {int(code): (c, g) for code, c, g in echoed(log, "bank")}
     return cv, bank
+
+
+def in_parallel(jobs):
+    """Runs the (name, text) decks two at a time and returns their logs in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: simulate(*job), jobs))
+
+
+def halves(items):
+    return [items[0::2], items[1::2]]
 
 
 def drives(name, runs):
     """The core driven across the tank, each run a (code, vtune, amplitude, frequency)."""
-    steps = "\n".join(
-        f"  alterparam code = {code}\n  alterparam level = {level}\n"
-        f"  alterparam amp = {amplitude:.4f}\n  alterparam fdrive = {freq:.6g}\n  reset\n"
-        f"  tran 4p {DRIVE_SETTLE + DRIVE_CYCLES / freq + 0.1e-9:.6g}\n"
-        f"  wrdata {name}_{index} v(tankp) v(tankn) i(vcorep) i(vcoren)"
-        for index, (code, level, amplitude, freq) in enumerate(runs))
-    body = f"""
+    def text(part, indexed):
+        steps = "\n".join(
+            f"  alterparam code = {code}\n  alterparam level = {level}\n"
+            f"  alterparam amp = {amplitude:.4f}\n  alterparam fdrive = {freq:.6g}\n  reset\n"
+            f"  tran 4p {DRIVE_SETTLE + DRIVE_CYCLES / freq + 0.1e-9:.6g}\n"
+            f"  wrdata {name}_{index} v(tankp) v(tankn) i(vcorep) i(vcoren)"
+            for index, (code, level, amplitude, freq) in indexed)
+        body = f"""
 * the drive is across the tank with the spirals in place, so that the
 * common mode moves as it does in oscillation; a drive from vdd on each
 * side held it still and gave 8% more fundamental current than the core
@@ -168,8 +195,11 @@ set wr_vecnames
 {steps}
 .endc
 """
-    simulate(name, deck(name, {"code": 0, "level": MID_LEVEL, "amp": 0.5, "fdrive": 2.44e9},
-                        body))
+        return (f"{name}_{part}", deck(name, {"code": 0, "level": MID_LEVEL, "amp": 0.5,
+                                              "fdrive": 2.44e9}, body))
+
+    in_parallel([text(part, indexed)
+                 for part, indexed in enumerate(halves(list(enumerate(runs)))) if indexed])
     results = []
     for index, (code, level, amplitude, freq) in enumerate(runs):
         data = read_wrdata(RUN_DIR / f"{name}_{index}",
@@ -192,23 +222,30 @@ def balance(runs, results, l_tank, r_series, c_par):
     for key in dict.fromkeys((code, level) for code, level, _, _ in runs):
         rows = [result for run, result in zip(runs, results) if run[:2] == key]
         amplitudes, in_phase, capacitance = zip(*rows)
-        cases[key] = settled_swing(amplitudes, in_phase, capacitance, l_tank, r_series, c_par)
+        try:
+            cases[key] = settled_swing(amplitudes, in_phase, capacitance, l_tank, r_series, c_par,
+                                       reach=REACH)
+        except ValueError as error:
+            sys.exit(f"code {key[0]} vtune {key[1]}: {error}")
     return cases
 
 
-def core_runs():
-    """The core oscillating on the spirals, every code at each tune level."""
-    steps = []
-    for code in CODES:
-        for level in LEVELS:
-            steps.append(f"  alterparam code = {code}\n  alterparam level = {level}\n  reset\n"
-                         f"  tran 4p {RUN_STOP:.3g}\n"
+def core_runs(points):
+    """The core oscillating on the spirals at each (code, vtune): (frequency, swing) of the model."""
+    def text(part, keys):
+        steps = []
+        for code, level in keys:
+            f, a = points[code, level]
+            stop = RUN_SETTLE + RUN_CYCLES / f + 0.5e-9
+            steps.append(f"  alterparam code = {code}\n  alterparam level = {level}\n"
+                         f"  alterparam kick = {0.5 * a:.4f}\n  reset\n"
+                         f"  tran 4p {stop:.4g}\n"
                          "  let vdiff = v(tankp) - v(tankn)\n"
                          f"  wrdata run_{code}_{level} vdiff")
-    body = """
+        body = """
 xspiralp tankp vdd 0 altank_spiral
 xspiraln tankn vdd 0 altank_spiral
-.ic v(tankp)={vdd+0.25} v(tankn)={vdd-0.25}
+.ic v(tankp)={vdd+kick} v(tankn)={vdd-kick}
 .options method=gear reltol=1e-4
 .save v(tankp) v(tankn)
 .control
@@ -217,26 +254,29 @@ set wr_vecnames
 %s
 .endc
 """ % "\n".join(steps)
-    simulate("core", deck("core", {"code": 0, "level": 0.2}, body))
+        return (f"core_{part}", deck("core", {"code": 0, "level": 0.2, "kick": 0.25}, body))
+
+    keys = sorted(points)
+    in_parallel([text(part, half) for part, half in enumerate(halves(keys)) if half])
     results = {}
-    for code in CODES:
-        for level in LEVELS:
-            data = read_wrdata(RUN_DIR / f"run_{code}_{level}", ["vdiff"])
-            f = frequency(data["time"], data["vdiff"], *WINDOW)
-            cycles = int((WINDOW[1] - WINDOW[0]) * f) - 1
-            # the fundamental, as the model gives, not the peak with its harmonics
-            swing = abs(phasor(data["time"], data["vdiff"], f, WINDOW[0], cycles))
-            results[code, level] = (f, swing)
+    for code, level in keys:
+        data = read_wrdata(RUN_DIR / f"run_{code}_{level}", ["vdiff"])
+        stop = float(data["time"][-1])
+        f = frequency(data["time"], data["vdiff"], RUN_SETTLE, stop)
+        cycles = int((stop - RUN_SETTLE) * f) - 1
+        # the fundamental, as the model gives, not the peak with its harmonics
+        swing = abs(phasor(data["time"], data["vdiff"], f, RUN_SETTLE, cycles))
+        results[code, level] = (f, swing)
     return results
 
 
 def model_runs(params):
     """The Verilog-A model at every code over the tune range."""
-    card = " ".join(f"{key}={value:.6g}" for key, value in params.items())
+    card = " ".join(f"{key}={value:.8g}" for key, value in params.items())
     steps = []
     for code in CODES:
         steps.append(f"  alter vb1 dc = {VDD * (code >> 1)}\n  alter vb0 dc = {VDD * (code & 1)}\n"
-                     "  dc vt 0.2 1.0 0.05\n"
+                     f"  dc vt 0.2 1.0 {SWEEP_STEP}\n"
                      f"  wrdata model_{code} v(freq) v(amp)")
     text = f"""Altank model bench: Verilog-A model
 vt vtune 0 0.6
@@ -271,89 +311,139 @@ def main():
     l_tank, r_series, c_par = spiral()
     cv, bank_ac = small_signal()
 
-    # the differential C-V against the varactor's gate to channel voltage
-    fit = cv_fit(VDD - cv[:, 0], cv[:, 1])
-
-    # frequencies from the small-signal capacitance, where the drives are made
-    c_small = {(code, level): bank_ac[code] + np.interp(level, cv[:, 0], cv[:, 1])
-               - np.interp(MID_LEVEL, cv[:, 0], cv[:, 1])
-               for code in CODES for level in LEVELS}
-    freqs = {key: 1 / (2 * math.pi * math.sqrt(l_tank * (c + c_par))) for key, c in c_small.items()}
-    if not all(1.5e9 < f < 3.5e9 for f in freqs.values()):
-        sys.exit(f"small-signal frequencies out of reach: {freqs}")
-
-    # mid tune first over a wide span of swings, then each tune end
-    # bracketed about the swing found at mid tune
-    runs = [(code, MID_LEVEL, a, freqs[code, MID_LEVEL]) for code in CODES for a in DRIVES]
-    cases = balance(runs, drives("drive_mid", runs), l_tank, r_series, c_par)
-    runs = [(code, level, cases[code, MID_LEVEL][0] * scale, freqs[code, level])
-            for code in CODES for level in (LEVELS[0], LEVELS[-1]) for scale in END_SCALES]
-    cases.update(balance(runs, drives("drive_ends", runs), l_tank, r_series, c_par))
-
-    # capacitance: the first-harmonic varactor, each code's own rest, and
-    # what the small-signal C-V misses in vtune
+    # the varactor pair's C-V and its conductance against gate to channel voltage
+    v_gate = VDD - cv[:, 0]
+    fit = cv_fit(v_gate, cv[:, 1])
     varactor = [fit[key] for key in ("cv_delta", "cv_v0", "cv_vs", "cv_delta2", "cv_v02",
                                      "cv_vs2")]
-    fixed, c_var1, c_var2, c_residual = large_signal_fit(
-        {key: (a, c) for key, (a, c, _) in cases.items()}, VDD, varactor, LEVELS)
+    v_table = VDD - CV_LEVELS[-1]
+    g_table = conductance_table(v_gate, cv[:, 2], v_table, TABLE_STEP, TABLE_POINTS)
 
-    # loss: code 0's net current at mid tune drives every case, so each
-    # case's loss is what gives its settled swing on the spiral's loss
+    def c_varactor(level, a):
+        return varactor_first_harmonic(VDD - level, a, 0.0, *varactor)
+
+    def g_varactor(level, a, f):
+        return swing_average(VDD - level, a, v_table, TABLE_STEP, g_table) * (f / F_AC) ** 2
+
+    # mid tune first, every code over a wide span of swings, at the
+    # frequencies of the small-signal capacitance
+    c_mid = {code: bank_ac[code][0] for code in CODES}
+    freqs = {code: 1 / (2 * math.pi * math.sqrt(l_tank * (c + c_par))) for code, c in c_mid.items()}
+    if not all(1.5e9 < f < 3.5e9 for f in freqs.values()):
+        sys.exit(f"small-signal frequencies out of reach: {freqs}")
+    runs = [(code, MID_LEVEL, a, freqs[code]) for code in CODES for a in DRIVES]
+    results = drives("drive_mid", runs)
+    cases = balance(runs, results, l_tank, r_series, c_par)
+
+    # the pair's capacitance against swing: what the drives at mid tune hold
+    # beyond the varactor, over the swings about each code's own
+    slopes = []
+    for code in CODES:
+        a_mid = cases[code, MID_LEVEL][0]
+        rows = [(a, c - c_varactor(MID_LEVEL, a)) for run, (a, _, c) in zip(runs, results)
+                if run[0] == code and 0.7 * a_mid <= a <= 1.5 * a_mid]
+        slopes.append(swing_slope(*zip(*rows)))
+    c_swing = float(np.mean(slopes))
+    swing_ref = cases[0, MID_LEVEL][0]
+
+    def c_rest(code, level, a, c):
+        return c - c_varactor(level, a) - c_swing * (a - swing_ref)
+
+    fixed = {code: c_rest(code, MID_LEVEL, *cases[code, MID_LEVEL][:2]) for code in CODES}
+
+    # the other levels: two drives about each code's swing at mid tune, at the
+    # frequency that the capacitance found so far gives
+    runs = []
+    for code in CODES:
+        a_mid = cases[code, MID_LEVEL][0]
+        for level in FIT_LEVELS:
+            if level == MID_LEVEL:
+                continue
+            c = fixed[code] + c_varactor(level, a_mid) + c_par
+            f = resonance(l_tank, r_series, c) / (2 * math.pi)
+            runs += [(code, level, a_mid * scale, f) for scale in LEVEL_SCALES]
+    cases.update(balance(runs, drives("drive_levels", runs), l_tank, r_series, c_par))
+
+    # loss: code 0's net current at mid tune drives every case, so each case's
+    # loss is what gives its settled swing; the spiral and the varactor's
+    # small-signal conductance are known, the rest is the core's
     i_fund = cases[0, MID_LEVEL][2]
     extra = {}
     for (code, level), (a, c, _) in cases.items():
         omega = resonance(l_tank, r_series, c + c_par)
-        extra[code, level] = i_fund / a - spiral_conductance(l_tank, r_series, omega)
-    g_bank = {code: extra[code, MID_LEVEL] - extra[0, MID_LEVEL] for code in CODES}
-    g_tune = [np.mean([extra[code, level] - g_bank[code] for code in CODES]) for level in LEVELS]
-    g_var1, g_var2 = tune_loss_fit(LEVELS, g_tune)
-
-    # each code's departure from the common parabola: averaged over the codes
-    # the loss left code 0 at vtune 1.0 V 188 mV high in swing at slow_cold
-    g_code = {code: tune_loss_fit(LEVELS, [extra[code, level] - g_bank[code] - common
-                                           for level, common in zip(LEVELS, g_tune)])
-              for code in CODES}
+        extra[code, level] = (i_fund / a - spiral_conductance(l_tank, r_series, omega)
+                              - g_varactor(level, a, omega / (2 * math.pi)))
+    g_core = extra[0, MID_LEVEL]
 
     # the varactor's floor is part of the fixed capacitance, because the
     # small-signal sweep cannot tell it from the rest of the core
     params = {
         "vdd": VDD, "l_tank": l_tank, "r_series": r_series, "c_par": c_par,
-        "c_fix": fixed[0], "g_core": g_tune[1], "i_fund": i_fund,
+        "c_fix": fixed[0], "g_core": g_core, "i_fund": i_fund,
+        "c_swing": c_swing, "swing_ref": swing_ref,
         "cv_min": 0.0, "cv_delta": fit["cv_delta"], "cv_v0": fit["cv_v0"],
         "cv_vs": fit["cv_vs"], "cv_delta2": fit["cv_delta2"], "cv_v02": fit["cv_v02"],
-        "cv_vs2": fit["cv_vs2"], "c_var1": c_var1, "c_var2": c_var2,
-        "g_var1": g_var1, "g_var2": g_var2, "vtune_mid": MID_LEVEL,
+        "cv_vs2": fit["cv_vs2"], "f_ac": F_AC, "v_table": v_table, "v_table_step": TABLE_STEP,
     }
     for code in (1, 2, 3):
         params[f"c_bank{code}"] = fixed[code] - fixed[0]
-        params[f"g_bank{code}"] = g_bank[code]
+        params[f"g_bank{code}"] = extra[code, MID_LEVEL] - g_core
+    for index, g in enumerate(g_table):
+        params[f"g_var{index}"] = g
+    params["tune_start"] = FIT_LEVELS[0]
+    params["tune_step"] = FIT_LEVELS[1] - FIT_LEVELS[0]
     for code in CODES:
-        params[f"g_var1_code{code}"], params[f"g_var2_code{code}"] = g_code[code]
+        for index, level in enumerate(FIT_LEVELS):
+            params[f"g_tune{code}_{index}"] = extra[code, level] - extra[code, MID_LEVEL]
 
     model = model_runs(params)
-    core = core_runs()
+    points = [(code, level) for code in CODES for level in GRID + FIT_POINTS]
+    core = core_runs({key: model[key] for key in points})
 
-    f_model = {key: model[key][0] for key in core}
-    f_core = {key: core[key][0] for key in core}
-    error, (worst_code, worst_level) = worst_error_pct(f_model, f_core)
-    a_error = max(abs(model[key][1] - core[key][1]) for key in core)
+    grid = [(code, level) for code in CODES for level in GRID]
+    error, (worst_code, worst_level) = worst_error_pct({key: model[key][0] for key in grid},
+                                                       {key: core[key][0] for key in grid})
+    a_error, (a_code, a_level) = worst_error_pct({key: model[key][1] for key in grid},
+                                                 {key: core[key][1] for key in grid})
+    fitted = [(code, level) for code in CODES for level in FIT_POINTS]
+    fit_error, _ = worst_error_pct({key: model[key][0] for key in fitted},
+                                   {key: core[key][0] for key in fitted})
+    fit_a_error, _ = worst_error_pct({key: model[key][1] for key in fitted},
+                                     {key: core[key][1] for key in fitted})
 
     print("# model parameters from the extracted core at this corner")
     for key, value in params.items():
-        print(f"# param {key} = {value:.6g}")
-    print(f"# varactor C-V fit residual {fit['residual'] * 1e15:.2f} fF, "
-          f"drive residual {c_residual * 1e15:.2f} fF")
+        print(f"# param {key} = {value:.8g}")
+    print(f"# varactor C-V fit residual {fit['residual'] * 1e15:.2f} fF")
     for key, (a, c, i) in sorted(cases.items()):
         print(f"# drive code {key[0]} vtune {key[1]}: {c * 1e12:.4f} pF at {a:.3f} V, "
-              f"{i * 1e3:.3f} mA, small-signal {c_small[key] * 1e12:.4f} pF")
+              f"{i * 1e3:.3f} mA, beyond the varactor {c_rest(*key, a, c) * 1e12:.4f} pF")
     for key in sorted(core):
-        print(f"# code {key[0]} vtune {key[1]}: core {core[key][0] / 1e9:.5f} GHz "
-              f"{core[key][1]:.3f} V, model {model[key][0] / 1e9:.5f} GHz {model[key][1]:.3f} V")
+        place = "fit point" if key[1] in FIT_POINTS else "grid"
+        f_core, a_core = core[key]
+        f_model, a_model = model[key]
+        print(f"# {place} code {key[0]} vtune {key[1]}: core {f_core / 1e9:.5f} GHz "
+              f"{a_core:.3f} V, model {f_model / 1e9:.5f} GHz {a_model:.3f} V, "
+              f"error {100 * (f_model - f_core) / f_core:+.3f}% and "
+              f"{100 * (a_model - a_core) / a_core:+.2f}%")
+    print(f"# at the fit points the worst errors are {fit_error:.3f}% in frequency "
+          f"and {fit_a_error:.2f}% in swing")
 
     print(f"f_err_pct = {error:.3f}")
     print(f"f_err_code = {worst_code}")
     print(f"f_err_vtune_v = {worst_level}")
-    print(f"amp_err_mv = {a_error * 1e3:.1f}")
+    print(f"amp_err_pct = {a_error:.2f}")
+    print(f"amp_err_code = {a_code}")
+    print(f"amp_err_vtune_v = {a_level}")
+
+    gains = {}
+    for code in CODES:
+        levels = sorted(level for c, level in model if c == code)
+        gains[code] = smallest_gain(levels, [model[code, level][0] for level in levels])
+    gain_code = min(gains, key=lambda code: gains[code][0])
+    print(f"model_min_gain_mhz_v = {gains[gain_code][0] / 1e6:.1f}")
+    print(f"model_min_gain_code = {gain_code}")
+    print(f"model_min_gain_vtune_v = {gains[gain_code][1]:.3f}")
 
     ranges = {code: (model[code, 0.2][0], model[code, 1.0][0]) for code in CODES}
     print(f"model_band_margin_mhz = {band_margin_mhz(ranges):.2f}")

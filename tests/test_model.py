@@ -3,10 +3,13 @@ import math
 import numpy as np
 import pytest
 
-from altank.model import (cv_fit, cv_shape, large_signal_fit, phasor, resonance, settled_swing,
-                          tune_loss_fit,
-                          spiral_conductance, spiral_fit, varactor_first_harmonic,
-                          worst_error_pct)
+from pathlib import Path
+
+from altank.model import (conductance_table, cv_fit, cv_shape, phasor, resonance, settled_swing,
+                          smallest_gain, spiral_conductance, spiral_fit, swing_average,
+                          swing_slope, varactor_first_harmonic, worst_error_pct)
+
+CASES = Path(__file__).parent / "cases"
 
 
 def test_phasor_of_a_known_sine_on_an_uneven_grid():
@@ -116,32 +119,70 @@ def test_worst_error_in_both_orders():
         worst_error_pct({"a": 1.0}, core)
 
 
-def test_large_signal_fit_recovers_constants_and_parabola():
-    varactor = (0.6e-12, 0.39, 0.077, 0.21e-12, 0.65, 0.28)
-    cases = {}
-    for code, fixed in ((0, 0.9e-12), (3, 1.25e-12)):
-        for level, amplitude in ((0.2, 0.8), (0.6, 0.85), (1.0, 0.95)):
-            missed = 5e-15 * (level - 0.6) + 40e-15 * (level - 0.6) ** 2
-            c = fixed + missed + varactor_first_harmonic(1.2 - level, amplitude, 0.0, *varactor)
-            cases[code, level] = (amplitude, c)
-    base, slope, curvature, residual = large_signal_fit(cases, 1.2, varactor, (0.2, 0.6, 1.0))
-    assert base[0] == pytest.approx(0.9e-12, rel=1e-6)
-    assert base[3] == pytest.approx(1.25e-12, rel=1e-6)
-    assert slope == pytest.approx(5e-15, rel=1e-3)
-    assert curvature == pytest.approx(40e-15, rel=1e-3)
-    assert residual < 1e-20
-
-
-def test_large_signal_fit_needs_every_level():
+def test_settled_swing_reaches_a_little_past_the_drives():
+    l_tank, r_series, c = 3e-9, 4.5, 1.4e-12
+    g = spiral_conductance(l_tank, r_series, resonance(l_tank, r_series, c))
+    amplitudes = np.array([0.5, 0.6])
+    # a flat 1.6 mA against the spiral alone settles at 1.6 mA / g, past 0.6 V
+    in_phase = np.full(2, -1.6e-3)
+    exact = 1.6e-3 / g
+    assert 0.6 < exact < 0.6 + 0.5 * 0.1 * 4
+    a, _, current = settled_swing(amplitudes, in_phase, np.full(2, c), l_tank, r_series, 0,
+                                  reach=4)
+    assert a == pytest.approx(exact, rel=1e-6)
+    assert current == pytest.approx(1.6e-3)
     with pytest.raises(ValueError):
-        large_signal_fit({(0, 0.6): (0.8, 1e-12), (0, 0.2): (0.8, 1e-12)}, 1.2,
-                         (0.6e-12, 0.39, 0.08, 0, 0.6, 0.3), (0.2, 0.6, 1.0))
-
-
-def test_tune_loss_parabola():
-    slope, curvature = tune_loss_fit((0.2, 0.6, 1.0), (1e-4, 2e-4, 5e-4))
-    # g - g_mid = slope (v - 0.6) + curvature (v - 0.6)^2
-    assert slope * 0.4 + curvature * 0.16 == pytest.approx(3e-4)
-    assert -slope * 0.4 + curvature * 0.16 == pytest.approx(-1e-4)
+        settled_swing(amplitudes, in_phase, np.full(2, c), l_tank, r_series, 0, reach=0.5)
     with pytest.raises(ValueError):
-        tune_loss_fit((1.0, 0.6, 0.2), (0, 0, 0))
+        settled_swing(amplitudes, in_phase, np.full(2, c), l_tank, r_series, 0)
+
+
+def test_conductance_table_of_the_core_sweep():
+    level, conductance, _ = np.loadtxt(CASES / "model_ac_tt.txt", unpack=True)
+    v_gate = 1.2 - level
+    table = conductance_table(v_gate, conductance, -0.45, 0.1, 21)
+    assert len(table) == 21
+    # the floor is the depleted end, and the loss peaks where the channel forms
+    assert table[0] == pytest.approx(0, abs=1e-12)
+    assert np.all(table >= -1e-6)
+    peak = -0.45 + 0.1 * int(np.argmax(table))
+    assert 0.35 <= peak <= 0.55
+    assert table.max() == pytest.approx(0.2575e-3, rel=0.01)
+    with pytest.raises(ValueError):
+        conductance_table(v_gate, conductance, -0.6, 0.1, 21)
+    with pytest.raises(ValueError):
+        conductance_table(v_gate, np.full_like(conductance, np.nan), -0.45, 0.1, 21)
+
+
+def test_swing_average_of_flat_point_and_ramp_tables():
+    table = np.full(11, 2e-4)
+    assert swing_average(0.5, 0.6, 0.0, 0.1, table) == pytest.approx(2e-4)
+    ramp = 1e-4 * np.arange(11)
+    # a tiny swing reads the table at its bias, between points too
+    assert swing_average(0.45, 1e-6, 0.0, 0.1, ramp) == pytest.approx(4.5e-4, rel=1e-6)
+    # the sin^2 weight is even about the bias, so a linear table averages to its middle
+    assert swing_average(0.5, 0.6, 0.0, 0.1, ramp, points=256) == pytest.approx(5e-4, rel=1e-6)
+    # held past its ends
+    assert swing_average(-1.0, 0.2, 0.0, 0.1, ramp) == pytest.approx(0.0)
+    assert swing_average(2.0, 0.2, 0.0, 0.1, ramp) == pytest.approx(1e-3)
+
+
+def test_swing_slope_and_its_limits():
+    amplitudes = np.array([0.5, 0.7, 0.9])
+    assert swing_slope(amplitudes, 0.9e-12 + 0.15e-12 * amplitudes) == pytest.approx(0.15e-12)
+    with pytest.raises(ValueError):
+        swing_slope([0.7, 0.7], [1e-12, 1.1e-12])
+    with pytest.raises(ValueError):
+        swing_slope([0.7], [1e-12])
+
+
+def test_smallest_gain_finds_a_dip_and_a_fall():
+    levels = np.linspace(0.2, 1.0, 81)
+    freqs = 2.4e9 + 0.5e9 * levels - 0.4e9 * np.exp(-((levels - 0.9) / 0.05) ** 2)
+    gain, level = smallest_gain(levels, freqs)
+    assert gain < 0
+    assert 0.8 < level < 0.9
+    gain, level = smallest_gain(levels, 2.4e9 + 0.5e9 * levels)
+    assert gain == pytest.approx(0.5e9, rel=1e-6)
+    with pytest.raises(ValueError):
+        smallest_gain([0.2, 0.2], [1.0, 2.0])
