@@ -215,15 +215,18 @@ def swing_average(v_bias, amplitude, start, step, table, points=64):
     return 2 * float(np.mean(np.interp(v_gate, grid, table) * np.sin(theta) ** 2))
 
 
-def swing_slope(amplitudes, capacitance):
-    """Slope of a capacitance against swing, least squares over the drives."""
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    capacitance = np.asarray(capacitance, dtype=float)
-    if amplitudes.shape != capacitance.shape or len(amplitudes) < 2:
-        raise ValueError("need two or more drives, one capacitance each")
-    if np.ptp(amplitudes) <= 0:
-        raise ValueError("drives at one amplitude give no slope")
-    return float(np.polyfit(amplitudes, capacitance, 1)[0])
+def pair_capacitance(amplitude, start, step, table):
+    """The pair's capacitance table at a swing, linear between its points.
+
+    The end segments carry on past the table, as the model's do.
+    """
+    table = np.asarray(table, dtype=float)
+    if len(table) < 2 or not step > 0:
+        raise ValueError("need two or more points at a positive step")
+    position = (amplitude - start) / step
+    index = min(max(math.floor(position), 0), len(table) - 2)
+    share = position - index
+    return float(table[index] + share * (table[index + 1] - table[index]))
 
 
 def smallest_gain(levels, freqs):

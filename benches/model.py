@@ -13,9 +13,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from altank import frequency, read_wrdata  # noqa: E402
-from altank.model import (conductance_table, cv_fit, phasor, resonance,  # noqa: E402
+from altank.model import (conductance_table, cv_fit, pair_capacitance, phasor,  # noqa: E402
+                          resonance,
                           settled_swing, smallest_gain, spiral_conductance, spiral_fit,
-                          swing_average, swing_slope, varactor_first_harmonic, worst_error_pct)
+                          swing_average, varactor_first_harmonic, worst_error_pct)
 from altank.tuning import band_margin_mhz, overlap_pct, range_pct  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -43,16 +44,21 @@ TABLE_POINTS = 21
 TABLE_STEP = 0.1
 
 # drives at mid tune span the swings of every code and corner; at the other
-# levels two drives about each code's swing at mid tune
+# levels two drives about each code's swing at mid tune, and a third from
+# 0.8 V up, where the varactor's loss falls away and the swing grows by up
+# to half (slow_cold)
 DRIVES = (0.4, 0.6, 0.8, 1.0, 1.2)
 LEVEL_SCALES = (0.85, 1.2)
+TOP_SCALES = (0.85, 1.2, 1.6)
+TOP_LEVEL = 0.8
 REACH = 0.5
 DRIVE_SETTLE = 3e-9
 DRIVE_CYCLES = 10
 
-# free-running core, kicked at the model's swing: read over 42 cycles once
-# the envelope is within about 1% of its final value
-RUN_SETTLE = 10e-9
+# free-running core, kicked with 0.5 V across the tank and read over 42
+# cycles once the envelope is within about 1% of its final value (12 ns at
+# tt); a kick at the model's swing stalled the step at slow_cold
+RUN_SETTLE = 12e-9
 RUN_CYCLES = 42
 
 # the dc sweep of the model, fine enough for its smallest tuning gain
@@ -231,21 +237,20 @@ def balance(runs, results, l_tank, r_series, c_par):
 
 
 def core_runs(points):
-    """The core oscillating on the spirals at each (code, vtune): (frequency, swing) of the model."""
+    """The core oscillating on the spirals at each (code, vtune), read near the model's frequency."""
     def text(part, keys):
         steps = []
         for code, level in keys:
-            f, a = points[code, level]
+            f = points[code, level][0]
             stop = RUN_SETTLE + RUN_CYCLES / f + 0.5e-9
-            steps.append(f"  alterparam code = {code}\n  alterparam level = {level}\n"
-                         f"  alterparam kick = {0.5 * a:.4f}\n  reset\n"
+            steps.append(f"  alterparam code = {code}\n  alterparam level = {level}\n  reset\n"
                          f"  tran 4p {stop:.4g}\n"
                          "  let vdiff = v(tankp) - v(tankn)\n"
                          f"  wrdata run_{code}_{level} vdiff")
         body = """
 xspiralp tankp vdd 0 altank_spiral
 xspiraln tankn vdd 0 altank_spiral
-.ic v(tankp)={vdd+kick} v(tankn)={vdd-kick}
+.ic v(tankp)={vdd+0.25} v(tankn)={vdd-0.25}
 .options method=gear reltol=1e-4
 .save v(tankp) v(tankn)
 .control
@@ -254,7 +259,7 @@ set wr_vecnames
 %s
 .endc
 """ % "\n".join(steps)
-        return (f"core_{part}", deck("core", {"code": 0, "level": 0.2, "kick": 0.25}, body))
+        return (f"core_{part}", deck("core", {"code": 0, "level": 0.2}, body))
 
     keys = sorted(points)
     in_parallel([text(part, half) for part, half in enumerate(halves(keys)) if half])
@@ -336,23 +341,19 @@ def main():
     cases = balance(runs, results, l_tank, r_series, c_par)
 
     # the pair's capacitance against swing: what the drives at mid tune hold
-    # beyond the varactor, over the swings about each code's own
-    slopes = []
-    for code in CODES:
-        a_mid = cases[code, MID_LEVEL][0]
-        rows = [(a, c - c_varactor(MID_LEVEL, a)) for run, (a, _, c) in zip(runs, results)
-                if run[0] == code and 0.7 * a_mid <= a <= 1.5 * a_mid]
-        slopes.append(swing_slope(*zip(*rows)))
-    c_swing = float(np.mean(slopes))
-    swing_ref = cases[0, MID_LEVEL][0]
+    # beyond the varactor, above its value at the smallest drive, averaged
+    # over the codes
+    rest = {(run[0], run[2]): c - c_varactor(MID_LEVEL, a) for run, (a, _, c) in zip(runs, results)}
+    pair_table = [float(np.mean([rest[code, drive] - rest[code, DRIVES[0]] for code in CODES]))
+                  for drive in DRIVES]
+    pair_step = DRIVES[1] - DRIVES[0]
 
     def c_rest(code, level, a, c):
-        return c - c_varactor(level, a) - c_swing * (a - swing_ref)
+        return c - c_varactor(level, a) - pair_capacitance(a, DRIVES[0], pair_step, pair_table)
 
     fixed = {code: c_rest(code, MID_LEVEL, *cases[code, MID_LEVEL][:2]) for code in CODES}
 
-    # the other levels: two drives about each code's swing at mid tune, at the
-    # frequency that the capacitance found so far gives
+    # the other levels, at the frequency that the capacitance found so far gives
     runs = []
     for code in CODES:
         a_mid = cases[code, MID_LEVEL][0]
@@ -361,7 +362,8 @@ def main():
                 continue
             c = fixed[code] + c_varactor(level, a_mid) + c_par
             f = resonance(l_tank, r_series, c) / (2 * math.pi)
-            runs += [(code, level, a_mid * scale, f) for scale in LEVEL_SCALES]
+            scales = TOP_SCALES if level >= TOP_LEVEL else LEVEL_SCALES
+            runs += [(code, level, a_mid * scale, f) for scale in scales]
     cases.update(balance(runs, drives("drive_levels", runs), l_tank, r_series, c_par))
 
     # loss: code 0's net current at mid tune drives every case, so each case's
@@ -380,7 +382,7 @@ def main():
     params = {
         "vdd": VDD, "l_tank": l_tank, "r_series": r_series, "c_par": c_par,
         "c_fix": fixed[0], "g_core": g_core, "i_fund": i_fund,
-        "c_swing": c_swing, "swing_ref": swing_ref,
+        "pair_start": DRIVES[0], "pair_step": pair_step,
         "cv_min": 0.0, "cv_delta": fit["cv_delta"], "cv_v0": fit["cv_v0"],
         "cv_vs": fit["cv_vs"], "cv_delta2": fit["cv_delta2"], "cv_v02": fit["cv_v02"],
         "cv_vs2": fit["cv_vs2"], "f_ac": F_AC, "v_table": v_table, "v_table_step": TABLE_STEP,
@@ -388,6 +390,8 @@ def main():
     for code in (1, 2, 3):
         params[f"c_bank{code}"] = fixed[code] - fixed[0]
         params[f"g_bank{code}"] = extra[code, MID_LEVEL] - g_core
+    for index, c in enumerate(pair_table):
+        params[f"c_pair{index}"] = c
     for index, g in enumerate(g_table):
         params[f"g_var{index}"] = g
     params["tune_start"] = FIT_LEVELS[0]
@@ -395,6 +399,7 @@ def main():
     for code in CODES:
         for index, level in enumerate(FIT_LEVELS):
             params[f"g_tune{code}_{index}"] = extra[code, level] - extra[code, MID_LEVEL]
+            params[f"c_tune{code}_{index}"] = c_rest(code, level, *cases[code, level][:2]) - fixed[code]
 
     model = model_runs(params)
     points = [(code, level) for code in CODES for level in GRID + FIT_POINTS]

@@ -3,6 +3,7 @@
 
 `define VAR_POINTS 21
 `define TUNE_POINTS 9
+`define PAIR_POINTS 5
 
 module altank_vco(vtune, b1, b0, freq, amp);
     inout vtune, b1, b0, freq, amp;
@@ -26,9 +27,16 @@ module altank_vco(vtune, b1, b0, freq, amp);
     parameter real g_bank2 = 0;
     parameter real g_bank3 = 0;
 
-    // the pair's capacitance grows with swing once its devices reach triode
-    parameter real c_swing = 0;
-    parameter real swing_ref = 0.7 from (0:inf);
+    // the pair's capacitance against swing, above its value at pair_start,
+    // at swings pair_step apart; it grows once the devices reach triode, so
+    // the end segments carry on past the table
+    parameter real pair_start = 0.4;
+    parameter real pair_step = 0.2 from (0:inf);
+    parameter real c_pair0 = 0;
+    parameter real c_pair1 = 0;
+    parameter real c_pair2 = 0;
+    parameter real c_pair3 = 0;
+    parameter real c_pair4 = 0;
 
     // varactor, one side, against gate to channel voltage: the step into
     // inversion and a slower rise in strong inversion
@@ -68,8 +76,9 @@ module altank_vco(vtune, b1, b0, freq, amp);
     parameter real g_var19 = 0;
     parameter real g_var20 = 0;
 
-    // what the large-signal loss adds to that at each code, at tune levels
-    // from tune_start in steps of tune_step, zero at mid tune
+    // what the large-signal drives add to the loss and to the capacitance
+    // at each code, at tune levels from tune_start in steps of tune_step,
+    // zero at mid tune
     parameter real tune_start = 0.2;
     parameter real tune_step = 0.1 from (0:inf);
     parameter real g_tune0_0 = 0;
@@ -108,18 +117,61 @@ module altank_vco(vtune, b1, b0, freq, amp);
     parameter real g_tune3_6 = 0;
     parameter real g_tune3_7 = 0;
     parameter real g_tune3_8 = 0;
+    parameter real c_tune0_0 = 0;
+    parameter real c_tune0_1 = 0;
+    parameter real c_tune0_2 = 0;
+    parameter real c_tune0_3 = 0;
+    parameter real c_tune0_4 = 0;
+    parameter real c_tune0_5 = 0;
+    parameter real c_tune0_6 = 0;
+    parameter real c_tune0_7 = 0;
+    parameter real c_tune0_8 = 0;
+    parameter real c_tune1_0 = 0;
+    parameter real c_tune1_1 = 0;
+    parameter real c_tune1_2 = 0;
+    parameter real c_tune1_3 = 0;
+    parameter real c_tune1_4 = 0;
+    parameter real c_tune1_5 = 0;
+    parameter real c_tune1_6 = 0;
+    parameter real c_tune1_7 = 0;
+    parameter real c_tune1_8 = 0;
+    parameter real c_tune2_0 = 0;
+    parameter real c_tune2_1 = 0;
+    parameter real c_tune2_2 = 0;
+    parameter real c_tune2_3 = 0;
+    parameter real c_tune2_4 = 0;
+    parameter real c_tune2_5 = 0;
+    parameter real c_tune2_6 = 0;
+    parameter real c_tune2_7 = 0;
+    parameter real c_tune2_8 = 0;
+    parameter real c_tune3_0 = 0;
+    parameter real c_tune3_1 = 0;
+    parameter real c_tune3_2 = 0;
+    parameter real c_tune3_3 = 0;
+    parameter real c_tune3_4 = 0;
+    parameter real c_tune3_5 = 0;
+    parameter real c_tune3_6 = 0;
+    parameter real c_tune3_7 = 0;
+    parameter real c_tune3_8 = 0;
 
     // steps of the first-harmonic average and of the amplitude iteration
     parameter integer points = 64 from [8:1024];
     parameter integer passes = 24 from [1:200];
 
     real var_table[0:`VAR_POINTS - 1];
-    real tune_table[0:`TUNE_POINTS - 1];
+    real tune_g_table[0:`TUNE_POINTS - 1];
+    real tune_c_table[0:`TUNE_POINTS - 1];
+    real pair_table[0:`PAIR_POINTS - 1];
     real code, c_bank, g_bank, v_gate, c_var, g_var, c_side, g_side, theta, weight;
-    real position, share, c_tank, w0, a, target, g_tank, g_tune, f;
+    real position, share, c_tank, c_pair, c_tune, w0, a, target, g_tank, g_tune, f;
     integer pass, k, index;
 
     analog begin
+        pair_table[0] = c_pair0;
+        pair_table[1] = c_pair1;
+        pair_table[2] = c_pair2;
+        pair_table[3] = c_pair3;
+        pair_table[4] = c_pair4;
         var_table[0] = g_var0;
         var_table[1] = g_var1;
         var_table[2] = g_var2;
@@ -145,30 +197,49 @@ module altank_vco(vtune, b1, b0, freq, amp);
         code = (V(b1) > vdd / 2 ? 2 : 0) + (V(b0) > vdd / 2 ? 1 : 0);
         c_bank = code == 1 ? c_bank1 : code == 2 ? c_bank2 : code == 3 ? c_bank3 : 0;
         g_bank = code == 1 ? g_bank1 : code == 2 ? g_bank2 : code == 3 ? g_bank3 : 0;
-        tune_table[0] = code == 1 ? g_tune1_0 : code == 2 ? g_tune2_0 : code == 3 ? g_tune3_0
+        tune_g_table[0] = code == 1 ? g_tune1_0 : code == 2 ? g_tune2_0 : code == 3 ? g_tune3_0
             : g_tune0_0;
-        tune_table[1] = code == 1 ? g_tune1_1 : code == 2 ? g_tune2_1 : code == 3 ? g_tune3_1
+        tune_g_table[1] = code == 1 ? g_tune1_1 : code == 2 ? g_tune2_1 : code == 3 ? g_tune3_1
             : g_tune0_1;
-        tune_table[2] = code == 1 ? g_tune1_2 : code == 2 ? g_tune2_2 : code == 3 ? g_tune3_2
+        tune_g_table[2] = code == 1 ? g_tune1_2 : code == 2 ? g_tune2_2 : code == 3 ? g_tune3_2
             : g_tune0_2;
-        tune_table[3] = code == 1 ? g_tune1_3 : code == 2 ? g_tune2_3 : code == 3 ? g_tune3_3
+        tune_g_table[3] = code == 1 ? g_tune1_3 : code == 2 ? g_tune2_3 : code == 3 ? g_tune3_3
             : g_tune0_3;
-        tune_table[4] = code == 1 ? g_tune1_4 : code == 2 ? g_tune2_4 : code == 3 ? g_tune3_4
+        tune_g_table[4] = code == 1 ? g_tune1_4 : code == 2 ? g_tune2_4 : code == 3 ? g_tune3_4
             : g_tune0_4;
-        tune_table[5] = code == 1 ? g_tune1_5 : code == 2 ? g_tune2_5 : code == 3 ? g_tune3_5
+        tune_g_table[5] = code == 1 ? g_tune1_5 : code == 2 ? g_tune2_5 : code == 3 ? g_tune3_5
             : g_tune0_5;
-        tune_table[6] = code == 1 ? g_tune1_6 : code == 2 ? g_tune2_6 : code == 3 ? g_tune3_6
+        tune_g_table[6] = code == 1 ? g_tune1_6 : code == 2 ? g_tune2_6 : code == 3 ? g_tune3_6
             : g_tune0_6;
-        tune_table[7] = code == 1 ? g_tune1_7 : code == 2 ? g_tune2_7 : code == 3 ? g_tune3_7
+        tune_g_table[7] = code == 1 ? g_tune1_7 : code == 2 ? g_tune2_7 : code == 3 ? g_tune3_7
             : g_tune0_7;
-        tune_table[8] = code == 1 ? g_tune1_8 : code == 2 ? g_tune2_8 : code == 3 ? g_tune3_8
+        tune_g_table[8] = code == 1 ? g_tune1_8 : code == 2 ? g_tune2_8 : code == 3 ? g_tune3_8
             : g_tune0_8;
+        tune_c_table[0] = code == 1 ? c_tune1_0 : code == 2 ? c_tune2_0 : code == 3 ? c_tune3_0
+            : c_tune0_0;
+        tune_c_table[1] = code == 1 ? c_tune1_1 : code == 2 ? c_tune2_1 : code == 3 ? c_tune3_1
+            : c_tune0_1;
+        tune_c_table[2] = code == 1 ? c_tune1_2 : code == 2 ? c_tune2_2 : code == 3 ? c_tune3_2
+            : c_tune0_2;
+        tune_c_table[3] = code == 1 ? c_tune1_3 : code == 2 ? c_tune2_3 : code == 3 ? c_tune3_3
+            : c_tune0_3;
+        tune_c_table[4] = code == 1 ? c_tune1_4 : code == 2 ? c_tune2_4 : code == 3 ? c_tune3_4
+            : c_tune0_4;
+        tune_c_table[5] = code == 1 ? c_tune1_5 : code == 2 ? c_tune2_5 : code == 3 ? c_tune3_5
+            : c_tune0_5;
+        tune_c_table[6] = code == 1 ? c_tune1_6 : code == 2 ? c_tune2_6 : code == 3 ? c_tune3_6
+            : c_tune0_6;
+        tune_c_table[7] = code == 1 ? c_tune1_7 : code == 2 ? c_tune2_7 : code == 3 ? c_tune3_7
+            : c_tune0_7;
+        tune_c_table[8] = code == 1 ? c_tune1_8 : code == 2 ? c_tune2_8 : code == 3 ? c_tune3_8
+            : c_tune0_8;
 
-        // large-signal loss, piecewise in vtune and held past the table's ends
+        // large-signal loss and capacitance, piecewise in vtune and held past the table's ends
         position = min(max((V(vtune) - tune_start) / tune_step, 0), `TUNE_POINTS - 1);
         index = min(floor(position), `TUNE_POINTS - 2);
         share = position - index;
-        g_tune = tune_table[index] + share * (tune_table[index + 1] - tune_table[index]);
+        g_tune = tune_g_table[index] + share * (tune_g_table[index + 1] - tune_g_table[index]);
+        c_tune = tune_c_table[index] + share * (tune_c_table[index + 1] - tune_c_table[index]);
 
         // amplitude and frequency depend on each other through the varactor's
         // averages and the spiral's parallel loss, so iterate from small
@@ -197,8 +268,13 @@ module altank_vco(vtune, b1, b0, freq, amp);
             c_var = 0.5 * (2 * c_var / points);
             g_var = 2 * g_var / points;
 
+            position = (a - pair_start) / pair_step;
+            index = min(max(floor(position), 0), `PAIR_POINTS - 2);
+            share = position - index;
+            c_pair = pair_table[index] + share * (pair_table[index + 1] - pair_table[index]);
+
             // resonance of R + jwL against the tank's capacitance
-            c_tank = c_fix + c_bank + c_var + c_swing * (a - swing_ref) + c_par;
+            c_tank = c_fix + c_bank + c_var + c_pair + c_tune + c_par;
             w0 = sqrt(max(1 / (l_tank * c_tank) - r_series * r_series / (l_tank * l_tank), 1e12));
             f = w0 / (2 * `M_PI);
 

@@ -5,9 +5,10 @@ import pytest
 
 from pathlib import Path
 
-from altank.model import (conductance_table, cv_fit, cv_shape, phasor, resonance, settled_swing,
+from altank.model import (conductance_table, cv_fit, cv_shape, pair_capacitance, phasor,
+                          resonance, settled_swing,
                           smallest_gain, spiral_conductance, spiral_fit, swing_average,
-                          swing_slope, varactor_first_harmonic, worst_error_pct)
+                          varactor_first_harmonic, worst_error_pct)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -167,13 +168,16 @@ def test_swing_average_of_flat_point_and_ramp_tables():
     assert swing_average(2.0, 0.2, 0.0, 0.1, ramp) == pytest.approx(1e-3)
 
 
-def test_swing_slope_and_its_limits():
-    amplitudes = np.array([0.5, 0.7, 0.9])
-    assert swing_slope(amplitudes, 0.9e-12 + 0.15e-12 * amplitudes) == pytest.approx(0.15e-12)
+def test_pair_capacitance_between_and_past_its_points():
+    table = [0.0, -10e-15, 12e-15, 50e-15, 85e-15]
+    assert pair_capacitance(0.4, 0.4, 0.2, table) == pytest.approx(0.0)
+    assert pair_capacitance(0.7, 0.4, 0.2, table) == pytest.approx(1e-15)
+    assert pair_capacitance(1.2, 0.4, 0.2, table) == pytest.approx(85e-15)
+    # the end segments carry on past the table
+    assert pair_capacitance(1.3, 0.4, 0.2, table) == pytest.approx(102.5e-15)
+    assert pair_capacitance(0.3, 0.4, 0.2, table) == pytest.approx(5e-15)
     with pytest.raises(ValueError):
-        swing_slope([0.7, 0.7], [1e-12, 1.1e-12])
-    with pytest.raises(ValueError):
-        swing_slope([0.7], [1e-12])
+        pair_capacitance(0.5, 0.4, 0.2, [1e-15])
 
 
 def test_smallest_gain_finds_a_dip_and_a_fall():
