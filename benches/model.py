@@ -368,7 +368,12 @@ def main():
 
     # loss: code 0's net current at mid tune drives every case, so each case's
     # loss is what gives its settled swing; the spiral and the varactor's
-    # small-signal conductance are known, the rest is the core's
+    # small-signal conductance are known, the rest is the core's. The
+    # small-signal conductance alone falls far short where the swing crosses
+    # the varactor's threshold: drives of the extracted core at tt (code 3,
+    # 2.35 GHz, 0.58 V, commit f17739c) lost 0.77 mS to the varactor at
+    # vtune 0.85 V, where its swing-averaged conductance is 0.10 mS, so the
+    # drives at every fit level set the large-signal part.
     i_fund = cases[0, MID_LEVEL][2]
     extra = {}
     for (code, level), (a, c, _) in cases.items():
