@@ -353,17 +353,21 @@ def main():
 
     fixed = {code: c_rest(code, MID_LEVEL, *cases[code, MID_LEVEL][:2]) for code in CODES}
 
-    # the other levels, at the frequency that the capacitance found so far gives
+    # the other levels, each drive at the frequency that the capacitance found
+    # so far gives at its own swing; at the swing of mid tune the drives at
+    # slow_cold ran 2% above the core's frequency near 0.9 V, where the swing
+    # grows, and read the capacitance there 0.2 to 0.4% off in frequency
     runs = []
     for code in CODES:
         a_mid = cases[code, MID_LEVEL][0]
         for level in FIT_LEVELS:
             if level == MID_LEVEL:
                 continue
-            c = fixed[code] + c_varactor(level, a_mid) + c_par
-            f = resonance(l_tank, r_series, c) / (2 * math.pi)
-            scales = TOP_SCALES if level >= TOP_LEVEL else LEVEL_SCALES
-            runs += [(code, level, a_mid * scale, f) for scale in scales]
+            for scale in TOP_SCALES if level >= TOP_LEVEL else LEVEL_SCALES:
+                a = a_mid * scale
+                c = (fixed[code] + c_varactor(level, a)
+                     + pair_capacitance(a, DRIVES[0], pair_step, pair_table) + c_par)
+                runs.append((code, level, a, resonance(l_tank, r_series, c) / (2 * math.pi)))
     cases.update(balance(runs, drives("drive_levels", runs), l_tank, r_series, c_par))
 
     # loss: code 0's net current at mid tune drives every case, so each case's
