@@ -3,7 +3,7 @@
 .subckt altank_core tankp tankn vbt en vtune b1 b0 vdd vss
 xpair tankp tankn vbt en vss altank_pair
 xvaractor tankp tankn vtune vss altank_varactor
-xbank tankp tankn b1 b0 vdd vss altank_bank
+xbank tankp tankn b1 b0 vdd vss en altank_bank
 
 * fixed tank capacitance, 0.44 pF differential, sets the band position
 * two plates turned opposite ways keep the bottom-plate load symmetric
