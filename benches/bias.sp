@@ -61,6 +61,9 @@ let t_land = pulse_off - 1n
 let i_land = -1
 meas tran i_land find itail at=$&t_land
 
+* the tail's highest point from enable until the charge kick
+meas tran itail_peak max itail from=$&t_en to=400n
+
 meas tran vbt_kick1 find v(vbt) at=435n
 meas tran vbt_kick2 find v(vbt) at=455n
 
@@ -98,6 +101,8 @@ if t_en gt 0
       let land_pct = (i_land / itail_final - 1) * 100
       echo "land_pct = $&land_pct"
     end
+    let tail_peak_pct = (itail_peak / itail_final - 1) * 100
+    echo "tail_peak_pct = $&tail_peak_pct"
   end
   let rise1 = vbt_kick1 - vbt_final
   let rise2 = vbt_kick2 - vbt_final

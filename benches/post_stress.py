@@ -1,4 +1,4 @@
-"""Peak device voltages from the stress bench's settled windows."""
+"""Peak device voltages from the stress bench, over the whole run from enable."""
 import os
 import sys
 
@@ -14,9 +14,14 @@ POINTS = {
     "code3_tune0.2": (3, 0.2),
     "code3_tune1.0": (3, 1.0),
 }
-NETS = ["tankp", "tankn", "tune", "tail", "switch_a", "switch_b", "switch_gate"]
+NETS = ["tankp", "tankn", "tune", "tail", "switch_a", "switch_b", "switch_gate", "vbt"]
 SLICES = 4
 SETTLED = 0.01
+SETTLED_FROM = 60e-9
+
+# en rises at 1 ns; the first femtoseconds after the .ic release are a
+# numerical kick of the whole tank (2.3 V at fast_cold) that no enable makes
+T_ENABLE = 1e-9
 MIN_SWING = 0.1
 
 
@@ -52,21 +57,38 @@ def peaks(v, code):
 
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 table = {}
+settled_table = {}
+overshoot = {}
 for point, (code, tune) in POINTS.items():
     data = read_wrdata(os.path.join(run_dir, f"stress_{point}.dat"), NETS)
+    late = data["time"] >= SETTLED_FROM
+    data = {net: values[data["time"] >= T_ENABLE] for net, values in data.items()}
+    late = late[late.size - data["time"].size:]
     try:
-        swing = settled_swing(data["time"], data["tankp"] - data["tankn"])
+        swing = settled_swing(data["time"][late], (data["tankp"] - data["tankn"])[late])
     except ValueError as error:
         sys.exit(f"{point}: {error}")
     table[point] = (swing, peaks(data, code))
+    settled_table[point] = peaks({net: data[net][late] for net in NETS}, code)
+    vdiff = np.abs(data["tankp"] - data["tankn"])
+    vbt_final = np.mean(data["vbt"][late])
+    overshoot[point] = (np.max(vdiff) / swing, np.max(data["vbt"]), vbt_final)
 
-# per-point breakdown, no figures on these lines
+# per-point breakdown, no figures on these lines: peaks from enable, then
+# the same peaks in settled oscillation alone, and the overshoot
 names = ["varactor_gate_v", "varactor_gate_body_v", "pair_vgs_v", "pair_vgd_v",
          "pair_vds_v", "switch_vgd_v", "switch_vgs_v", "switch_vds_v"]
-print("point          swing  " + "  ".join(name.removesuffix("_v") for name in names))
+print("from enable    swing  " + "  ".join(name.removesuffix("_v") for name in names))
 for point, (swing, figures) in table.items():
     cells = [f"{figures[name]:.4f}" if name in figures else "-" for name in names]
     print(f"{point:14s} {swing:.4f} " + "  ".join(cells))
+print("settled        swing  " + "  ".join(name.removesuffix("_v") for name in names))
+for point, figures in settled_table.items():
+    cells = [f"{figures[name]:.4f}" if name in figures else "-" for name in names]
+    print(f"{point:14s} {table[point][0]:.4f} " + "  ".join(cells))
+print("point          peak/settled swing  vbt peak  vbt settled")
+for point, (ratio, vbt_peak, vbt_final) in overshoot.items():
+    print(f"{point:14s} {ratio:.4f}              {vbt_peak:.4f}    {vbt_final:.4f}")
 
 worst = {}
 for name in names:
@@ -76,3 +98,5 @@ for name in names:
     print(f"{name} = {value:.4f}")
     print(f"  worst at {point}")
 print(f"stress_peak_v = {max(worst.values()):.4f}")
+print(f"envelope_overshoot = {max(ratio for ratio, _, _ in overshoot.values()):.4f}")
+print(f"vbt_overshoot_mv = {max((peak - final) * 1e3 for _, peak, final in overshoot.values()):.2f}")

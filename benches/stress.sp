@@ -1,4 +1,4 @@
-Altank device stress: peak terminal voltages of the varactor, pair and an off bank switch in settled oscillation
+Altank device stress: peak terminal voltages of the varactor, pair and an off bank switch from enable
 .include $ROOT/spice/altank.spice
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
@@ -13,8 +13,9 @@ Altank device stress: peak terminal voltages of the varactor, pair and an off ba
 .param code=0 tune=0.2
 
 vdd vdd 0 {vdd}
-* bias on from the start, so only the seed has to grow
-ven en_src 0 {vdd}
+* enable at 1 ns, so the peaks include the fast charge and the envelope's
+* overshoot on the way to settled oscillation
+ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_src en 1k
 vb1 b1_src 0 {vdd*(code>1.5)}
 rb1 b1_src b1 1k
@@ -42,15 +43,14 @@ set switch_a = xdut.xblocks.xcore.xbank_sw0a
 set switch_b = xdut.xblocks.xcore.xbank_sw0b
 set switch_gate = xdut.xblocks.xcore.xbank_gate0
 
-save v(xdut.tankp) v(xdut.tankn) v(vtune) v($tail) v($switch_a) v($switch_b) v($switch_gate)
+save v(xdut.tankp) v(xdut.tankn) v(vtune) v($tail) v($switch_a) v($switch_b) v($switch_gate) v(xdut.xblocks.vbt)
 
-* output only from 60 ns, the window that the post script checks is settled
 foreach code 0 3
   foreach tune 0.2 1.0
     alterparam code = $code
     alterparam tune = $tune
     reset
-    tran 5p 100n 60n
+    tran 5p 100n
     let tankp = v(xdut.tankp)
     let tankn = v(xdut.tankn)
     let tune = v(vtune)
@@ -58,7 +58,8 @@ foreach code 0 3
     let switch_a = v($switch_a)
     let switch_b = v($switch_b)
     let switch_gate = v($switch_gate)
-    wrdata stress_code{$code}_tune{$tune}.dat tankp tankn tune tail switch_a switch_b switch_gate
+    let vbt = v(xdut.xblocks.vbt)
+    wrdata stress_code{$code}_tune{$tune}.dat tankp tankn tune tail switch_a switch_b switch_gate vbt
   end
 end
 .endc

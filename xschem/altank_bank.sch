@@ -123,40 +123,41 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 240 320 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model
 C {lab_pin.sym} 220 320 0 0 {name=lc16 sig_type=std_logic lab=b1}
 C {lab_pin.sym} 260 350 0 1 {name=lc17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 260 320 0 1 {name=lc18 sig_type=std_logic lab=vss}
-T {voff: 0.7 of vdd from ten 20 kohm rppd (3 over 7), 6.6 uA at 1.32 V while enabled, none in power-down.
-0.92 V at 1.32 V keeps the off switch's gate-drain peak near 1.4 V at fast_cold
-and its junctions reverse biased through the swing} 700 20 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=Rdiv0 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {voff: 0.7 of vdd from ten rppd of about 2.5 kohm (3 over 7), about 53 uA at 1.32 V while enabled,
+none in power-down. 0.92 V at 1.32 V keeps the off switch's gate-drain peak under 1.5 V at fast_cold
+and its junctions reverse biased through the swing. The six switch nodes (about 2.4 pF) start from vdd
+at enable, and a 200 kohm divider took over 100 ns to bring them down, past the envelope's peak} 700 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=Rdiv0 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 110 0 0 {name=ld0a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 170 0 0 {name=ld0b sig_type=std_logic lab=voff_1}
-C {sg13g2_pr/rppd.sym} 780 140 0 0 {name=Rdiv1 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 140 0 0 {name=Rdiv1 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 110 0 0 {name=ld1a sig_type=std_logic lab=voff_1}
 C {lab_pin.sym} 780 170 0 0 {name=ld1b sig_type=std_logic lab=voff_2}
-C {sg13g2_pr/rppd.sym} 860 140 0 0 {name=Rdiv2 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 140 0 0 {name=Rdiv2 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 110 0 0 {name=ld2a sig_type=std_logic lab=voff_2}
 C {lab_pin.sym} 860 170 0 0 {name=ld2b sig_type=std_logic lab=voff}
-C {sg13g2_pr/rppd.sym} 940 140 0 0 {name=Rdiv3 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 140 0 0 {name=Rdiv3 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 110 0 0 {name=ld3a sig_type=std_logic lab=voff}
 C {lab_pin.sym} 940 170 0 0 {name=ld3b sig_type=std_logic lab=voff_4}
-C {sg13g2_pr/rppd.sym} 1020 140 0 0 {name=Rdiv4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1020 140 0 0 {name=Rdiv4 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1020 110 0 0 {name=ld4a sig_type=std_logic lab=voff_4}
 C {lab_pin.sym} 1020 170 0 0 {name=ld4b sig_type=std_logic lab=voff_5}
-C {sg13g2_pr/rppd.sym} 1100 140 0 0 {name=Rdiv5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 140 0 0 {name=Rdiv5 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 110 0 0 {name=ld5a sig_type=std_logic lab=voff_5}
 C {lab_pin.sym} 1100 170 0 0 {name=ld5b sig_type=std_logic lab=voff_6}
-C {sg13g2_pr/rppd.sym} 1180 140 0 0 {name=Rdiv6 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1180 140 0 0 {name=Rdiv6 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 110 0 0 {name=ld6a sig_type=std_logic lab=voff_6}
 C {lab_pin.sym} 1180 170 0 0 {name=ld6b sig_type=std_logic lab=voff_7}
-C {sg13g2_pr/rppd.sym} 1260 140 0 0 {name=Rdiv7 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1260 140 0 0 {name=Rdiv7 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1260 110 0 0 {name=ld7a sig_type=std_logic lab=voff_7}
 C {lab_pin.sym} 1260 170 0 0 {name=ld7b sig_type=std_logic lab=voff_8}
-C {sg13g2_pr/rppd.sym} 1340 140 0 0 {name=Rdiv8 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1340 140 0 0 {name=Rdiv8 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1340 110 0 0 {name=ld8a sig_type=std_logic lab=voff_8}
 C {lab_pin.sym} 1340 170 0 0 {name=ld8b sig_type=std_logic lab=voff_9}
-C {sg13g2_pr/rppd.sym} 1420 140 0 0 {name=Rdiv9 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 140 0 0 {name=Rdiv9 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 110 0 0 {name=ld9a sig_type=std_logic lab=voff_9}
 C {lab_pin.sym} 1420 170 0 0 {name=ld9b sig_type=std_logic lab=voff_foot}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=Mdiv l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 320 0 0 {name=Mdiv l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 290 0 1 {name=ldf1 sig_type=std_logic lab=voff_foot}
 C {lab_pin.sym} 680 320 0 0 {name=ldf2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 350 0 1 {name=ldf3 sig_type=std_logic lab=vss}

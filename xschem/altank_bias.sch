@@ -35,10 +35,10 @@ C {lab_pin.sym} 240 -120 0 0 {name=p19 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 280 -90 0 1 {name=p20 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 280 -120 0 1 {name=p21 sig_type=std_logic lab=vdd}
 T {minimum logic} 220 -75 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=Rdelay w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=Rdelay w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -90 0 1 {name=p22 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 520 -30 0 1 {name=p23 sig_type=std_logic lab=delay}
-T {about 31 kohm with cdelay sets the one-shot} 480 -15 0 0 0.15 0.15 {}
+T {about 23 kohm with cdelay sets a one-shot of 18 ns (ff, bcs) to 30 ns (ss, wcs)} 480 -15 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=Cdelay model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 90 0 1 {name=p24 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 520 150 0 1 {name=p25 sig_type=std_logic lab=vss}
@@ -122,10 +122,10 @@ C {lab_pin.sym} 760 500 0 0 {name=p75 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 800 530 0 1 {name=p76 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 500 0 1 {name=p77 sig_type=std_logic lab=vss}
 T {small, power-down only} 740 545 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1040 500 0 0 {name=Rfilter w=1e-6 l=3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1040 500 0 0 {name=Rfilter w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 470 0 1 {name=p78 sig_type=std_logic lab=vdiode}
 C {lab_pin.sym} 1040 530 0 1 {name=p79 sig_type=std_logic lab=vfilter}
-T {about 850 ohm, settling tau near 10 ns} 1000 545 0 0 0.15 0.15 {}
+T {about 600 ohm, settling tau near 10 ns with the diode's 1/gm} 1000 545 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=Mfilter l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 470 0 1 {name=p80 sig_type=std_logic lab=vfilter}
 C {lab_pin.sym} 1280 500 0 0 {name=p81 sig_type=std_logic lab=pulse_n}
@@ -185,12 +185,13 @@ C {lab_pin.sym} 1280 880 0 0 {name=p115 sig_type=std_logic lab=boost_gate}
 C {lab_pin.sym} 1320 910 0 1 {name=p116 sig_type=std_logic lab=boost_gate}
 C {lab_pin.sym} 1320 880 0 1 {name=p117 sig_type=std_logic lab=vdd}
 T {wide, low vsg keeps the mirror drain up} 1260 925 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=Pboost_out l=0.5u w=192u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 880 0 0 {name=Pboost_out l=0.5u w=158u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 850 0 1 {name=p118 sig_type=std_logic lab=boost_source}
 C {lab_pin.sym} 1540 880 0 0 {name=p119 sig_type=std_logic lab=boost_gate}
 C {lab_pin.sym} 1580 910 0 1 {name=p120 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1580 880 0 1 {name=p121 sig_type=std_logic lab=vdd}
-T {four times the input, 400 ua} 1520 925 0 0 0.15 0.15 {}
+T {3.3 times the input: 4 times landed the tail 2 to 18% high, worst at ff and 1.32 V,
+where the mirror's drain sits highest; now 1 to 15% low} 1520 925 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 880 0 0 {name=Mreplica l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 850 0 1 {name=p122 sig_type=std_logic lab=replica}
 C {lab_pin.sym} 1800 880 0 0 {name=p123 sig_type=std_logic lab=replica}
