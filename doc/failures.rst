@@ -411,3 +411,91 @@ departure from that parabola (parameters g_var1_code0 to g_var2_code3 of the
 Verilog-A model). The agreement is still judged at the model's fit points,
 which the next piece of work replaces with a grid of unfitted tune levels
 (``signoff/pending``, review_R27 and review_R36).
+
+Stress read only in settled oscillation
+---------------------------------------
+
+The stress bench took its peaks from 60 ns on, with the bias on from the
+start, so it never saw the wake-up. Read from enable (the bench now steps en
+at 1 ns), the schematic at fast_cold with the landed bias gave an envelope
+peak 13.7% above its settled value and vbt 28 mV over its final 0.474 V:
+the varactor's gate reached 1.636 V against its channel (1.572 V settled),
+the tank 1.838 V against vss and the off switch 1.691 V gate to drain (runs
+of the stress bench on the schematic, fast_cold, before commit 99ec325). The
+first femtoseconds of every run also carry a numerical kick of the whole
+tank to 2.3 V as the ``.ic`` is released, before any enable, so the peaks
+are taken from the enable edge on.
+
+Fast charge landing high
+------------------------
+
+The replica ended the one-shot with the tail 8.5% above its final current
+at tt, 17.3% at fast_cold and 1.8% at slow_cold (``bias`` bench, schematic,
+commit c32ca86). The boost mirror's NMOS has its drain on the PMOS diode,
+which follows vdd, so it sat 0.33 V above the reference diode's drain at
+fast_cold and 0.11 V below it at slow_cold, and its drain-induced barrier
+lowering sets the boost. Doubling the PMOS mirror's length to 1 um moved the
+landing by under 1.5 points, so that mirror was not the cause. The output
+mirror is now 158 um instead of 192 um (3.3 times its input), which lands
+the tail 1.3 to 14.4% low over the five corners and fast_hot_wcs. From
+14% low the tail took 58.4 ns to come within 3% at slow_hot, against the
+60 ns of bias_settle, so the one-shot was shortened to 18 to 30 ns (delay
+resistor 45 um instead of 60 um) and the filter resistor cut to about
+600 ohm: bias_settle is then 49.7 ns at slow_hot, bias_early 8.5 ns at
+slow_cold, and the envelope has no overshoot at fast_cold (stress bench,
+schematic, commit 99ec325).
+
+Off-state bias of the bank too slow at enable
+---------------------------------------------
+
+The first off-state divider (ten 20 kohm rppd, 6.6 uA at 1.32 V) floats to
+vdd in power-down and had to bring the six switch nodes, about 2.4 pF in
+all, down through 200 kohm at enable. Their mean was still 1.30 V 5 ns after
+enable and 1.07 V over 60 to 100 ns, against the 0.92 V intended, so the off
+switch's gate-to-drain peak stayed at 1.69 V in the envelope's overshoot
+(stress bench, schematic, fast_cold). The segments are now about 2.5 kohm
+(1 x 9 um), 53 uA at 1.32 V while enabled, and the gate-to-drain peak from
+enable is 1.448 V.
+
+Varactor oxide and tank against vss at fast_cold
+------------------------------------------------
+
+The varactor's gate sits on the tank, whose common mode is the spiral's
+centre tap at vdd, and its channel on vtune. At 1.32 V, -40 C, code 0 and
+vtune 0.2 V the tank swings 0.91 V peak differential, so the gate reaches
+vdd + A/2 - vtune, about 1.57 V, against its channel, and every gate on the
+tank (pair, buffer, varactor) sees vdd + A/2, about 1.77 V, against its
+body. The 1.5 V row needs the tank's common mode at most about 1.05 V there,
+or the varactor's gate apart from the tank. Three attempts were run, each a
+transient of the whole circuit on the schematic core at fast_cold, code 0,
+vtune 0.2 V, from enable (copies of the stress bench's deck, commit 99ec325,
+outside CI).
+
+1. Trim of the fast charge, so the envelope does not overshoot (the fix
+   above): the varactor's gate from 1.636 to 1.570 V and the tank from 1.838
+   to 1.772 V. Both rows stay unmet, at their settled values.
+2. A lower tank common mode, the centre tap fed through 100 ohm or 200 ohm
+   with 20 pF to vss: the common mode fell to 1.065 and 0.841 V, the
+   varactor's gate to 1.316 and 1.124 V and the tank to 1.494 and 1.323 V,
+   and slow_hot kept its swing (485 and 466 mV in code 3 at vtune 0.65 V,
+   398 mV without). The resistor puts the tail current on the common mode,
+   which the varactor turns into frequency like the supply (about -0.5 GHz/V):
+   the tail's 315 pA/√Hz at 1 MHz would give about 31 nV/√Hz there, about
+   -99 dBc/Hz at 1 MHz, and no on-chip capacitor filters 100 ohm below
+   1 MHz. A lower, quiet centre-tap supply (a regulator) is a new block and
+   was not built.
+3. The varactor coupled to the tank through 3 pF of cap_cmim a side, its
+   gate held at 1.0 V through 100 kohm of rppd: the gate peaked at 1.151 V
+   against its channel, the range at tt fell from 24.6 to 22.5% of 2.44 GHz
+   (code 0 at 1.0 V and code 3 at 0.2 V), the oscillation moved up by 46 to 142 MHz
+   at the three points run, and the tank still reached 1.824 V against vss.
+   Its gate bias needs a quiet reference that the block does not have (a
+   divider from vdd brings the pushing back), and the fixed capacitance and
+   the model would have to be set again, so it was not adopted in this
+   release.
+
+stress_varactor_gate and stress_varactor_body carry these attempts as
+``out_of_reach`` in ``signoff/altank.toml`` and stay in ``signoff/pending``,
+printed as unmet with their figures. The tank's 1.77 V is also above the
+1.6 V safe-operating limit in the kit's PSP parameters, at the fast corners
+alone.
