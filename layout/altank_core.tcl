@@ -133,12 +133,15 @@ proc tank_bus {x1 x2 y feeds} {
 }
 
 # feed of a tank bus at x: arrays of every cut from the bus up to TopMetal1,
+# the upper ones 0.5 um wider on the side away from the pair's source strap,
 # and on to the TopMetal2 rail above when rail is set
-proc feed {x y {rail 0}} {
+proc feed {x y away {rail 0}} {
     global bus
-    stack [expr {$x - 1.5}] $y [expr {$x + 1.5}] [expr {$y + $bus(h)}] 1 6
+    rect via1 [expr {$x - 1.5}] $y [expr {$x + 1.5}] [expr {$y + $bus(h)}]
+    set y1 [expr {$away < 0 ? $y - 0.5 : $y}]
+    stack [expr {$x - 1.5}] $y1 [expr {$x + 1.5}] [expr {$y1 + $bus(h) + 0.5}] 2 6
     if {$rail} {
-        rect via6 [expr {$x - 1.5}] [expr {$y - 0.6}] [expr {$x + 1.5}] [expr {$y + $bus(h) + 0.6}]
+        rect via6 [expr {$x - 2.0}] [expr {$y - 0.6}] [expr {$x + 2.0}] [expr {$y + $bus(h) + 0.6}]
     }
 }
 
@@ -210,12 +213,12 @@ rect m2 $pairx [expr {$ymid - 0.4}] $pairend [expr {$ymid + 0.4}]
 
 # pair buses, each fed under both rails from a TopMetal1 strip that takes
 # its own rail down; the two strips are each other's image about the row
-foreach net {tankp tankn} side {-1 1} {
+foreach net {tankp tankn} side {-1 1} away {1 -1} {
     set yb $y($net)
     tank_bus $pairx $pairend $yb [list [expr {-$rail(x)}] $rail(x)]
     rect m6 [expr {-$rail(x) - 1.5}] [expr {$yb + $bus(h) / 2.0 - 0.82}] [expr {$rail(x) + 1.5}] [expr {$yb + $bus(h) / 2.0 + 0.82}]
-    feed [expr {$side * $rail(x)}] $yb 1
-    feed [expr {-$side * $rail(x)}] $yb
+    feed [expr {$side * $rail(x)}] $yb $away 1
+    feed [expr {-$side * $rail(x)}] $yb $away
 }
 
 # tail and foot, mirrored halves with the foot switches outside
@@ -287,10 +290,10 @@ foreach side {-1 1} {
     set far [expr {$side * (1.0 + 3.0 * $varw / 4.0)}]
     foreach x [list $near $far] {
         rect via1 [expr {$x - 1.5}] $y(varbus) [expr {$x + 1.5}] [expr {$y(varbus) + $bus(h)}]
-        stack [expr {$x - 1.5}] $y(varbus) [expr {$x + 1.5}] [expr {$y(varbus) + $bus(h) + 1.2}] 2 7
+        stack [expr {$x - 2.0}] $y(varbus) [expr {$x + 2.0}] [expr {$y(varbus) + $bus(h) + 1.2}] 2 7
     }
-    rect m7 [expr {min($near, $far) - 1.5}] [expr {$y(varbus) - 1.2}] \
-        [expr {max($near, $far) + 1.5}] [expr {$y(varbus) + $bus(h) + 1.2}]
+    rect m7 [expr {min($near, $far) - 2.0}] [expr {$y(varbus) - 1.2}] \
+        [expr {max($near, $far) + 2.0}] [expr {$y(varbus) + $bus(h) + 1.2}]
 }
 
 # vtune decoupling in two equal rows, top plates joined on TopMetal1 and
