@@ -183,8 +183,9 @@ set dummyw [mos_width $pair(l) 2]
 set ytop [expr {$y(pair) + $pw}]
 set ymid [expr {$y(pair) + $pw / 2.0}]
 
-# the drain contacts cover half of each finger, because full contacts put
-# about 15 fF more on each tank net
+# the drain contacts cover half of each finger, and the tank buses are
+# doubled on Metal2 only near their feeds, because the full contacts and a
+# doubled Metal2 bus put about 20 fF more on each tank net
 for {set i 0} {$i < $units} {incr i} {
     set x [expr {$pairx + $i * $unitpitch}]
     if {[lsearch {0 3} [expr {$i % 4}]] >= 0} {
@@ -584,7 +585,8 @@ foreach side {-1 1} name {tankp tankn} {
 }
 
 # vdd and b0, b1 at the top edge between the spiral's leads, vss along the
-# bottom, vtune and vbt on the left and en on the right
+# bottom, vtune and vbt on the left and en on the right; the vtune, vbt and
+# en wires run out to both edges, so that each rail crosses the same ones
 pin vdd m7 [expr {-$strap}] [expr {$y(top) - 2.0}] $strap $y(top)
 pin vss m1 [expr {-$tapend}] 0 $tapend 2.0
 foreach side {-1 1} {

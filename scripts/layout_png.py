@@ -11,6 +11,7 @@ LAYERS = [
     ((8, 0), 0x2040D0),
     ((10, 0), 0xC040C0),
     ((30, 0), 0x20A0A0),
+    ((50, 0), 0x6060E0),
     ((67, 0), 0xA08020),
     ((36, 0), 0x806040),
     ((126, 0), 0xE08030),
@@ -25,7 +26,7 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--cell")
-    parser.add_argument("--width", type=int, default=1200)
+    parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args(argv)
 
     view = klay.LayoutView()
