@@ -121,14 +121,13 @@ proc stubs {x l nf y1 y2} {
     }
 }
 
-# tank bus on Metal1 from x1 to x2, doubled on Metal2 for feed(reach) um
-# either side of each feed, where its current is above the Metal1 limit
-set feed(reach) 10.0
-proc tank_bus {x1 x2 y feeds} {
-    global bus feed
+# tank bus on Metal1 from x1 to x2, doubled on Metal2 for reach um either
+# side of each feed, where its current would be near the Metal1 limit
+proc tank_bus {x1 x2 y feeds reach} {
+    global bus
     rect m1 $x1 $y $x2 [expr {$y + $bus(h)}]
     foreach x $feeds {
-        rect via1 [expr {max($x1, $x - $feed(reach))}] $y [expr {min($x2, $x + $feed(reach))}] [expr {$y + $bus(h)}]
+        rect via1 [expr {max($x1, $x - $reach)}] $y [expr {min($x2, $x + $reach)}] [expr {$y + $bus(h)}]
     }
 }
 
@@ -216,7 +215,7 @@ rect m2 $pairx [expr {$ymid - 0.4}] $pairend [expr {$ymid + 0.4}]
 # its own rail down; the two strips are each other's image about the row
 foreach net {tankp tankn} side {-1 1} away {1 -1} {
     set yb $y($net)
-    tank_bus $pairx $pairend $yb [list [expr {-$rail(x)}] $rail(x)]
+    tank_bus $pairx $pairend $yb [list [expr {-$rail(x)}] $rail(x)] 15.0
     rect m6 [expr {-$rail(x) - 1.5}] [expr {$yb + $bus(h) / 2.0 - 0.82}] [expr {$rail(x) + 1.5}] [expr {$yb + $bus(h) / 2.0 + 0.82}]
     feed [expr {$side * $rail(x)}] $yb $away 1
     feed [expr {-$side * $rail(x)}] $yb $away
@@ -279,7 +278,7 @@ foreach x [list [expr {-1.0 - $varw}] 1.0] {
     strips $x $var(l) $var(ng) 0 [expr {$y(vtune) + $bus(h)}] [expr {$y(var) + $vw / 2.0}]
     strips $x $var(l) $var(ng) 1 [expr {$y(vtune) + $bus(h)}] [expr {$y(var) + $vw / 2.0}]
     stubs $x $var(l) $var(ng) [expr {$yvtop + 0.14}] $y(varbus)
-    tank_bus $x [expr {$x + $varw}] $y(varbus) [list [expr {$x + $varw / 4.0}] [expr {$x + 3.0 * $varw / 4.0}]]
+    tank_bus $x [expr {$x + $varw}] $y(varbus) [list [expr {$x + $varw / 4.0}] [expr {$x + 3.0 * $varw / 4.0}]] 10.0
 }
 set varend [expr {1.0 + $varw}]
 rect m1 [expr {-$varend}] $y(vtune) $varend [expr {$y(vtune) + $bus(h)}]
