@@ -11,9 +11,10 @@ set bias(w) 0.5;   set bias(l) 38
 set inv(pw) 2;     set inv(nw) 1;     set inv(l) 0.13
 set supply(n) 16;  set supply(row) 4;   set supply(side) 43; set supply(strap) 14
 
-# off-state bias divider from vdd to the en switch: bias(w) by bias(l)
-# segments in all, and the voff tap after this many from vdd
-set divider(n) 10; set divider(tap) 3;  set divider(pitch) 1.6
+# off-state bias divider from vdd to the en switch: rppd segments in all,
+# the voff tap after this many from vdd, and the switch's width
+set divider(n) 10; set divider(tap) 3
+set divider(w) 0.5; set divider(l) 38;  set divider(switch) 1
 
 # floorplan
 set rail(w) 4.0
@@ -517,12 +518,15 @@ stack -2.0 [expr {$yntap + 0.1}] 2.0 [expr {$yntap + 2.3}] 1 7
 # a zigzag from vdd at the outer end to the en switch; vdd and voff reach it
 # on Metal4 through the gap under the tankn rail, and both lines run on as
 # far past the tankp rail, so that each rail crosses the same metal
-set divx 68.5
-set ends [list [expr {$divx - 19.24}] [expr {$divx + 19.24}]]
+set xout 87.74
+set divx [expr {$xout - $divider(l) / 2.0 - 0.24}]
+set ends [list [expr {2 * $divx - $xout}] $xout]
+set divider(pitch) [expr {$divider(w) + 1.1}]
 set row0 [expr {$b - 3.0}]
 for {set k 0} {$k < $divider(n)} {incr k} {
     set yr [expr {$row0 - $k * $divider(pitch)}]
-    gen rppd [list w $bias(w) l $bias(l) bar 0 guard 0 doports 0] [expr {$divx + $resx}] [expr {$yr - $bias(w) / 2.0}] 90
+    gen rppd [list w $divider(w) l $divider(l) bar 0 guard 0 doports 0] \
+        [expr {$divx - ($divider(l) + 0.86) / 2.0}] [expr {$yr - $divider(w) / 2.0}] 90
     set xk($k) [lindex $ends [expr {$k % 2 == 0 ? 0 : 1}]]
     if {$k < $divider(n) - 1} {
         set xj $xk($k)
@@ -532,7 +536,6 @@ for {set k 0} {$k < $divider(n)} {incr k} {
 
 # risers to the Metal4 lines: vdd just outside the divider, voff 1 um in from
 # its tap
-set xout [lindex $ends 1]
 set xvdd [expr {$xout + 1.0}]
 set ytap [expr {$row0 - ($divider(tap) - 1) * $divider(pitch)}]
 set xtap $xk([expr {$divider(tap) - 1}])
@@ -553,8 +556,8 @@ stack -6.5 [expr {$b - 0.4}] -3.5 [expr {$b + 1.8}] 4 7
 set last [expr {$divider(n) - 1}]
 set xfoot $xk($last)
 set yfoot [expr {$row0 - $last * $divider(pitch)}]
-set ysw [expr {$yfoot - 2.5}]
-gen sg13_lv_nmos [list w $inv(nw) l $inv(l) nf 1 m 1 guard 0 viasrc 100 viadrn 0 \
+set ysw [expr {$yfoot - 1.5 - $divider(switch)}]
+gen sg13_lv_nmos [list w $divider(switch) l $inv(l) nf 1 m 1 guard 0 viasrc 100 viadrn 0 \
     viagate 0 topc 0 botc 1 doports 0] [expr {$xfoot - 0.15}] [expr {$ysw - 0.37}] h
 rect m2 [expr {$xfoot - 0.1}] [expr {$ysw + 0.2}] [expr {$xfoot + 0.1}] $yfoot
 set xgate [expr {$xfoot + 0.255}]
@@ -564,7 +567,7 @@ set xen 89.6
 span m2 $xgate $xen [expr {$ysw - 1.25}] [expr {$ysw - 0.75}] 0.5
 rect m2 [expr {$xen - 0.2}] $y(gatebus) [expr {$xen + 0.2}] [expr {$ysw - 0.75}]
 rect m1 [expr {$xfoot + 0.38}] [expr {$ysw + 0.3}] [expr {$tapend - 2.0}] [expr {$ysw + 0.7}]
-ptap [expr {$tapend - 2.0}] [expr {$ysw - 0.5}] $tapend [expr {$ysw + 1.5}]
+ptap [expr {$tapend - 2.0}] [expr {$ysw - 0.5}] $tapend [expr {$ysw + $divider(switch) + 0.5}]
 ptap [expr {$tapend - 1.0}] [expr {$y(tap3) + 1.0}] $tapend [expr {$ysw - 0.5}]
 
 # every tie joined in metal, up the sides and through the bank on Metal3
