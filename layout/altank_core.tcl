@@ -14,7 +14,7 @@ set supply(n) 16;  set supply(row) 4;   set supply(side) 43; set supply(strap) 1
 # off-state bias divider from vdd to the en switch: rppd segments in all,
 # the voff tap after this many from vdd, and the switch's width
 set divider(n) 10; set divider(tap) 3
-set divider(w) 0.5; set divider(l) 38;  set divider(switch) 1
+set divider(w) 1; set divider(l) 9;  set divider(switch) 4
 
 # floorplan
 set rail(w) 4.0
