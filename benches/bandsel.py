@@ -13,9 +13,14 @@ RTL = ROOT / "rtl"
 OSDI = ROOT / "build" / "model" / "altank_vco.osdi"
 
 F_REF = 32e6
-WINDOW = 256
-CHANNELS = (2.400e9, 2.4418e9, 2.4835e9)
 CENTRE = 2.4418e9
+EDGES = (2.400e9, 2.4835e9)
+CHANNELS = (EDGES[0], CENTRE, EDGES[1])
+
+# the product's window judges the band edges and the fdiv limit, and the
+# mid-band and fault cases keep a short one to save time
+WINDOW = 1024
+SHORT_WINDOW = 256
 
 # margins closer than this many counts can trade places with the fdiv phase
 TOLERANCE = 2
@@ -88,6 +93,18 @@ FAULT_CASES = {
 
 # a channel that no code holds, for the second search of case outside
 OUTSIDE = 1.9e9
+
+# fdiv limit
+# The VCO never reaches 180 MHz of fdiv, so an ideal source with four linear
+# codes stands in for the model there. Code 0 tops out at 2.88 GHz (5760
+# counts at W = 1024) and is the only code that holds the target, so a count
+# short of 13 bits cannot pick it.
+LIMIT = "limit"
+FDIV_LIMIT = 180e6
+LIMIT_STEP = 60e6
+LIMIT_SPAN = 80e6
+LIMIT_CHANNEL = 2.870e9
+LIMIT_VDD = 1.2
 
 
 class BenchError(RuntimeError):
@@ -339,13 +356,27 @@ def model_line(parameters):
     return f".model vco altank_vco {values}"
 
 
-def ranges_deck(parameters):
-    lines = ["bandsel code ranges from the model", "vtune vtune 0 0.2", "vb1 b1 0 0", "vb0 b0 0 0",
-             "nvco vtune b1 b0 freq amp vco", model_line(parameters), TOLERANCES,
+def supply(name):
+    return LIMIT_VDD if name == LIMIT else SETS[name]["vdd"]
+
+
+def source_lines(name):
+    """The VCO from vtune, b1 and b0 to V(freq) in GHz: the model with a set, or the fdiv limit's ideal source."""
+    if name != LIMIT:
+        return ["nvco vtune b1 b0 freq amp vco", model_line(SETS[name])]
+    top = 16 * FDIV_LIMIT / 1e9
+    return [f"bvco freq 0 v = {top:.10g} - {LIMIT_STEP / 1e9:.10g} * (2 * v(b1) + v(b0)) / {LIMIT_VDD:g}"
+            f" - {LIMIT_SPAN / 1e9:.10g} * (1.0 - v(vtune)) / 0.8"]
+
+
+def ranges_deck(name):
+    vdd = supply(name)
+    lines = [f"bandsel code ranges, {name}", "vtune vtune 0 0.2", "vb1 b1 0 0", "vb0 b0 0 0",
+             *source_lines(name), TOLERANCES,
              ".control", f"pre_osdi {OSDI}", "set num_threads=1", "set numdgt=10"]
     for code in range(4):
-        lines += [f"alter vb1 dc = {parameters['vdd'] * (code >> 1)}",
-                  f"alter vb0 dc = {parameters['vdd'] * (code & 1)}",
+        lines += [f"alter vb1 dc = {vdd * (code >> 1)}",
+                  f"alter vb0 dc = {vdd * (code & 1)}",
                   "dc vtune 0.2 1.0 0.8",
                   f"let f_low_code{code} = v(freq)[0]",
                   f"let f_high_code{code} = v(freq)[1]",
@@ -354,15 +385,15 @@ def ranges_deck(parameters):
     return "\n".join(lines)
 
 
-def search_deck(parameters, case, target, stop_time):
-    vdd = parameters["vdd"]
+def search_deck(name, case, target, stop_time, window=WINDOW):
+    vdd = supply(name)
     nodes = " ".join(SIGNALS)
+    vco = "\n".join(source_lines(name))
     arguments = f'"bandsel.vvp" "+case_{case}" "+target_{target}" "+settle_{SETTLE_CYCLES}"'
     if case == "outside":
-        arguments += f' "+next_{target_count(OUTSIDE)}"'
-    return f"""bandsel search, case {case}, target {target}
-nvco vtune b1 b0 freq amp vco
-{model_line(parameters)}
+        arguments += f' "+next_{target_count(OUTSIDE, window)}"'
+    return f"""bandsel search, case {case}, target {target}, window {window}
+{vco}
 
 * clk_ref and fdiv = f_vco / 16, with V(freq) in GHz
 aclock 0 clk_ref reference
@@ -405,18 +436,18 @@ def prepare(folder):
             stale.unlink()
 
 
-def run_ranges(base, name, parameters):
+def run_ranges(base, name):
     folder = base / f"ranges_{name}"
     prepare(folder)
-    (folder / "ranges.cir").write_text(ranges_deck(parameters))
+    (folder / "ranges.cir").write_text(ranges_deck(name))
     return read_ranges(run(["ngspice", "-b", "ranges.cir"], folder, "ngspice.log"))
 
 
-def run_search(base, vvp, label, parameters, case, target, stop_time):
+def run_search(base, vvp, label, name, case, target, stop_time, window):
     folder = base / label
     prepare(folder)
     shutil.copy(vvp, folder / "bandsel.vvp")
-    (folder / "search.cir").write_text(search_deck(parameters, case, target, stop_time))
+    (folder / "search.cir").write_text(search_deck(name, case, target, stop_time, window))
     run(["ngspice", "-b", "search.cir"], folder, "ngspice.log")
     events = folder / "events.vcd"
     if not events.exists():
@@ -432,10 +463,10 @@ def run_reset_test(base):
     return read_reset(run(["vvp", "-n", "reset.vvp"], folder, "vvp.log"))
 
 
-def compile_cosim(base):
-    folder = base / "cosim"
+def compile_cosim(base, window):
+    folder = base / f"cosim_w{window}"
     prepare(folder)
-    run(["iverilog", "-g2012", "-s", "altank_bandsel_cosim", "-P", f"altank_bandsel_cosim.W={WINDOW}",
+    run(["iverilog", "-g2012", "-s", "altank_bandsel_cosim", "-P", f"altank_bandsel_cosim.W={window}",
          "-o", "bandsel.vvp", str(RTL / "altank_bandsel.sv"), str(RTL / "altank_bandsel_cosim.sv")],
         folder, "iverilog.log")
     return folder / "bandsel.vvp"
@@ -509,6 +540,29 @@ def describe(entry):
             f"code {entry['code']}, vtune_hold {entry['hold']}")
 
 
+def count_hertz(window):
+    """VCO frequency of one count."""
+    return 16 * F_REF / window
+
+
+def run_label(name, channel, window):
+    return f"{name}_{channel / 1e6:.1f}_w{window}".replace(".", "p")
+
+
+def plan():
+    """Every search run, longest first: label to (set, channel, case, searches, window)."""
+    jobs = {}
+    for name in SETS:
+        for channel in EDGES:
+            jobs[run_label(name, channel, WINDOW)] = (name, channel, "normal", 1, WINDOW)
+    jobs[run_label(LIMIT, LIMIT_CHANNEL, WINDOW)] = (LIMIT, LIMIT_CHANNEL, "normal", 1, WINDOW)
+    for case, (name, channel) in FAULT_CASES.items():
+        jobs[f"{case}_{name}_w{SHORT_WINDOW}"] = (name, channel, case, 2, SHORT_WINDOW)
+    for name in SETS:
+        jobs[run_label(name, CENTRE, SHORT_WINDOW)] = (name, CENTRE, "normal", 1, SHORT_WINDOW)
+    return jobs
+
+
 def main():
     for tool in ("iverilog", "vvp", "ngspice"):
         if shutil.which(tool) is None:
@@ -518,32 +572,28 @@ def main():
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "bandsel")).resolve()
     base.mkdir(parents=True, exist_ok=True)
     parameters = rtl_parameters()
-    bound = search_bound(parameters)
+    bounds = {window: search_bound(parameters, window) for window in (WINDOW, SHORT_WINDOW)}
 
     unknowns = run_reset_test(base)
-    vvp = compile_cosim(base)
+    programs = {window: compile_cosim(base, window) for window in bounds}
+    jobs = plan()
+    sources = [*SETS, LIMIT]
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        ranges = dict(zip(SETS, pool.map(lambda item: run_ranges(base, *item), SETS.items())))
-
-        jobs = {}
-        for name in SETS:
-            for channel in CHANNELS:
-                label = f"{name}_{channel / 1e6:.1f}".replace(".", "p")
-                jobs[label] = (name, channel, "normal", 1)
-        for case, (name, channel) in FAULT_CASES.items():
-            jobs[f"{case}_{name}"] = (name, channel, case, 2)
-        futures = {label: pool.submit(run_search, base, vvp, label, SETS[name], case,
-                                      target_count(channel), searches_in_run * bound + 20e-6)
-                   for label, (name, channel, case, searches_in_run) in jobs.items()}
+        ranges = dict(zip(sources, pool.map(lambda name: run_ranges(base, name), sources)))
+        futures = {label: pool.submit(run_search, base, programs[window], label, name, case,
+                                      target_count(channel, window), searches * bounds[window] + 20e-6,
+                                      window)
+                   for label, (name, channel, case, searches, window) in jobs.items()}
         traces = {label: future.result() for label, future in futures.items()}
 
-    print(f"parameter sets: {SOURCE}; narrow is tt with {NARROW_SWING:g} of its varactor swing")
-    print(f"window {WINDOW} clk_ref cycles at {F_REF / 1e6:g} MHz, one count {16 * F_REF / WINDOW / 1e6:g} MHz, "
-          f"search bound {bound * 1e6:.0f} us")
-    spans = {}
+    print(f"parameter sets: {SOURCE}; narrow is tt with {NARROW_SWING:g} of its varactor swing; "
+          f"limit is an ideal source whose code 0 reaches fdiv {FDIV_LIMIT / 1e6:g} MHz")
+    for window, bound in bounds.items():
+        print(f"window {window} clk_ref cycles at {F_REF / 1e6:g} MHz: one count {count_hertz(window) / 1e6:g} MHz "
+              f"of VCO, tolerance {TOLERANCE} counts = {TOLERANCE * count_hertz(window) / 1e6:g} MHz, "
+              f"search bound {bound * 1e6:.0f} us")
     for name, frequencies in ranges.items():
-        spans[name] = {code: (count_of(low), count_of(high)) for code, (low, high) in frequencies.items()}
         text = ", ".join(f"code {code} {low / 1e9:.4f} to {high / 1e9:.4f}"
                          for code, (low, high) in frequencies.items())
         print(f"{name}: {text} GHz")
@@ -564,12 +614,22 @@ def main():
     if outside:
         failures.append(f"outside: code {outside[0]} holds {OUTSIDE / 1e9:.4f} GHz")
 
-    for label, (name, channel, case, _) in jobs.items():
-        target = target_count(channel)
+    # the ideal source must take fdiv to its limit, or the case proves nothing
+    top = max(high for _, high in ranges[LIMIT].values())
+    top_count = count_of(top, WINDOW)
+    print(f"{LIMIT}: fdiv tops out at {top / 16 / 1e6:.3f} MHz, {top_count:.1f} counts at W = {WINDOW}")
+    if round(top_count) != target_count(16 * FDIV_LIMIT, WINDOW):
+        failures.append(f"{LIMIT}: the ideal source tops out at {top_count:.1f} counts, "
+                        f"not {target_count(16 * FDIV_LIMIT, WINDOW)}")
+
+    for label, (name, channel, case, _, window) in jobs.items():
+        target = target_count(channel, window)
+        spans = {code: (count_of(low, window), count_of(high, window))
+                 for code, (low, high) in ranges[name].items()}
         found = searches(traces[label])
         failures += [f"{label}: {problem}"
-                     for problem in run_problems(case, traces[label], spans[name], target, bound)]
-        best_code, best = best_choice(spans[name], target)
+                     for problem in run_problems(case, traces[label], spans, target, bounds[window])]
+        best_code, best = best_choice(spans, target)
         summary = "; ".join(describe(entry) for entry in found)
         print(f"{label}: target {target}, best code {best_code} with margin {best:.1f} counts; {summary}")
 

@@ -6,10 +6,31 @@ create_clock -name fdiv -period 5.556 [get_ports fdiv]
 set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
-# fdiv and clk_ref are unrelated. Every signal between them passes a two-flop
-# synchronizer except the count, which clk_ref reads only after the returned
-# window enable has fallen, so the count is held still by then.
-set_clock_groups -asynchronous -group [get_clocks clk_ref] -group [get_clocks fdiv]
+# clock crossings
+# fdiv and clk_ref are unrelated, so only the first flop of each synchronizer
+# is left untimed: the window enable into fdiv and the returned enable into
+# clk_ref. The count is held still from the fdiv edge on which the window
+# enable falls in that domain. counting falls one fdiv edge later, takes two
+# clk_ref edges through return_meta and returned, then one edge to leave CLOSE,
+# and the count is read on the next, so 3 clk_ref cycles pass, plus at least
+# one fdiv period. The count bus gets that budget as a maximum delay with the
+# clock trees left out, and no hold check, since it stays put for cycles after
+# it is read.
+proc crossing_objects {kind pattern} {
+  set found [get_$kind $pattern]
+  if {[llength $found] == 0} {
+    error "altank_bandsel.sdc: no $kind match $pattern"
+  }
+  return $found
+}
+
+set settle_cycles 3
+set first_flops [crossing_objects pins {window_meta*/D return_meta*/D}]
+set count_flops [crossing_objects cells {count[*]*}]
+set_false_path -to $first_flops
+set_max_delay -ignore_clock_latency -from $count_flops -to [get_clocks clk_ref] \
+  [expr {$settle_cycles * 31.25}]
+set_false_path -hold -from $count_flops -to [get_clocks clk_ref]
 
 # ports
 set inputs [get_ports {rst_n start target[*] vtune_ack}]

@@ -5,7 +5,7 @@ from xml.etree import ElementTree
 
 STAGES = "ihp-sg13g2/altank_bandsel/base"
 CORNERS = ("slow", "fast")
-STA_KEYS = ("setup_slack_ns", "hold_slack_ns", "slew_violations",
+STA_KEYS = ("setup_slack_ns", "hold_slack_ns", "count_slack_ns", "slew_violations",
             "capacitance_violations", "fanout_violations")
 
 
@@ -66,14 +66,16 @@ def figures(work):
     counts = route_counts(work / "logs" / STAGES / "5_2_route.log")
     counts.update(klayout_counts(work / "reports" / STAGES / "6_drc.lyrdb"))
     slacks = {}
+    count_slacks = {}
     for corner in CORNERS:
         sta = sta_figures(work / f"sta_{corner}.txt")
         slacks[corner] = min(sta["setup_slack_ns"], sta["hold_slack_ns"])
+        count_slacks[corner] = sta["count_slack_ns"]
         for key in ("slew_violations", "capacitance_violations", "fanout_violations"):
             counts[f"{key}_{corner}"] = int(sta[key])
     # density rules hold on the whole chip after its fill, never on one block
     violations = sum(value for key, value in counts.items() if key != "klayout_density")
-    return violations, slacks, counts
+    return violations, slacks, count_slacks, counts
 
 
 def main(argv):
@@ -81,7 +83,7 @@ def main(argv):
         print("usage: figures.py WORK", file=sys.stderr)
         return 2
     try:
-        violations, slacks, counts = figures(argv[1])
+        violations, slacks, count_slacks, counts = figures(argv[1])
     except (OSError, ValueError, ElementTree.ParseError, FlowError) as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1
@@ -91,6 +93,8 @@ def main(argv):
     print(f"violations = {violations}")
     print(f"slack_slow_ns = {slacks['slow']:.3f}")
     print(f"slack_fast_ns = {slacks['fast']:.3f}")
+    for corner in CORNERS:
+        print(f"count_slack_{corner}_ns = {count_slacks[corner]:.3f}")
     return 0
 
 

@@ -3,7 +3,7 @@
 // d_cosim keeps no port names, so one input and one output vector carry
 // everything; it maps the netlist's nodes to the vectors from the left
 module altank_bandsel_cosim #(
-  parameter int W = 256
+  parameter int W = 1024
 ) (
   input  logic [0:1]  clocks,
   output logic [0:12] observed

@@ -2,7 +2,7 @@
 
 module altank_bandsel_reset_tb;
 
-  localparam int W = 64;
+  localparam int W = 1024;
   localparam int RELEASE_CYCLES = 64;
 
   logic        clk_ref = 1'b0;
@@ -14,7 +14,7 @@ module altank_bandsel_reset_tb;
   logic [1:0]  code;
   logic        vtune_hold, vtune_level, vtune_req, done, fail;
 
-  altank_bandsel #(.W(W), .MIN_COUNT(16)) dut (
+  altank_bandsel #(.W(W)) dut (
     .clk_ref, .rst_n, .start, .fdiv, .target, .vtune_ack,
     .code, .vtune_hold, .vtune_level, .vtune_req, .done, .fail
   );
@@ -62,7 +62,7 @@ module altank_bandsel_reset_tb;
   task automatic quiet_inputs;
     start     = 1'b0;
     vtune_ack = 1'b0;
-    target    = 13'd300;
+    target    = 13'd4800;
     fdiv      = 1'b0;
     fdiv_free = 1'b1;
   endtask

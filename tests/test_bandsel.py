@@ -127,6 +127,18 @@ def test_band_edges_in_counts_of_the_product_window():
     assert bandsel.target_count(2.4835e9, window=1024) == 4967
 
 
+def test_fdiv_limit_needs_every_bit_of_the_count():
+    limit = bandsel.target_count(16 * bandsel.FDIV_LIMIT, window=1024)
+    assert limit == 5760
+    assert 2 ** 12 <= limit < 2 ** 13
+    assert 2 ** 12 <= bandsel.target_count(bandsel.LIMIT_CHANNEL, window=1024) < limit
+
+
+def test_tolerance_in_hertz():
+    assert bandsel.TOLERANCE * bandsel.count_hertz(1024) == pytest.approx(1e6)
+    assert bandsel.TOLERANCE * bandsel.count_hertz(256) == pytest.approx(4e6)
+
+
 def test_count_of_short_window():
     assert bandsel.count_of(2.4835e9, window=256) == pytest.approx(1241.75, abs=1e-9)
     assert bandsel.target_count(2.4835e9, window=256) == 1242
@@ -286,6 +298,41 @@ def test_rtl_parameters(tmp_path):
     source.write_text("parameter int TIMEOUT_IDLE = 100\n")
     with pytest.raises(bandsel.BenchError):
         bandsel.rtl_parameters(source)
+
+
+# runs
+
+def test_plan_judges_band_edges_and_fdiv_limit_at_the_product_window():
+    jobs = bandsel.plan()
+    assert bandsel.WINDOW == 1024
+    for name in bandsel.SETS:
+        for channel in (2.400e9, 2.4835e9):
+            assert (name, channel, "normal", 1, 1024) in jobs.values()
+    assert (bandsel.LIMIT, bandsel.LIMIT_CHANNEL, "normal", 1, 1024) in jobs.values()
+    assert {case for _, _, case, _, _ in jobs.values()} >= set(bandsel.FAULT_CASES)
+    windows = [window for *_, window in jobs.values()]
+    assert windows == sorted(windows, reverse=True)
+
+
+def test_limit_source_reaches_fdiv_limit_at_code_0_only():
+    line, = bandsel.source_lines(bandsel.LIMIT)
+    assert line.startswith("bvco freq 0 v = 2.88 ")
+    assert bandsel.supply(bandsel.LIMIT) == bandsel.LIMIT_VDD
+    # the source's own formula, in GHz, at each code and tune end
+    top = 16 * bandsel.FDIV_LIMIT
+    spans = {code: (top - code * bandsel.LIMIT_STEP - bandsel.LIMIT_SPAN, top - code * bandsel.LIMIT_STEP)
+             for code in range(4)}
+    holding = [code for code, span in spans.items() if bandsel.margin(span, bandsel.LIMIT_CHANNEL) >= 0]
+    assert holding == [0]
+    assert bandsel.margin(spans[0], bandsel.LIMIT_CHANNEL) > bandsel.TOLERANCE * bandsel.count_hertz(1024)
+
+
+def test_search_deck_of_the_limit_case_has_no_model():
+    deck = bandsel.search_deck(bandsel.LIMIT, "normal", 5740, 1e-3, window=1024)
+    assert "bvco freq 0" in deck and ".model vco" not in deck
+    deck = bandsel.search_deck("tt", "outside", 4800, 1e-3, window=1024)
+    assert "nvco vtune b1 b0 freq amp vco" in deck
+    assert f'"+next_{bandsel.target_count(bandsel.OUTSIDE, 1024)}"' in deck
 
 
 def test_run_problems_of_a_fault_case():

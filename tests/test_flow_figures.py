@@ -34,9 +34,9 @@ LYRDB = """\
 """
 
 STA = {
-    "slow": "setup_slack_ns 2.5\nhold_slack_ns 0.40\nslew_violations 1\n"
+    "slow": "setup_slack_ns 2.5\ncount_slack_ns 90.781\nhold_slack_ns 0.40\nslew_violations 1\n"
             "capacitance_violations 0\nfanout_violations 0\n",
-    "fast": "setup_slack_ns -0.2\nhold_slack_ns 0.10\nslew_violations 0\n"
+    "fast": "setup_slack_ns -0.2\ncount_slack_ns 92.5\nhold_slack_ns 0.10\nslew_violations 0\n"
             "capacitance_violations 2\nfanout_violations 0\n",
 }
 
@@ -54,19 +54,21 @@ def write_work(path, route=ROUTE_LOG, lyrdb=LYRDB, sta=STA):
 
 
 def test_known_answers(tmp_path):
-    violations, slacks, counts = figures.figures(write_work(tmp_path))
+    violations, slacks, count_slacks, counts = figures.figures(write_work(tmp_path))
     assert counts["route_drc"] == 3
     assert counts["antenna_nets"] == 2
     assert counts["klayout_drc"] == 1
     assert counts["klayout_density"] == 2
     assert violations == 3 + 2 + 1 + 1 + 2
     assert slacks == {"slow": pytest.approx(0.40), "fast": pytest.approx(-0.2)}
+    assert count_slacks == {"slow": pytest.approx(90.781), "fast": pytest.approx(92.5)}
 
 
 def test_printed_figures(tmp_path, capsys):
     assert figures.main(["figures.py", str(write_work(tmp_path))]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines == ["violations = 9", "slack_slow_ns = 0.400", "slack_fast_ns = -0.200"]
+    assert lines == ["violations = 9", "slack_slow_ns = 0.400", "slack_fast_ns = -0.200",
+                     "count_slack_slow_ns = 90.781", "count_slack_fast_ns = 92.500"]
 
 
 @pytest.mark.parametrize("change", [
@@ -79,6 +81,7 @@ def test_printed_figures(tmp_path, capsys):
     {"sta": {"slow": STA["slow"].replace("0.40", "INF"), "fast": STA["fast"]}},
     {"sta": {"slow": STA["slow"].replace("0.40", "x"), "fast": STA["fast"]}},
     {"sta": {"slow": STA["slow"]}},
+    {"sta": {"slow": STA["slow"].replace("count_slack_ns 90.781\n", ""), "fast": STA["fast"]}},
 ])
 def test_broken_input_fails(tmp_path, capsys, change):
     work = write_work(tmp_path, **change)
