@@ -7,15 +7,14 @@ set_clock_uncertainty -setup 0.2 [all_clocks]
 set_clock_uncertainty -hold 0.05 [all_clocks]
 
 # clock crossings
-# fdiv and clk_ref are unrelated, so only the first flop of each synchronizer
-# is left untimed: the window enable into fdiv and the returned enable into
-# clk_ref. The count is held still from the fdiv edge on which the window
-# enable falls in that domain. counting falls one fdiv edge later, takes two
-# clk_ref edges through return_meta and returned, then one edge to leave CLOSE,
-# and the count is read on the next, so 3 clk_ref cycles pass, plus at least
-# one fdiv period. The count bus gets that budget as a maximum delay with the
-# clock trees left out, and no hold check, since it stays put for cycles after
-# it is read.
+# fdiv and clk_ref are unrelated, so only the first flops of the two enable
+# synchronizers (window into fdiv, the returned enable into clk_ref) are left
+# untimed. The count stops on the fdiv edge where the window enable falls in
+# that domain. counting falls one fdiv edge later, passes return_meta and
+# returned, CLOSE sees it, and CAPTURE reads the count 3 clk_ref cycles after
+# return_meta at the least. That budget is the count bus's maximum delay with
+# the clock trees left out, and its hold check is dropped because the count
+# stays put for cycles after it is read.
 proc crossing_objects {kind pattern} {
   set found [get_$kind $pattern]
   if {[llength $found] == 0} {
@@ -25,7 +24,7 @@ proc crossing_objects {kind pattern} {
 }
 
 set settle_cycles 3
-set first_flops [crossing_objects pins {window_meta*/D return_meta*/D}]
+set first_flops [concat [crossing_objects pins window_meta*/D] [crossing_objects pins return_meta*/D]]
 set count_flops [crossing_objects cells {count[*]*}]
 set_false_path -to $first_flops
 set_max_delay -ignore_clock_latency -from $count_flops -to [get_clocks clk_ref] \
