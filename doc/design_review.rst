@@ -292,25 +292,42 @@ covers it. Findings whose fix is left to the next piece of work stand in
    * - R29
      - The band-select bench counts windows of W = 256, the product W = 1024.
      - serious
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R29``).
+     - Searches at W = 1024 at 2.400 and 2.4835 GHz (4800 and 4967 counts)
+       on every model set, and one at the fdiv limit of 180 MHz (5760
+       counts) from an ideal source that only a 13-bit count resolves; the
+       tolerance is printed in Hz (2 counts are 1 MHz at W = 1024). The
+       reset test runs at W = 1024.
+     - ``bandsel`` bench (row ``bandsel_bench``); copies with an 11-bit and
+       a 12-bit count failed all nine W = 1024 cases (run by hand).
    * - R30
      - The count bus into the clk_ref domain is not timed.
      - moderate
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R30``).
+     - False paths only into the two synchronizers' first flops, and a
+       maximum delay of three clk_ref periods (93.75 ns, the RTL's settling
+       budget between the window's close and the read) on the count bus.
+     - ``bandsel_flow`` bench: slack rows and the count bus's own slack at
+       both corners.
    * - R31
      - tankp and tankn take different routes, and their extracted
        capacitances are not compared.
      - moderate
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R31``).
+     - The middle bank unit is drawn mirrored, the tail's drops cross both
+       tank buses alike, and the fixed capacitors, vdd, voff, vtune, vbt and
+       en run the same way on both sides. Bit 0 is a single unit and cannot
+       be mirrored against itself.
+     - ``tank_balance`` bench and row in ``signoff/core.toml`` (0.33% at
+       most 1%, extracted core).
    * - R32
      - Tank buses on 1 um Metal1 fed at one point and single-cut via stacks
        in the tail path, with no resistance or current-density check.
      - moderate
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R32``).
+     - Each pair bus fed at both rails from a TopMetal1 strip, each varactor
+       bus at its quarter points, via arrays on the feeds and the tail
+       path, and the foot's return on Metal5 instead of the 1 um substrate
+       ties.
+     - Current-density table in the datasheet against the process
+       specification's maximum current densities (hand calculation on the
+       drawn cut counts); DRC, LVS and ``core_rules``.
    * - R33
      - The finger merge grouped fingers across subcircuits.
      - minor

@@ -12,6 +12,10 @@ T {rppd 0.5 um x 38 um (about 20 kohm) tie the switch nodes to the code's comple
 vss when on, voff when off, so the off switch stays off and its junctions are reverse biased} -400 -330 0 0 0.2 0.2 {}
 T {bit 1 is two bit-0 units} -400 -280 0 0 0.2 0.2 {}
 T {code drivers: the first inverter makes the bias line from voff, the other two the switch gate} -400 380 0 0 0.2 0.2 {}
+T {voff: 0.7 of vdd from ten rppd of about 2.5 kohm (3 over 7), about 53 uA at 1.32 V while enabled,
+none in power-down. 0.92 V at 1.32 V keeps the off switch's gate-drain peak under 1.5 V at fast_cold
+and its junctions reverse biased through the swing. The six switch nodes (about 2.4 pF) start from vdd
+at enable, and a 200 kohm divider took over 100 ns to bring them down, past the envelope's peak} 700 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -60 -120 0 0 {name=C0a model=cap_cmim w=14.14e-6 l=14.14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -60 -150 0 0 {name=l01 sig_type=std_logic lab=tankp}
 C {lab_pin.sym} -60 -90 0 0 {name=l02 sig_type=std_logic lab=sw0a}
@@ -99,34 +103,24 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=s
 C {lab_pin.sym} -20 320 0 0 {name=li36 sig_type=std_logic lab=b1n}
 C {lab_pin.sym} 20 350 0 1 {name=li37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 320 0 1 {name=li38 sig_type=std_logic lab=vss}
-C {iopin.sym} -560 -200 0 0 {name=p1 lab=tankp}
-C {iopin.sym} -560 -180 0 0 {name=p2 lab=tankn}
-C {ipin.sym} -560 -160 0 0 {name=p3 lab=b1}
-C {ipin.sym} -560 -140 0 0 {name=p4 lab=b0}
-C {iopin.sym} -560 -120 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -560 -100 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 260 0 0 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 140 230 0 1 {name=lc01 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 100 260 0 0 {name=lc02 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 140 290 0 1 {name=lc03 sig_type=std_logic lab=b0n}
-C {lab_pin.sym} 140 260 0 1 {name=lc04 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 140 230 0 1 {name=li41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 100 260 0 0 {name=li42 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 140 290 0 1 {name=li43 sig_type=std_logic lab=b0n}
+C {lab_pin.sym} 140 260 0 1 {name=li44 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 320 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 100 320 0 0 {name=lc06 sig_type=std_logic lab=b0}
-C {lab_pin.sym} 140 350 0 1 {name=lc07 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 140 320 0 1 {name=lc08 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 100 320 0 0 {name=li46 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 140 350 0 1 {name=li47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 320 0 1 {name=li48 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 240 260 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 230 0 1 {name=lc11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 220 260 0 0 {name=lc12 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 260 290 0 1 {name=lc13 sig_type=std_logic lab=b1n}
-C {lab_pin.sym} 260 260 0 1 {name=lc14 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 260 230 0 1 {name=li51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 260 0 0 {name=li52 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 260 290 0 1 {name=li53 sig_type=std_logic lab=b1n}
+C {lab_pin.sym} 260 260 0 1 {name=li54 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 320 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 320 0 0 {name=lc16 sig_type=std_logic lab=b1}
-C {lab_pin.sym} 260 350 0 1 {name=lc17 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 260 320 0 1 {name=lc18 sig_type=std_logic lab=vss}
-T {voff: 0.7 of vdd from ten rppd of about 2.5 kohm (3 over 7), about 53 uA at 1.32 V while enabled,
-none in power-down. 0.92 V at 1.32 V keeps the off switch's gate-drain peak under 1.5 V at fast_cold
-and its junctions reverse biased through the swing. The six switch nodes (about 2.4 pF) start from vdd
-at enable, and a 200 kohm divider took over 100 ns to bring them down, past the envelope's peak} 700 20 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 320 0 0 {name=li56 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 260 350 0 1 {name=li57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 260 320 0 1 {name=li58 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 700 140 0 0 {name=Rdiv0 w=1e-6 l=9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 110 0 0 {name=ld0a sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 170 0 0 {name=ld0b sig_type=std_logic lab=voff_1}
@@ -162,4 +156,10 @@ C {lab_pin.sym} 720 290 0 1 {name=ldf1 sig_type=std_logic lab=voff_foot}
 C {lab_pin.sym} 680 320 0 0 {name=ldf2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 720 350 0 1 {name=ldf3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 320 0 1 {name=ldf4 sig_type=std_logic lab=vss}
+C {iopin.sym} -560 -200 0 0 {name=p1 lab=tankp}
+C {iopin.sym} -560 -180 0 0 {name=p2 lab=tankn}
+C {ipin.sym} -560 -160 0 0 {name=p3 lab=b1}
+C {ipin.sym} -560 -140 0 0 {name=p4 lab=b0}
+C {iopin.sym} -560 -120 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -560 -100 0 0 {name=p6 lab=vss}
 C {ipin.sym} -560 -80 0 0 {name=p7 lab=en}
