@@ -270,8 +270,23 @@ through a two-flop synchronizer and returns the same way, and the count is
 read only after the returned enable has fallen. A window whose enable never
 returns, or does not fall within 8 clk_ref cycles, counts as no oscillation.
 
-The counter goes through the kit's stock OpenROAD flow (`flow/run.sh`) with
-timing at the slow and the fast corner and a 5% derate.
+The count is read three clk_ref cycles after the window closes in the fdiv
+domain (the enable falls, passes the return synchronizer and is seen by the
+read state), so the count bus is timed with a maximum delay of 93.75 ns into
+the clk_ref domain, and only the two synchronizers' first flops carry false
+paths. The counter goes through the kit's stock OpenROAD flow
+(`flow/run.sh`) with timing at the slow and the fast corner and a 5% derate.
+
+The `bandsel` bench runs the RTL in Icarus through ngspice's d_cosim around
+the Verilog-A model, with model parameter sets typed in from a named run of
+the model bench. Searches run with the product's window, W = 1024, at 2.400
+and 2.4835 GHz on every set, where two counts are 1 MHz of VCO frequency, so
+a code whose margin is within 1 MHz of the best is accepted. One more search
+runs at the fdiv limit of 180 MHz (5760 counts) from an ideal source whose
+code 0 reaches 2.88 GHz, which only a 13-bit count resolves. The mid-band
+channel and seven fault cases (a stopped or stalled fdiv, no answer, an ack
+stuck high or never released, a channel outside every code, a reset during
+a search) run at W = 256, where two counts are 4 MHz.
 
 ## Model
 
@@ -293,8 +308,69 @@ the loss from transients of the core driven across the tank at its swing.
 ![altank_core layout](altank_core.png)
 
 The core is one Magic cell, 185 by 376 um, drawn by `layout/altank_core.tcl`
-with the kit's device generators. It is mirror-symmetric about its vertical
-axis, and the tank rails run on TopMetal2 to tankp and tankn at the top edge.
+with the kit's device generators and wired by hand. It is mirror-symmetric
+about its vertical axis, and the tank rails run on TopMetal2 to tankp and
+tankn at the top edge. The middle bank unit is drawn mirrored, so that bit 1's
+two units load the two tank nets alike, and the tail's six drops cross both
+tank buses the same way. Bit 0 is a single unit and cannot be mirrored
+against itself. The extracted capacitance of tankp and tankn to vss and every
+other net, their mutual capacitance left out, differs by 0.33% of the smaller
+(121.6 against 122.0 fF, row tank_balance of `signoff/core.toml`, at most 1%,
+`tank_balance` bench on the extraction of commit 23683eb).
+
+Each pair bus is fed at both rails from a TopMetal1 strip and each varactor
+bus at its quarter points from a TopMetal2 bar, with via arrays at every
+feed and along the tail path, and the foot's return runs on Metal5 to the
+vtune decoupling plates. The bank's off-state divider runs as a zigzag at the right of the bank,
+with its enable switch on its own substrate tie.
+
+The extraction is capacitance only, so the current density was worked out by
+hand on the drawn widths and cut counts (commit 23683eb) against the maximum
+current densities of the "SG13G2 Process Specification" (section 2.15, 11
+years at 105 C). The tank rail carries the circulating current of a 1 V peak
+differential swing at 2.4 GHz on 3 nH (22.1 mA peak) and the DC of a 4.1 mA
+tail (fast_cold). Each tank branch takes its share of the plan's differential
+capacitance (pair 0.35 pF, varactor up to 0.50 pF, of 1.47 pF), and the
+splits along buses and straps come from one-dimensional resistive models with
+the specification's typical sheet and via resistances. The limits bound the
+average current, and the rms current is held against them here, so the
+margins (limit over rms) are conservative. At tt the tail path carries 0.59
+times the figures below.
+
+| Path | Layer | Width or cuts | DC (mA) | rms (mA) | Peak (mA) | Limit | Limit (mA) | Margin |
+|---|---|---|---|---|---|---|---|---|
+| Tank rail at the pin | TopMetal2 | 4.0 um | 2.05 | 15.76 | 24.15 | 16 mA/um | 64 | 4.1 |
+| Pair bus, rail to its TopMetal1 strip | TopVia2 | 2 cuts | 2.05 | 4.73 | 9.38 | 10 mA/cut | 20 | 4.2 |
+| Pair bus, strip to the far feed | TopMetal1 | 1.64 um | 0.97 | 2.23 | 4.43 | 15 mA/um | 24.6 | 11 |
+| Pair bus feed (the larger of two) | TopVia1 | 6 cuts | 1.08 | 2.50 | 4.95 | 1.4 mA/cut | 8.4 | 3.4 |
+| Pair bus feed | Via2 to Via4 | 18 cuts each | 1.08 | 2.50 | 4.95 | 0.4 mA/cut | 7.2 | 2.9 |
+| Pair bus feed | Via1 | 14 cuts | 1.08 | 2.50 | 4.95 | 0.4 mA/cut | 5.6 | 2.2 |
+| Pair bus within 15 um of a feed | Metal1 (under Metal2) | 1.0 um | 0.25 | 0.58 | 1.14 | 1 mA/um | 1.0 | 1.7 |
+| Pair bus within 15 um of a feed | Metal2 | 1.0 um | 0.31 | 0.72 | 1.44 | 2 mA/um | 2.0 | 2.8 |
+| Pair bus beyond 15 um | Metal1 | 1.0 um | 0.31 | 0.71 | 1.41 | 1 mA/um | 1.0 | 1.4 |
+| Pair drain contacts | Cont | 3 a column, 50 columns | 0.01 | 0.03 | 0.06 | 0.3 mA/cut | 0.3 | 9.5 |
+| Varactor bus feed (each of two) | TopVia2 | 2 cuts | 0 | 2.67 | 3.77 | 10 mA/cut | 20 | 7.5 |
+| Varactor bus feed | TopVia1 | 10 cuts | 0 | 2.67 | 3.77 | 1.4 mA/cut | 14 | 5.3 |
+| Varactor bus feed | Via2 to Via4 | 40 cuts each | 0 | 2.67 | 3.77 | 0.4 mA/cut | 16 | 6.0 |
+| Varactor bus feed | Via1 | 14 cuts | 0 | 2.67 | 3.77 | 0.4 mA/cut | 5.6 | 2.1 |
+| Varactor bus within 10 um of a feed | Metal1 (under Metal2) | 1.0 um | 0 | 0.59 | 0.84 | 1 mA/um | 1.0 | 1.7 |
+| Varactor bus within 10 um of a feed | Metal2 | 1.0 um | 0 | 0.74 | 1.05 | 2 mA/um | 2.0 | 2.7 |
+| Varactor bus beyond 10 um | Metal1 | 1.0 um | 0 | 0.58 | 0.81 | 1 mA/um | 1.0 | 1.7 |
+| Pair sources to the strap | Via1 | 240 cuts | 0.02 | 0.02 | 0.02 | 0.4 mA/cut | 0.4 | 23 |
+| Pair source strap, outer end | Metal2 | 0.8 um | 0.93 | 0.93 | 0.93 | 2 mA/um | 1.6 | 1.7 |
+| Tail drop, outer (largest) | Via2 at the strap | 10 cuts | 0.76 | 0.76 | 0.76 | 0.4 mA/cut | 4.0 | 5.3 |
+| Tail drop, outer | Metal3 | 2.0 um | 0.76 | 0.76 | 0.76 | 2 mA/um | 4.0 | 5.3 |
+| Tail drop, outer | Via2 and Via1 at the tail bus | 10 cuts each | 0.76 | 0.76 | 0.76 | 0.4 mA/cut | 4.0 | 5.3 |
+| Tail bus beside the outer drop | Metal1 | 1.0 um | 0.65 | 0.65 | 0.65 | 1 mA/um | 1.0 | 1.5 |
+| Tail drain contacts | Cont | 11 a column, 24 columns | 0.02 | 0.02 | 0.02 | 0.3 mA/cut | 0.3 | 19 |
+| Tail sources to the foot | Via1 | 5 a column, 26 columns | 0.03 | 0.03 | 0.03 | 0.4 mA/cut | 0.4 | 12 |
+| Tail-to-foot strap at each foot | Metal2 | 2.0 um | 2.05 | 2.05 | 2.05 | 2 mA/um | 4.0 | 2.0 |
+| Foot's vss return, each side | Via1 to Via4 | 76 cuts each | 2.05 | 2.05 | 2.05 | 0.4 mA/cut | 30.4 | 15 |
+| Foot's vss return, each side | Metal5 | 9.0 um | 2.05 | 2.05 | 2.05 | 2 mA/um | 18 | 8.8 |
+
+Every rms figure is within its limit. The peak exceeds the average limit in
+one place, the Metal1 of the pair bus beyond 15 um of a feed (1.41 mA
+against 1.0 mA), which carries it under Metal2 near the feeds.
 
 ## Exceptions and open items
 
