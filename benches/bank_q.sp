@@ -6,9 +6,10 @@ vdd vdd 0 {vdd}
 vhigh high_src 0 {vdd}
 rhigh high_src high 1k
 rlow 0 low 1k
-xbank0 p0 n0 low low vdd 0 altank_bank
-xbank1 p1 n1 low high vdd 0 altank_bank
-xbank2 p2 n2 high low vdd 0 altank_bank
+* enabled, so the off switches' nodes sit at voff
+xbank0 p0 n0 low low vdd 0 high altank_bank
+xbank1 p1 n1 low high vdd 0 high altank_bank
+xbank2 p2 n2 high low vdd 0 high altank_bank
 * the tank's common mode is vdd, fed through chokes
 lp0 vdd p0 1
 ln0 vdd n0 1
@@ -31,8 +32,13 @@ let ybit1 = 1/(v(p2) - v(n2)) - yoff / 3
 let q0 = imag(ybit0) / real(ybit0)
 let q1 = imag(ybit1) / real(ybit1)
 let con0 = imag(ybit0) / (2 * pi * frequency) * 1e15
+let coff0 = imag(yoff / 3) / (2 * pi * frequency) * 1e15
+let off_share = 100 * coff0 / (con0 - coff0)
 meas ac q_bit0 find q0 at=2.87g
 meas ac q_bit1 find q1 at=2.72g
 meas ac c_bit0_on_ff find con0 at=2.87g
+meas ac c_bit0_off_ff find coff0 at=2.87g
+* a unit's off capacitance over its step, which the bank's plan holds under a quarter
+meas ac off_share_pct find off_share at=2.87g
 .endc
 .end

@@ -263,8 +263,17 @@ covers it. Findings whose fix is left to the next piece of work stand in
        enable transient, whose overshoot takes the off switch and the
        varactor past the kit's limits.
      - serious
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R25`` and the stress rows).
+     - The stress bench steps en and takes its peaks from the enable edge.
+       The fast charge's output mirror is 3.3 times its input instead of 4,
+       with a shorter one-shot, so the tail lands 1 to 15% below its final
+       current and the envelope no longer overshoots (1.137 times its
+       settled value at fast_cold before). The off switch's nodes sit at
+       0.7 vdd (R38). The varactor's oxide (1.607 V) and the tank against
+       vss (1.810 V) at fast_cold stay over 1.5 V with three attempts
+       recorded in ``doc/failures.rst``.
+     - ``stress`` bench from enable at slow_cold, fast_cold and fast_hot
+       (extracted core, commit 6454d90); row ``bias_landing``; the two
+       rows left carry ``out_of_reach`` and stay in ``signoff/pending``.
    * - R26
      - The centre tap sat on an ideal supply with almost no decoupling, and
        the pushing was not given.
@@ -369,8 +378,13 @@ covers it. Findings whose fix is left to the next piece of work stand in
      - The fast_cold swing rises with the spiral's lower loss when cold, and
        the off switch biased at vdd then peaks past the limits.
      - serious
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R38``).
+     - The bias resistors of the off switch's nodes return to voff, 0.7 vdd
+       (0.92 V at 1.32 V) from a divider of ten 2.5 kohm rppd switched by
+       en, low enough in impedance to bring the nodes down from vdd before
+       the envelope peaks. The switch gates are driven from full-swing
+       complements of the code.
+     - ``stress`` bench at fast_cold: gate to drain 1.476 V from enable,
+       1.338 V settled (extracted core, commit 6454d90); ``bank_q`` rows.
    * - R39
      - At the varactor's Q minimum the estimate rises, the 10 kohm's noise on
        vtune is of the same order, and small decoupling at the tap would
