@@ -1,0 +1,180 @@
+"""Writes the datasheet's per-corner tables from the figures that one sign-off run printed.
+
+usage: python3 scripts/datasheet_tables.py ALTANK_RUN "RUN NAME"
+ALTANK_RUN is build/signoff/altank of one run. Each table replaces the text
+between its markers in doc/datasheet.md, such as <!-- stress: begin --> and
+<!-- stress: end -->.
+"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from altank import read_wrdata  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "fast_hot_wcs"]
+VDD = {"tt": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32, "fast_hot": 1.32,
+       "fast_hot_wcs": 1.32}
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+DATASHEET = Path("doc/datasheet.md")
+CHANNEL_HZ = 2.4418e9
+OFFSET_HZ = 1e6
+STRESS = [
+    ("varactor_gate_v", "Varactor gate to channel"),
+    ("varactor_gate_body_v", "Tank to vss (gate to body on the tank)"),
+    ("pair_vgs_v", "Pair gate to source"),
+    ("pair_vgd_v", "Pair gate to drain"),
+    ("pair_vds_v", "Pair drain to source"),
+    ("switch_vgd_v", "Off bank switch, gate to drain"),
+    ("switch_vgs_v", "Off bank switch, gate to source"),
+    ("switch_vds_v", "Off bank switch, drain to source"),
+]
+
+
+class RunError(Exception):
+    pass
+
+
+def figures(run, bench, corner):
+    """Every 'name = number' line that a bench printed at a corner."""
+    folder = run / "spec" / bench / corner
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise RunError(f"no log of bench {bench} at {corner} in {folder}")
+    found = {}
+    for log in logs:
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def need(values, name, where):
+    if name not in values:
+        raise RunError(f"{where} printed no {name}")
+    return values[name]
+
+
+def corners_run(run, bench):
+    folder = run / "spec" / bench
+    return [corner for corner in CORNERS if (folder / corner).is_dir()]
+
+
+def stress_table(run):
+    corners = corners_run(run, "stress")
+    if not corners:
+        raise RunError("the stress bench ran at no corner")
+    values = {corner: figures(run, "stress", corner) for corner in corners}
+    lines = ["| Terminals | " + " | ".join(corners) + " | Unit |",
+             "|---|" + "---|" * (len(corners) + 1)]
+    for name, label in STRESS:
+        cells = [f"{need(values[corner], name, f'stress at {corner}'):.3f}" for corner in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + " | V |")
+    cells = [f"{need(values[corner], 'envelope_overshoot', f'stress at {corner}'):.3f}"
+             for corner in corners]
+    lines.append("| Envelope peak over its settled value | " + " | ".join(cells) + " | |")
+    return lines
+
+
+def fom_dbc(pn_dbc, power_w):
+    return -pn_dbc + 20 * math.log10(CHANNEL_HZ / OFFSET_HZ) - 10 * math.log10(power_w / 1e-3)
+
+
+def pnoise_table(run):
+    lines = ["| Corner | Estimate (dBc/Hz) | Where (code, vtune) | Balanced point (dBc/Hz) "
+             "| Tail current (mA) | Figure of merit (dBc/Hz) | Chosen code, vtune | "
+             "Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners_run(run, "pnoise"):
+        noise = figures(run, "pnoise", corner)
+        bias = figures(run, "bias", corner)
+        where = f"pnoise at {corner}"
+        pn = need(noise, "pn_1mhz_dbc", where)
+        tail = need(bias, "itail_ma", f"bias at {corner}")
+        fom = fom_dbc(pn, VDD[corner] * tail * 1e-3)
+        lines.append(
+            f"| {corner} | {pn:.1f} | {need(noise, 'pn_worst_code', where):.0f}, "
+            f"{need(noise, 'pn_worst_vtune_v', where):.2f} V | "
+            f"{need(noise, 'pn_balanced_1mhz_dbc', where):.1f} | {tail:.3f} | {fom:.1f} | "
+            f"{need(noise, 'chosen_code', where):.0f}, {need(noise, 'chosen_vtune_v', where):.3f} V | "
+            f"{need(noise, 'tuning_gain_mhz_per_v', where):.0f} | "
+            f"{need(noise, 'vtune_noise_nv_rthz', where):.2f} |")
+    return lines
+
+
+def current_table(run):
+    lines = ["| Corner | Tail, core (mA) | Buffer (mA) | Bias and reference (mA) | "
+             "Power-down, whole circuit (uA) |", "|---|---|---|---|---|"]
+    for corner in corners_run(run, "bias"):
+        bias = figures(run, "bias", corner)
+        where = f"bias at {corner}"
+        lines.append(f"| {corner} | {need(bias, 'itail_ma', where):.3f} | "
+                     f"{need(bias, 'ibuffer_ma', where):.3f} | "
+                     f"{need(bias, 'ienabled_ua', where) / 1e3:.3f} | "
+                     + (f"{figures(run, 'supply', corner)['ipd_ua']:.3f} |"
+                        if (run / "spec" / "supply" / corner).is_dir() else " |"))
+    return lines
+
+
+def tuning_gain(run, corner, code):
+    """Smallest and largest slope of the model's tuning curve, in MHz/V."""
+    data = read_wrdata(run / "spec" / "model" / corner / f"model_{code}", ["v(freq)"])
+    level, freq = data["v-sweep"], data["v(freq)"] * 1e3
+    slope = np.diff(freq) / np.diff(level)
+    return float(np.min(slope)), float(np.max(slope))
+
+
+def gain_table(run):
+    corners = corners_run(run, "model")
+    lines = ["| Code | " + " | ".join(corners) + " |", "|---|" + "---|" * len(corners)]
+    for code in range(4):
+        cells = []
+        for corner in corners:
+            low, high = tuning_gain(run, corner, code)
+            cells.append(f"{low:.0f} to {high:.0f}")
+        lines.append(f"| {code} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def startup_table(run):
+    lines = ["| Corner | t90 (ns) | Settled swing (mV) | Smallest seed (uV) | "
+             "vdd pin deviation after enable (mV) |", "|---|---|---|---|---|"]
+    for corner in corners_run(run, "startup"):
+        values = figures(run, "startup", corner)
+        where = f"startup at {corner}"
+        lines.append(f"| {corner} | {need(values, 't90_ns', where):.1f} | "
+                     f"{need(values, 'swing_mv', where):.0f} | "
+                     f"{need(values, 'min_seed_uv', where):.3g} | "
+                     f"{need(values, 'vdd_deviation_mv', where):.2f} |")
+    return lines
+
+
+TABLES = {"stress": stress_table, "pnoise": pnoise_table, "currents": current_table,
+          "gain": gain_table, "startup": startup_table}
+
+
+def main(run, run_name):
+    run = Path(run)
+    text = DATASHEET.read_text()
+    for name, make in TABLES.items():
+        begin, end = f"<!-- {name}: begin -->", f"<!-- {name}: end -->"
+        pattern = re.compile(re.escape(begin) + ".*?" + re.escape(end), re.S)
+        if not pattern.search(text):
+            raise RunError(f"{DATASHEET} has no {name} markers")
+        block = "\n".join([f"From {run_name}.", ""] + make(run))
+        text = pattern.sub(lambda _: f"{begin}\n{block}\n{end}", text)
+    DATASHEET.write_text(text)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    try:
+        main(*sys.argv[1:])
+    except RunError as error:
+        sys.exit(f"datasheet_tables: {error}")

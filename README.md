@@ -137,20 +137,26 @@ the vss strip along the bottom edge on Metal5, and their top plates are fed
 from the vdd line at the top by a 14 um TopMetal2 strap on the axis. The
 eight squares of the vtune decoupling follow in two more rows, directly under
 the varactor, whose two halves sit side by side above them with their gates
-on the tank buses and both diffusions on the vtune bus. The tail and its foot switch follow, each split into two halves,
-and above them the cross-coupled pair runs as one row of twenty 10-finger
-units in ABBA order with a shorted dummy at each end, so that the pair is
-common-centroid. The three bank units are stacked above the pair, each with
-its two cap_cmim mirrored under the two tank rails and its switch and bias
-resistors on the axis, and the fixed capacitors and code inverters close the
-top. The tank rails run on TopMetal2, 4 um wide, from the varactor to the
-tankp and tankn pins at the top edge, where the spiral model connects. Every
-other port is a labelled pin at an edge: vdd, b0 and b1 at the top, vss along
-the bottom, vtune and vbt on the left and en on the right. Substrate ties are
-joined in metal to vss.
+on the tank buses and both diffusions on the vtune bus. The tail and its
+foot switch follow, each split into two halves, and the foot's vss returns
+on Metal5 to the vtune decoupling plates. Above them the cross-coupled pair
+runs as one row of twenty 10-finger units in ABBA order with a shorted dummy
+at each end, so that the pair is common-centroid, and the tail's six drops
+cross both tank buses alike. The three bank units are stacked above the
+pair, each with its two cap_cmim under the two tank rails and its switch and
+bias resistors on the axis; the middle unit is drawn mirrored, so that bit
+1's two units load tankp and tankn alike. The bank's off-state divider runs
+as a zigzag at the right, and the fixed capacitors, bridged on TopMetal1,
+and the code drivers close the top. The tank rails run on TopMetal2, 4 um
+wide, from the varactor to the tankp and tankn pins at the top edge, where
+the spiral model connects. Each pair bus is fed at both rails and each
+varactor bus at its quarter points, through via arrays. Every other port is
+a labelled pin at an edge: vdd, b0 and b1 at the top, vss along the bottom,
+vtune and vbt on the left and en on the right. Substrate ties are joined in
+metal to vss.
 
-The extraction is capacitance only and puts about 115 fF of wiring on each
-tank net. Magic writes each finger as its own transistor, and signoff's
+The extraction is capacitance only and puts about 122 fF of wiring on each
+tank net, the two within 0.33% of each other (row tank_balance). Magic writes each finger as its own transistor, and signoff's
 extraction gives rfmode 1 to every finger whose gate net is an RF device's
 gate in the schematic. `scripts/merge_fingers.py` joins fingers that share
 nets, w, l and rfmode into one instance with `m` and the mean of their
