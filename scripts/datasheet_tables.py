@@ -154,7 +154,28 @@ def startup_table(run):
     return lines
 
 
-TABLES = {"stress": stress_table, "pnoise": pnoise_table, "currents": current_table,
+SUPPLY = [
+    ("swing", "vdd_ripple_mv", "Peak ripple at the vdd pin, settled (row supply_ripple, limit 10)", "mV", "{:.2f}"),
+    ("startup", "vdd_deviation_mv", "Largest deviation of the vdd pin from the supply after enable", "mV", "{:.2f}"),
+    ("supply_z", "f_res_ghz", "Resonance of the package with the decoupling (row supply_resonance)", "GHz", "{:.3f}"),
+    ("supply_z", "z_res_ohm", "Pin impedance at that resonance", "ohm", "{:.1f}"),
+    ("supply_z", "z_f0_ohm", "Pin impedance at 2.4418 GHz", "ohm", "{:.2f}"),
+    ("supply_z", "z_2f0_ohm", "Pin impedance at 4.8836 GHz", "ohm", "{:.2f}"),
+]
+
+
+def supply_table(run):
+    corners = [corner for corner in corners_run(run, "swing")
+               if all((run / "spec" / bench / corner).is_dir() for bench, *_ in SUPPLY)]
+    lines = ["| Figure | " + " | ".join(corners) + " | Unit |", "|---|" + "---|" * (len(corners) + 1)]
+    for bench, name, label, unit, form in SUPPLY:
+        cells = [form.format(need(figures(run, bench, corner), name, f"{bench} at {corner}"))
+                 for corner in corners]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    return lines
+
+
+TABLES = {"stress": stress_table, "supply": supply_table, "pnoise": pnoise_table, "currents": current_table,
           "gain": gain_table, "startup": startup_table}
 
 

@@ -140,11 +140,55 @@ Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). Th
 ![Tuning curves per code](tuning.png)
 
 Each code's tuning curve comes from the Verilog-A model fitted to the
-extracted core at that corner (lines, from the CI run of commit 8092cc4, drawn
-by `scripts/plots.py`), with the extracted core's own
-transients at vtune 0.2, 0.6 and 1.0 V (dots). The grey band is 2.400 to
-2.4835 GHz. The code chosen for the band centre holds the whole band at every
-corner (row chosen_code_band), but the counter picks a code for each channel.
+extracted core at that corner (lines), with the extracted core's own
+transients at the grid of tune levels where the model is judged (dots), both
+from the `model` bench of the run named under the plot's table below, drawn
+by `scripts/plots.py`. The grey band is 2.400 to 2.4835 GHz. The code chosen
+for the band centre holds the whole band at every corner (row
+chosen_code_band), but the counter picks a code for each channel.
+
+![Tuning gain per code](tuning_gain.png)
+
+The tuning gain is the slope of the model's tuning curve, smallest and
+largest over vtune 0.2 to 1.0 V, in MHz/V (model, fitted to the extracted
+core). It is largest where the varactor's channel crosses into inversion and
+smallest at the tune ends.
+
+<!-- gain: begin -->
+<!-- gain: end -->
+
+The varactor's gate sits on the tank's common mode at vdd, so the supply
+tunes the oscillator much as vtune does, with the opposite sign. The pushing
+below is at vtune 0.6 V at tt, from tune transients with the supply 50 mV
+below and above 1.2 V (`make pushing`, extracted core, run on commit 8633c78).
+Supply noise on the vdd pin adds to the phase noise through it as noise on
+vtune does through the tuning gain.
+
+| Code | 0 | 1 | 2 | 3 | Unit |
+|---|---|---|---|---|---|
+| Pushing at vtune 0.6 V, tt | | | | | MHz/V |
+
+## Varactor
+
+Each varactor half is 96 one-finger sg13_lv devices of 2/0.35 um on the kit's
+RF card, gate on the tank and both diffusions on vtune. Its capacitance and Q
+at 2.44 GHz against vtune, with the gate at the corner's vdd, come from the
+`varactor_q` design bench (`signoff sim benches/design.toml varactor_q`, one
+half's schematic, run on commit e73f9b2). The Q has its minimum where the
+channel is weakly inverted, which moves with vdd and the threshold.
+
+| vtune (V) | C tt (fF) | Q tt | C slow_hot (fF) | Q slow_hot | C fast_cold (fF) | Q fast_cold |
+|---|---|---|---|---|---|---|
+| 0.2 | 1115 | 57.3 | 1044 | 49.2 | 1186 | 62.3 |
+| 0.4 | 1081 | 49.7 | 985 | 37.3 | 1166 | 58.2 |
+| 0.6 | 999 | 34.7 | 780 | 19.0 | 1126 | 49.2 |
+| 0.65 | 955 | 29.3 | 643 | 15.6 | 1110 | 45.5 |
+| 0.7 | 884 | 23.5 | 470 | 16.0 | 1087 | 41.0 |
+| 0.75 | 761 | 18.2 | 349 | 26.7 | 1054 | 35.4 |
+| 0.8 | 568 | 15.6 | 305 | 55.0 | 1001 | 28.9 |
+| 0.85 | 389 | 22.5 | 293 | 83.4 | 905 | 21.8 |
+| 0.9 | 318 | 51.5 | 290 | 95.1 | 719 | 15.9 |
+| 1.0 | 298 | 99.4 | 287 | 98.6 | 333 | 46.5 |
 
 ## Start-up
 
@@ -152,13 +196,18 @@ corner (row chosen_code_band), but the counter picks a code for each channel.
 
 The envelope is the peak differential tank swing from enable, in code 3 at
 vtune 0.2 V, where the loop gain is lowest, from a 1 uV differential initial
-condition on the extracted core (the `startup` bench in the CI run of commit
-8092cc4, drawn by `scripts/plots.py`). The fast-charge path brings the tail to
-within 3% of its final current in about 55 ns at the worst corner. The
-smallest settled swing lies at the varactor's loss peak, about 0.45 V below
-vdd on vtune (row tank_swing, `swing` bench).
+condition on the extracted core (`startup` bench, drawn by
+`scripts/plots.py`). The fast charge ends with the tail 1 to 15% below its
+final current (row bias_landing), so the envelope rises to its settled swing
+without overshoot, and the tail is within 3% of its final current in under
+50 ns at every corner (row bias_settle). The smallest settled swing lies at
+the varactor's loss peak, about 0.45 V below vdd on vtune (row tank_swing,
+`swing` bench).
 
-## Supply
+<!-- startup: begin -->
+<!-- startup: end -->
+
+## Supply and current
 
 The spiral's centre tap is the vdd pin, and the core holds about 44 pF of
 cap_cmim from vdd to vss (sixteen 43 um plates). Every whole-circuit bench
@@ -170,25 +219,19 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 0.45 V below vdd). The package and the decoupling resonate well below the
 band (`supply_z` bench).
 
-| Figure (CI run of commit 8092cc4, extracted core) | tt | slow_hot | fast_cold | fast_hot | Unit |
-|---|---|---|---|---|---|
-| Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.30 | 3.62 | 6.63 | 3.64 | mV |
-| Largest deviation of the vdd pin from the supply after enable | 6.76 | 4.95 | 8.89 | 5.36 | mV |
-| Resonance of the package with the decoupling (row supply_resonance) | 0.727 | 0.696 | 0.763 | 0.763 | GHz |
-| Pin impedance at that resonance | 75.4 | 72.0 | 77.1 | 82.1 | ohm |
-| Pin impedance at 2.4418 GHz | 1.43 | 1.31 | 1.58 | 1.58 | ohm |
-| Pin impedance at 4.8836 GHz | 0.79 | 0.72 | 0.89 | 0.89 | ohm |
+<!-- supply: begin -->
+<!-- supply: end -->
 
-The varactor's gate sits on the tank's common mode at vdd, so the supply
-tunes the oscillator much as vtune does, with the opposite sign. The pushing
-below is at vtune 0.6 V at tt, from tune transients with the supply 50 mV
-below and above 1.2 V (`make pushing`, extracted core, run on commit 5b2ef64).
-Supply noise on the vdd pin adds to the phase noise through it as noise on
-vtune does through the tuning gain.
+The supply current of the whole circuit is held at tt (row supply_current)
+and its power-down current at fast_hot (row powerdown_current). The table
+below splits the enabled current by block from the `bias` bench, which runs
+the bias block's schematic with its two tails held at 0.6 V: the tail of
+the core's pair, the buffer's tail, and the bias block with the bench's
+reference. The rest of the whole circuit's current at tt, about 50 uA, is
+the bank's off-state divider (0.7 vdd from 25 kohm) and the code drivers.
 
-| Code | 0 | 1 | 2 | 3 | Unit |
-|---|---|---|---|---|---|
-| Pushing at vtune 0.6 V, tt | -552 | -509 | -462 | -409 | MHz/V |
+<!-- currents: begin -->
+<!-- currents: end -->
 
 ## Phase noise
 
@@ -237,14 +280,14 @@ estimate.
 | `tuning_gain_mhz_per_v` | Kv at the chosen code and level |
 | `vtune_noise_nv_rthz` | vtune noise density at 1 MHz that adds 1 dB to the chosen code's estimate |
 
-| Corner (CI run of commit 8092cc4, estimate) | Mean operating point (dBc/Hz) | Where | Balanced point (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
-|---|---|---|---|---|---|---|
-| tt | -118.21 | code 3, 0.75 V | -114.70 | 2, 0.597 V | 527 | 1.57 |
-| slow_cold | -121.14 | code 3, 0.60 V | -116.80 | 2, 0.568 V | 536 | 1.06 |
-| slow_hot | -114.18 | code 3, 0.60 V | -111.96 | 2, 0.669 V | 660 | 1.94 |
-| fast_cold | -121.56 | code 0, 1.00 V | -117.68 | 2, 0.628 V | 427 | 1.33 |
-| fast_hot | -115.44 | code 3, 1.00 V | -112.67 | 2, 0.557 V | 120 | 9.68 |
-| fast_hot_wcs | -114.41 | code 3, 1.00 V | -112.25 | 1, 0.576 V | 133 | 8.68 |
+The table gives the worst estimate of each corner and where it lies, the
+balanced-point figure, and a figure of merit computed from the estimate,
+FOM = -L + 20 log10(f0/Δf) - 10 log10(P/1 mW) with f0 = 2.4418 GHz, Δf =
+1 MHz and P the corner's vdd times the tail current of the core's pair (from
+the `bias` bench). Both are estimates, not simulated phase noise.
+
+<!-- pnoise: begin -->
+<!-- pnoise: end -->
 
 A 10 kohm resistor makes about 12.9 nV/√Hz of thermal noise, well above
 these densities, so the noise that the radio's loop filter leaves on vtune
@@ -252,6 +295,28 @@ at 1 MHz offset must be held below them for the estimate to stand. The
 mean-operating-point figure holds the pair at a lower gate bias than the
 balanced point, where its noise is lower, so it can read optimistic, and the
 balanced-point figure is printed beside it.
+
+## Device stress
+
+The `stress` bench runs the whole circuit from enable (en rises at 1 ns)
+through the fast charge and the envelope's growth to settled oscillation,
+100 ns in all, in codes 0 and 3 at vtune 0.2 and 1.0 V, and takes the
+largest voltage across each pair of terminals over the whole run, at the
+corners where the rows are judged. Code 0 holds every bank switch off. The
+rows hold 1.5 V, the maximum drain-source voltage that the header of the
+kit's ngspice model library for the low-voltage MOS devices gives; the kit's
+PSP parameters for sg13_lv set safe-operating limits of 1.6 V on every
+terminal pair.
+
+<!-- stress: begin -->
+<!-- stress: end -->
+
+The varactor's gate against its channel and the tank against vss stay above
+1.5 V at fast_cold, and the tank also above the 1.6 V limit at both fast
+corners. Both follow from the tank's common mode at vdd (1.32 V) plus half
+the swing, which is largest at -40 C in code 0. The two rows carry
+`out_of_reach` with three recorded attempts (`doc/failures.rst`, Varactor
+oxide and tank against vss at fast_cold) and stay in `signoff/pending`.
 
 ## Band selection
 
