@@ -166,7 +166,7 @@ vtune does through the tuning gain.
 
 | Code | 0 | 1 | 2 | 3 | Unit |
 |---|---|---|---|---|---|
-| Pushing at vtune 0.6 V, tt | | | | | MHz/V |
+| Pushing at vtune 0.6 V, tt | -541 | -500 | -455 | -404 | MHz/V |
 
 ## Varactor
 
