@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run folder: tuning curves and start-up envelopes."""
+"""Datasheet plots from a sign-off run folder: tuning curves, tuning gain and start-up envelopes."""
 import argparse
 import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -19,6 +20,20 @@ COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red")
 BAND = (2.400, 2.4835)
 
 
+def core_points(folder, code):
+    """The extracted core's own frequency at each tune level that the model bench ran."""
+    points = []
+    for path in folder.glob(f"run_{code}_*"):
+        level = float(path.name.split("_", 2)[2])
+        core = read_wrdata(path, ["vdiff"])
+        # read over the later part of the kicked run, where the swing has settled
+        start = core["time"][-1] * 0.4
+        points.append((level, frequency(core["time"], core["vdiff"], start, core["time"][-1]) / 1e9))
+    if not points:
+        raise SystemExit(f"no core runs of code {code} in {folder}")
+    return sorted(points)
+
+
 def tuning(run, out):
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=110)
     for corner in CORNERS:
@@ -27,11 +42,7 @@ def tuning(run, out):
             model = read_wrdata(folder / f"model_{code}", ["v(freq)"])
             axes.plot(model["v-sweep"], model["v(freq)"], STYLES[corner], color=colour,
                       label=f"code {code}" if corner == "tt" else None)
-            levels, freqs = [], []
-            for level in (0.2, 0.6, 1.0):
-                core = read_wrdata(folder / f"run_{code}_{level}", ["vdiff"])
-                levels.append(level)
-                freqs.append(frequency(core["time"], core["vdiff"], 14e-9, 34e-9) / 1e9)
+            levels, freqs = zip(*core_points(folder, code))
             axes.plot(levels, freqs, "o", color=colour, markersize=3.5)
     axes.axhspan(*BAND, color="0.85", zorder=0)
     axes.set_xlabel("vtune (V)")
@@ -42,6 +53,25 @@ def tuning(run, out):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "tuning.png")
+
+
+def tuning_gain(run, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=110)
+    for corner in CORNERS:
+        folder = run / "spec" / "model" / corner
+        for code, colour in enumerate(COLOURS):
+            model = read_wrdata(folder / f"model_{code}", ["v(freq)"])
+            level, freq = model["v-sweep"], model["v(freq)"] * 1e3
+            middle = (level[1:] + level[:-1]) / 2
+            axes.plot(middle, np.diff(freq) / np.diff(level), STYLES[corner], color=colour,
+                      label=f"code {code}" if corner == "tt" else None)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("tuning gain (MHz/V)")
+    axes.set_title("Model's tuning gain (slow_hot dotted, tt solid, fast_hot dashed)", fontsize=9)
+    axes.legend(fontsize=8, loc="upper left")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "tuning_gain.png")
 
 
 def startup(run, out):
@@ -66,6 +96,7 @@ def main(argv=None):
     parser.add_argument("out", type=Path, help="folder for the PNG files")
     args = parser.parse_args(argv)
     tuning(args.run, args.out)
+    tuning_gain(args.run, args.out)
     startup(args.run, args.out)
 
 

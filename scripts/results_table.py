@@ -23,6 +23,7 @@ SOURCES = {
     "swing": "extracted core", "supply_z": "extracted core",
     "loopgain": "extracted core, pair schematic", "supply": "extracted core",
     "top": "extracted core", "stress": "extracted core", "core": "extracted core",
+    "tank_balance": "extracted core",
     "bank_q": "bank schematic", "bias": "bias schematic", "buffer": "buffer schematic",
     "spiral_q": "spiral model", "rules": "core GDS",
     "model": "Verilog-A model against extracted core", "pnoise": "estimate on extracted core",
