@@ -140,11 +140,55 @@ Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). Th
 ![Tuning curves per code](tuning.png)
 
 Each code's tuning curve comes from the Verilog-A model fitted to the
-extracted core at that corner (lines, from the CI run of commit 8092cc4, drawn
-by `scripts/plots.py`), with the extracted core's own
-transients at vtune 0.2, 0.6 and 1.0 V (dots). The grey band is 2.400 to
-2.4835 GHz. The code chosen for the band centre holds the whole band at every
-corner (row chosen_code_band), but the counter picks a code for each channel.
+extracted core at that corner (lines), with the extracted core's own
+transients at the grid of tune levels where the model is judged (dots), both
+from the `model` bench of the run named under the plot's table below, drawn
+by `scripts/plots.py`. The grey band is 2.400 to 2.4835 GHz. The code chosen
+for the band centre holds the whole band at every corner (row
+chosen_code_band), but the counter picks a code for each channel.
+
+![Tuning gain per code](tuning_gain.png)
+
+The tuning gain is the slope of the model's tuning curve, smallest and
+largest over vtune 0.2 to 1.0 V, in MHz/V (model, fitted to the extracted
+core). It is largest where the varactor's channel crosses into inversion and
+smallest at the tune ends.
+
+<!-- gain: begin -->
+<!-- gain: end -->
+
+The varactor's gate sits on the tank's common mode at vdd, so the supply
+tunes the oscillator much as vtune does, with the opposite sign. The pushing
+below is at vtune 0.6 V at tt, from tune transients with the supply 50 mV
+below and above 1.2 V (`make pushing`, extracted core, run on commit 8633c78).
+Supply noise on the vdd pin adds to the phase noise through it as noise on
+vtune does through the tuning gain.
+
+| Code | 0 | 1 | 2 | 3 | Unit |
+|---|---|---|---|---|---|
+| Pushing at vtune 0.6 V, tt | -541 | -500 | -455 | -404 | MHz/V |
+
+## Varactor
+
+Each varactor half is 96 one-finger sg13_lv devices of 2/0.35 um on the kit's
+RF card, gate on the tank and both diffusions on vtune. Its capacitance and Q
+at 2.44 GHz against vtune, with the gate at the corner's vdd, come from the
+`varactor_q` design bench (`signoff sim benches/design.toml varactor_q`, one
+half's schematic, run on commit e73f9b2). The Q has its minimum where the
+channel is weakly inverted, which moves with vdd and the threshold.
+
+| vtune (V) | C tt (fF) | Q tt | C slow_hot (fF) | Q slow_hot | C fast_cold (fF) | Q fast_cold |
+|---|---|---|---|---|---|---|
+| 0.2 | 1115 | 57.3 | 1044 | 49.2 | 1186 | 62.3 |
+| 0.4 | 1081 | 49.7 | 985 | 37.3 | 1166 | 58.2 |
+| 0.6 | 999 | 34.7 | 780 | 19.0 | 1126 | 49.2 |
+| 0.65 | 955 | 29.3 | 643 | 15.6 | 1110 | 45.5 |
+| 0.7 | 884 | 23.5 | 470 | 16.0 | 1087 | 41.0 |
+| 0.75 | 761 | 18.2 | 349 | 26.7 | 1054 | 35.4 |
+| 0.8 | 568 | 15.6 | 305 | 55.0 | 1001 | 28.9 |
+| 0.85 | 389 | 22.5 | 293 | 83.4 | 905 | 21.8 |
+| 0.9 | 318 | 51.5 | 290 | 95.1 | 719 | 15.9 |
+| 1.0 | 298 | 99.4 | 287 | 98.6 | 333 | 46.5 |
 
 ## Start-up
 
@@ -152,13 +196,18 @@ corner (row chosen_code_band), but the counter picks a code for each channel.
 
 The envelope is the peak differential tank swing from enable, in code 3 at
 vtune 0.2 V, where the loop gain is lowest, from a 1 uV differential initial
-condition on the extracted core (the `startup` bench in the CI run of commit
-8092cc4, drawn by `scripts/plots.py`). The fast-charge path brings the tail to
-within 3% of its final current in about 55 ns at the worst corner. The
-smallest settled swing lies at the varactor's loss peak, about 0.45 V below
-vdd on vtune (row tank_swing, `swing` bench).
+condition on the extracted core (`startup` bench, drawn by
+`scripts/plots.py`). The fast charge ends with the tail 1 to 15% below its
+final current (row bias_landing), so the envelope rises to its settled swing
+without overshoot, and the tail is within 3% of its final current in under
+50 ns at every corner (row bias_settle). The smallest settled swing lies at
+the varactor's loss peak, about 0.45 V below vdd on vtune (row tank_swing,
+`swing` bench).
 
-## Supply
+<!-- startup: begin -->
+<!-- startup: end -->
+
+## Supply and current
 
 The spiral's centre tap is the vdd pin, and the core holds about 44 pF of
 cap_cmim from vdd to vss (sixteen 43 um plates). Every whole-circuit bench
@@ -170,25 +219,19 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 0.45 V below vdd). The package and the decoupling resonate well below the
 band (`supply_z` bench).
 
-| Figure (CI run of commit 8092cc4, extracted core) | tt | slow_hot | fast_cold | fast_hot | Unit |
-|---|---|---|---|---|---|
-| Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.30 | 3.62 | 6.63 | 3.64 | mV |
-| Largest deviation of the vdd pin from the supply after enable | 6.76 | 4.95 | 8.89 | 5.36 | mV |
-| Resonance of the package with the decoupling (row supply_resonance) | 0.727 | 0.696 | 0.763 | 0.763 | GHz |
-| Pin impedance at that resonance | 75.4 | 72.0 | 77.1 | 82.1 | ohm |
-| Pin impedance at 2.4418 GHz | 1.43 | 1.31 | 1.58 | 1.58 | ohm |
-| Pin impedance at 4.8836 GHz | 0.79 | 0.72 | 0.89 | 0.89 | ohm |
+<!-- supply: begin -->
+<!-- supply: end -->
 
-The varactor's gate sits on the tank's common mode at vdd, so the supply
-tunes the oscillator much as vtune does, with the opposite sign. The pushing
-below is at vtune 0.6 V at tt, from tune transients with the supply 50 mV
-below and above 1.2 V (`make pushing`, extracted core, run on commit 5b2ef64).
-Supply noise on the vdd pin adds to the phase noise through it as noise on
-vtune does through the tuning gain.
+The supply current of the whole circuit is held at tt (row supply_current)
+and its power-down current at fast_hot (row powerdown_current). The table
+below splits the enabled current by block from the `bias` bench, which runs
+the bias block's schematic with its two tails held at 0.6 V: the tail of
+the core's pair, the buffer's tail, and the bias block with the bench's
+reference. The rest of the whole circuit's current at tt, about 50 uA, is
+the bank's off-state divider (0.7 vdd from 25 kohm) and the code drivers.
 
-| Code | 0 | 1 | 2 | 3 | Unit |
-|---|---|---|---|---|---|
-| Pushing at vtune 0.6 V, tt | -552 | -509 | -462 | -409 | MHz/V |
+<!-- currents: begin -->
+<!-- currents: end -->
 
 ## Phase noise
 
@@ -237,14 +280,14 @@ estimate.
 | `tuning_gain_mhz_per_v` | Kv at the chosen code and level |
 | `vtune_noise_nv_rthz` | vtune noise density at 1 MHz that adds 1 dB to the chosen code's estimate |
 
-| Corner (CI run of commit 8092cc4, estimate) | Mean operating point (dBc/Hz) | Where | Balanced point (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
-|---|---|---|---|---|---|---|
-| tt | -118.21 | code 3, 0.75 V | -114.70 | 2, 0.597 V | 527 | 1.57 |
-| slow_cold | -121.14 | code 3, 0.60 V | -116.80 | 2, 0.568 V | 536 | 1.06 |
-| slow_hot | -114.18 | code 3, 0.60 V | -111.96 | 2, 0.669 V | 660 | 1.94 |
-| fast_cold | -121.56 | code 0, 1.00 V | -117.68 | 2, 0.628 V | 427 | 1.33 |
-| fast_hot | -115.44 | code 3, 1.00 V | -112.67 | 2, 0.557 V | 120 | 9.68 |
-| fast_hot_wcs | -114.41 | code 3, 1.00 V | -112.25 | 1, 0.576 V | 133 | 8.68 |
+The table gives the worst estimate of each corner and where it lies, the
+balanced-point figure, and a figure of merit computed from the estimate,
+FOM = -L + 20 log10(f0/Δf) - 10 log10(P/1 mW) with f0 = 2.4418 GHz, Δf =
+1 MHz and P the corner's vdd times the tail current of the core's pair (from
+the `bias` bench). Both are estimates, not simulated phase noise.
+
+<!-- pnoise: begin -->
+<!-- pnoise: end -->
 
 A 10 kohm resistor makes about 12.9 nV/√Hz of thermal noise, well above
 these densities, so the noise that the radio's loop filter leaves on vtune
@@ -252,6 +295,28 @@ at 1 MHz offset must be held below them for the estimate to stand. The
 mean-operating-point figure holds the pair at a lower gate bias than the
 balanced point, where its noise is lower, so it can read optimistic, and the
 balanced-point figure is printed beside it.
+
+## Device stress
+
+The `stress` bench runs the whole circuit from enable (en rises at 1 ns)
+through the fast charge and the envelope's growth to settled oscillation,
+100 ns in all, in codes 0 and 3 at vtune 0.2 and 1.0 V, and takes the
+largest voltage across each pair of terminals over the whole run, at the
+corners where the rows are judged. Code 0 holds every bank switch off. The
+rows hold 1.5 V, the maximum drain-source voltage that the header of the
+kit's ngspice model library for the low-voltage MOS devices gives; the kit's
+PSP parameters for sg13_lv set safe-operating limits of 1.6 V on every
+terminal pair.
+
+<!-- stress: begin -->
+<!-- stress: end -->
+
+The varactor's gate against its channel and the tank against vss stay above
+1.5 V at fast_cold, and the tank also above the 1.6 V limit at both fast
+corners. Both follow from the tank's common mode at vdd (1.32 V) plus half
+the swing, which is largest at -40 C in code 0. The two rows carry
+`out_of_reach` with three recorded attempts (`doc/failures.rst`, Varactor
+oxide and tank against vss at fast_cold) and stay in `signoff/pending`.
 
 ## Band selection
 
@@ -270,8 +335,23 @@ through a two-flop synchronizer and returns the same way, and the count is
 read only after the returned enable has fallen. A window whose enable never
 returns, or does not fall within 8 clk_ref cycles, counts as no oscillation.
 
-The counter goes through the kit's stock OpenROAD flow (`flow/run.sh`) with
-timing at the slow and the fast corner and a 5% derate.
+The count is read three clk_ref cycles after the window closes in the fdiv
+domain (the enable falls, passes the return synchronizer and is seen by the
+read state), so the count bus is timed with a maximum delay of 93.75 ns into
+the clk_ref domain, and only the two synchronizers' first flops carry false
+paths. The counter goes through the kit's stock OpenROAD flow
+(`flow/run.sh`) with timing at the slow and the fast corner and a 5% derate.
+
+The `bandsel` bench runs the RTL in Icarus through ngspice's d_cosim around
+the Verilog-A model, with model parameter sets typed in from a named run of
+the model bench. Searches run with the product's window, W = 1024, at 2.400
+and 2.4835 GHz on every set, where two counts are 1 MHz of VCO frequency, so
+a code whose margin is within 1 MHz of the best is accepted. One more search
+runs at the fdiv limit of 180 MHz (5760 counts) from an ideal source whose
+code 0 reaches 2.88 GHz, which only a 13-bit count resolves. The mid-band
+channel and seven fault cases (a stopped or stalled fdiv, no answer, an ack
+stuck high or never released, a channel outside every code, a reset during
+a search) run at W = 256, where two counts are 4 MHz.
 
 ## Model
 
@@ -293,8 +373,69 @@ the loss from transients of the core driven across the tank at its swing.
 ![altank_core layout](altank_core.png)
 
 The core is one Magic cell, 185 by 376 um, drawn by `layout/altank_core.tcl`
-with the kit's device generators. It is mirror-symmetric about its vertical
-axis, and the tank rails run on TopMetal2 to tankp and tankn at the top edge.
+with the kit's device generators and wired by hand. It is mirror-symmetric
+about its vertical axis, and the tank rails run on TopMetal2 to tankp and
+tankn at the top edge. The middle bank unit is drawn mirrored, so that bit 1's
+two units load the two tank nets alike, and the tail's six drops cross both
+tank buses the same way. Bit 0 is a single unit and cannot be mirrored
+against itself. The extracted capacitance of tankp and tankn to vss and every
+other net, their mutual capacitance left out, differs by 0.33% of the smaller
+(121.6 against 122.0 fF, row tank_balance of `signoff/core.toml`, at most 1%,
+`tank_balance` bench on the extraction of commit 23683eb).
+
+Each pair bus is fed at both rails from a TopMetal1 strip and each varactor
+bus at its quarter points from a TopMetal2 bar, with via arrays at every
+feed and along the tail path, and the foot's return runs on Metal5 to the
+vtune decoupling plates. The bank's off-state divider runs as a zigzag at the right of the bank,
+with its enable switch on its own substrate tie.
+
+The extraction is capacitance only, so the current density was worked out by
+hand on the drawn widths and cut counts (commit 23683eb) against the maximum
+current densities of the "SG13G2 Process Specification" (section 2.15, 11
+years at 105 C). The tank rail carries the circulating current of a 1 V peak
+differential swing at 2.4 GHz on 3 nH (22.1 mA peak) and the DC of a 4.1 mA
+tail (fast_cold). Each tank branch takes its share of the plan's differential
+capacitance (pair 0.35 pF, varactor up to 0.50 pF, of 1.47 pF), and the
+splits along buses and straps come from one-dimensional resistive models with
+the specification's typical sheet and via resistances. The limits bound the
+average current, and the rms current is held against them here, so the
+margins (limit over rms) are conservative. At tt the tail path carries 0.59
+times the figures below.
+
+| Path | Layer | Width or cuts | DC (mA) | rms (mA) | Peak (mA) | Limit | Limit (mA) | Margin |
+|---|---|---|---|---|---|---|---|---|
+| Tank rail at the pin | TopMetal2 | 4.0 um | 2.05 | 15.76 | 24.15 | 16 mA/um | 64 | 4.1 |
+| Pair bus, rail to its TopMetal1 strip | TopVia2 | 2 cuts | 2.05 | 4.73 | 9.38 | 10 mA/cut | 20 | 4.2 |
+| Pair bus, strip to the far feed | TopMetal1 | 1.64 um | 0.97 | 2.23 | 4.43 | 15 mA/um | 24.6 | 11 |
+| Pair bus feed (the larger of two) | TopVia1 | 6 cuts | 1.08 | 2.50 | 4.95 | 1.4 mA/cut | 8.4 | 3.4 |
+| Pair bus feed | Via2 to Via4 | 18 cuts each | 1.08 | 2.50 | 4.95 | 0.4 mA/cut | 7.2 | 2.9 |
+| Pair bus feed | Via1 | 14 cuts | 1.08 | 2.50 | 4.95 | 0.4 mA/cut | 5.6 | 2.2 |
+| Pair bus within 15 um of a feed | Metal1 (under Metal2) | 1.0 um | 0.25 | 0.58 | 1.14 | 1 mA/um | 1.0 | 1.7 |
+| Pair bus within 15 um of a feed | Metal2 | 1.0 um | 0.31 | 0.72 | 1.44 | 2 mA/um | 2.0 | 2.8 |
+| Pair bus beyond 15 um | Metal1 | 1.0 um | 0.31 | 0.71 | 1.41 | 1 mA/um | 1.0 | 1.4 |
+| Pair drain contacts | Cont | 3 a column, 50 columns | 0.01 | 0.03 | 0.06 | 0.3 mA/cut | 0.3 | 9.5 |
+| Varactor bus feed (each of two) | TopVia2 | 2 cuts | 0 | 2.67 | 3.77 | 10 mA/cut | 20 | 7.5 |
+| Varactor bus feed | TopVia1 | 10 cuts | 0 | 2.67 | 3.77 | 1.4 mA/cut | 14 | 5.3 |
+| Varactor bus feed | Via2 to Via4 | 40 cuts each | 0 | 2.67 | 3.77 | 0.4 mA/cut | 16 | 6.0 |
+| Varactor bus feed | Via1 | 14 cuts | 0 | 2.67 | 3.77 | 0.4 mA/cut | 5.6 | 2.1 |
+| Varactor bus within 10 um of a feed | Metal1 (under Metal2) | 1.0 um | 0 | 0.59 | 0.84 | 1 mA/um | 1.0 | 1.7 |
+| Varactor bus within 10 um of a feed | Metal2 | 1.0 um | 0 | 0.74 | 1.05 | 2 mA/um | 2.0 | 2.7 |
+| Varactor bus beyond 10 um | Metal1 | 1.0 um | 0 | 0.58 | 0.81 | 1 mA/um | 1.0 | 1.7 |
+| Pair sources to the strap | Via1 | 240 cuts | 0.02 | 0.02 | 0.02 | 0.4 mA/cut | 0.4 | 23 |
+| Pair source strap, outer end | Metal2 | 0.8 um | 0.93 | 0.93 | 0.93 | 2 mA/um | 1.6 | 1.7 |
+| Tail drop, outer (largest) | Via2 at the strap | 10 cuts | 0.76 | 0.76 | 0.76 | 0.4 mA/cut | 4.0 | 5.3 |
+| Tail drop, outer | Metal3 | 2.0 um | 0.76 | 0.76 | 0.76 | 2 mA/um | 4.0 | 5.3 |
+| Tail drop, outer | Via2 and Via1 at the tail bus | 10 cuts each | 0.76 | 0.76 | 0.76 | 0.4 mA/cut | 4.0 | 5.3 |
+| Tail bus beside the outer drop | Metal1 | 1.0 um | 0.65 | 0.65 | 0.65 | 1 mA/um | 1.0 | 1.5 |
+| Tail drain contacts | Cont | 11 a column, 24 columns | 0.02 | 0.02 | 0.02 | 0.3 mA/cut | 0.3 | 19 |
+| Tail sources to the foot | Via1 | 5 a column, 26 columns | 0.03 | 0.03 | 0.03 | 0.4 mA/cut | 0.4 | 12 |
+| Tail-to-foot strap at each foot | Metal2 | 2.0 um | 2.05 | 2.05 | 2.05 | 2 mA/um | 4.0 | 2.0 |
+| Foot's vss return, each side | Via1 to Via4 | 76 cuts each | 2.05 | 2.05 | 2.05 | 0.4 mA/cut | 30.4 | 15 |
+| Foot's vss return, each side | Metal5 | 9.0 um | 2.05 | 2.05 | 2.05 | 2 mA/um | 18 | 8.8 |
+
+Every rms figure is within its limit. The peak exceeds the average limit in
+one place, the Metal1 of the pair bus beyond 15 um of a feed (1.41 mA
+against 1.0 mA), which carries it under Metal2 near the feeds.
 
 ## Exceptions and open items
 
