@@ -121,6 +121,13 @@ def resonance(l_tank, r_series, capacitance):
     return math.sqrt(square)
 
 
+def tank_capacitance(l_tank, r_series, omega):
+    """Capacitance that resonates with R + jwL at omega: the inverse of resonance."""
+    if not omega > 0:
+        raise ValueError("no frequency")
+    return 1 / (l_tank * (omega ** 2 + (r_series / l_tank) ** 2))
+
+
 def spiral_conductance(l_tank, r_series, omega):
     """Parallel conductance of R + jwL at omega."""
     return r_series / (r_series ** 2 + (omega * l_tank) ** 2)

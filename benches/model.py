@@ -14,9 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from altank import frequency, read_wrdata  # noqa: E402
 from altank.model import (conductance_table, cv_fit, pair_capacitance, phasor,  # noqa: E402
-                          resonance,
-                          settled_swing, smallest_gain, spiral_conductance, spiral_fit,
-                          swing_average, varactor_first_harmonic, worst_error_pct)
+                          resonance, settled_swing, smallest_gain, spiral_conductance, spiral_fit,
+                          swing_average, tank_capacitance, varactor_first_harmonic,
+                          worst_error_pct)
 from altank.tuning import band_margin_mhz, overlap_pct, range_pct  # noqa: E402
 
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -29,10 +29,10 @@ OSDI = ROOT / "build" / "model" / "altank_vco.osdi"
 CODES = (0, 1, 2, 3)
 MID_LEVEL = 0.6
 
-# the large-signal loss is fitted at these tune levels, and the model is
-# judged on a grid between them; three of them are also run on the core
+# the core runs free at every code at these tune levels, which the model's
+# large-signal tables take, and at a grid between them where nothing is
+# fitted and the model is judged
 FIT_LEVELS = tuple(round(0.2 + 0.1 * step, 3) for step in range(9))
-FIT_POINTS = (0.2, 0.6, 1.0)
 GRID = (0.25, 0.45, 0.65, 0.85, 0.95)
 
 # varactor sweep wide enough to hold the gate's swing about vdd at both tune ends
@@ -43,14 +43,11 @@ F_AC = 2.44e9
 TABLE_POINTS = 21
 TABLE_STEP = 0.1
 
-# drives at mid tune span the swings of every code and corner; at the other
-# levels two drives about each code's swing at mid tune, and a third from
-# 0.8 V up, where the varactor's loss falls away and the swing grows by up
-# to half (slow_cold)
+# drives at mid tune span the swings of every code and corner; they give
+# the core's fundamental current and the pair's capacitance against swing.
+# Drives 0.1 V apart (nine) moved the model's smallest gain at slow_cold
+# from -52.2 to -48.9 MHz/V and cost a minute a corner (doc/failures.rst)
 DRIVES = (0.4, 0.6, 0.8, 1.0, 1.2)
-LEVEL_SCALES = (0.85, 1.2)
-TOP_SCALES = (0.85, 1.2, 1.6)
-TOP_LEVEL = 0.8
 REACH = 0.5
 DRIVE_SETTLE = 3e-9
 DRIVE_CYCLES = 10
@@ -351,39 +348,43 @@ def main():
     def c_rest(code, level, a, c):
         return c - c_varactor(level, a) - pair_capacitance(a, DRIVES[0], pair_step, pair_table)
 
-    fixed = {code: c_rest(code, MID_LEVEL, *cases[code, MID_LEVEL][:2]) for code in CODES}
-
-    # the other levels, each drive at the frequency that the capacitance found
-    # so far gives at its own swing; at the swing of mid tune the drives at
-    # slow_cold ran 2% above the core's frequency near 0.9 V, where the swing
-    # grows, and read the capacitance there 0.2 to 0.4% off in frequency
-    runs = []
+    # the core running free at every code and tune level: the fit levels
+    # set the model's large-signal tables, the grid judges it. Drives at
+    # each fit level (commit 1b292bf and its successors) read the
+    # capacitance 0.2 to 0.33% off the core's own frequency at slow_cold,
+    # code 3, vtune 0.8 and 0.9 V, enough to turn the model's gain negative
+    # between them; the free-running core has no such error
+    estimate = {}
     for code in CODES:
-        a_mid = cases[code, MID_LEVEL][0]
-        for level in FIT_LEVELS:
-            if level == MID_LEVEL:
-                continue
-            for scale in TOP_SCALES if level >= TOP_LEVEL else LEVEL_SCALES:
-                a = a_mid * scale
-                c = (fixed[code] + c_varactor(level, a)
-                     + pair_capacitance(a, DRIVES[0], pair_step, pair_table) + c_par)
-                runs.append((code, level, a, resonance(l_tank, r_series, c) / (2 * math.pi)))
-    cases.update(balance(runs, drives("drive_levels", runs), l_tank, r_series, c_par))
+        a_mid, c_mid_code, _ = cases[code, MID_LEVEL]
+        for level in FIT_LEVELS + GRID:
+            c = c_mid_code - c_varactor(MID_LEVEL, a_mid) + c_varactor(level, a_mid) + c_par
+            estimate[code, level] = (resonance(l_tank, r_series, c) / (2 * math.pi), None)
+    core = core_runs(estimate)
 
-    # loss: code 0's net current at mid tune drives every case, so each case's
-    # loss is what gives its settled swing; the spiral and the varactor's
-    # small-signal conductance are known, the rest is the core's. The
-    # small-signal conductance alone falls far short where the swing crosses
-    # the varactor's threshold: drives of the extracted core at tt (code 3,
-    # 2.35 GHz, 0.58 V, commit f17739c) lost 0.77 mS to the varactor at
-    # vtune 0.85 V, where its swing-averaged conductance is 0.10 mS, so the
-    # drives at every fit level set the large-signal part.
+    def core_capacitance(code, level):
+        f, a = core[code, level]
+        return tank_capacitance(l_tank, r_series, 2 * math.pi * f) - c_par
+
+    fixed = {code: c_rest(code, MID_LEVEL, core[code, MID_LEVEL][1],
+                          core_capacitance(code, MID_LEVEL)) for code in CODES}
+
+    # loss: code 0's net current at mid tune, from the drives, feeds every
+    # case, so each case's loss is what gives the core's own swing there;
+    # the spiral and the varactor's small-signal conductance are known, the
+    # rest is the core's. The small-signal conductance alone falls far short
+    # where the swing crosses the varactor's threshold: drives of the
+    # extracted core at tt (code 3, 2.35 GHz, 0.58 V, commit f17739c) lost
+    # 0.77 mS to the varactor at vtune 0.85 V, where its swing-averaged
+    # conductance is 0.10 mS, so the core's swing at every fit level sets
+    # the large-signal part.
     i_fund = cases[0, MID_LEVEL][2]
     extra = {}
-    for (code, level), (a, c, _) in cases.items():
-        omega = resonance(l_tank, r_series, c + c_par)
-        extra[code, level] = (i_fund / a - spiral_conductance(l_tank, r_series, omega)
-                              - g_varactor(level, a, omega / (2 * math.pi)))
+    for code in CODES:
+        for level in FIT_LEVELS:
+            f, a = core[code, level]
+            extra[code, level] = (i_fund / a - spiral_conductance(l_tank, r_series, 2 * math.pi * f)
+                                  - g_varactor(level, a, f))
     g_core = extra[0, MID_LEVEL]
 
     # the varactor's floor is part of the fixed capacitance, because the
@@ -408,18 +409,18 @@ def main():
     for code in CODES:
         for index, level in enumerate(FIT_LEVELS):
             params[f"g_tune{code}_{index}"] = extra[code, level] - extra[code, MID_LEVEL]
-            params[f"c_tune{code}_{index}"] = c_rest(code, level, *cases[code, level][:2]) - fixed[code]
+            params[f"c_tune{code}_{index}"] = (c_rest(code, level, core[code, level][1],
+                                                      core_capacitance(code, level))
+                                               - fixed[code])
 
     model = model_runs(params)
-    points = [(code, level) for code in CODES for level in GRID + FIT_POINTS]
-    core = core_runs({key: model[key] for key in points})
 
     grid = [(code, level) for code in CODES for level in GRID]
     error, (worst_code, worst_level) = worst_error_pct({key: model[key][0] for key in grid},
                                                        {key: core[key][0] for key in grid})
     a_error, (a_code, a_level) = worst_error_pct({key: model[key][1] for key in grid},
                                                  {key: core[key][1] for key in grid})
-    fitted = [(code, level) for code in CODES for level in FIT_POINTS]
+    fitted = [(code, level) for code in CODES for level in FIT_LEVELS]
     fit_error, _ = worst_error_pct({key: model[key][0] for key in fitted},
                                    {key: core[key][0] for key in fitted})
     fit_a_error, _ = worst_error_pct({key: model[key][1] for key in fitted},
@@ -431,9 +432,9 @@ def main():
     print(f"# varactor C-V fit residual {fit['residual'] * 1e15:.2f} fF")
     for key, (a, c, i) in sorted(cases.items()):
         print(f"# drive code {key[0]} vtune {key[1]}: {c * 1e12:.4f} pF at {a:.3f} V, "
-              f"{i * 1e3:.3f} mA, beyond the varactor {c_rest(*key, a, c) * 1e12:.4f} pF")
+              f"{i * 1e3:.3f} mA")
     for key in sorted(core):
-        place = "fit point" if key[1] in FIT_POINTS else "grid"
+        place = "fit point" if key[1] in FIT_LEVELS else "grid"
         f_core, a_core = core[key]
         f_model, a_model = model[key]
         print(f"# {place} code {key[0]} vtune {key[1]}: core {f_core / 1e9:.5f} GHz "

@@ -76,9 +76,9 @@ module altank_vco(vtune, b1, b0, freq, amp);
     parameter real g_var19 = 0;
     parameter real g_var20 = 0;
 
-    // what the large-signal drives add to the loss and to the capacitance
-    // at each code, at tune levels from tune_start in steps of tune_step,
-    // zero at mid tune
+    // what the core running free adds to the loss and to the capacitance
+    // beyond the terms above, at each code, at tune levels from tune_start
+    // in steps of tune_step, zero at mid tune
     parameter real tune_start = 0.2;
     parameter real tune_step = 0.1 from (0:inf);
     parameter real g_tune0_0 = 0;

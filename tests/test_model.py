@@ -8,7 +8,7 @@ from pathlib import Path
 from altank.model import (conductance_table, cv_fit, cv_shape, pair_capacitance, phasor,
                           resonance, settled_swing,
                           smallest_gain, spiral_conductance, spiral_fit, swing_average,
-                          varactor_first_harmonic, worst_error_pct)
+                          tank_capacitance, varactor_first_harmonic, worst_error_pct)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -190,3 +190,12 @@ def test_smallest_gain_finds_a_dip_and_a_fall():
     assert gain == pytest.approx(0.5e9, rel=1e-6)
     with pytest.raises(ValueError):
         smallest_gain([0.2, 0.2], [1.0, 2.0])
+
+
+def test_tank_capacitance_inverts_resonance():
+    l_tank, r_series = 3.0e-9, 4.5
+    for capacitance in (1.1e-12, 1.4e-12, 1.7e-12):
+        omega = resonance(l_tank, r_series, capacitance)
+        assert tank_capacitance(l_tank, r_series, omega) == pytest.approx(capacitance, rel=1e-12)
+    with pytest.raises(ValueError):
+        tank_capacitance(l_tank, r_series, 0.0)
