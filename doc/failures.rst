@@ -412,6 +412,69 @@ Verilog-A model). The agreement is still judged at the model's fit points,
 which the next piece of work replaces with a grid of unfitted tune levels
 (``signoff/pending``, review_R27 and review_R36).
 
+Model loss from the small-signal conductance alone
+---------------------------------------------------
+
+The model's varactor loss was a parabola through vtune 0.2, 0.6 and 1.0 V
+(review R36), which missed the RF card's loss peak between them. Taken
+instead from the C-V sweep's own AC conductance, tabled at 0.1 V of gate to
+channel voltage and averaged over the swing, it still fell short: drives of
+the extracted core at tt (code 3, 2.35 GHz, 0.58 V, commit f17739c, outside
+CI) lost 0.77 mS to the varactor at vtune 0.85 V, where the swing-averaged
+small-signal conductance is 0.10 mS. The swing crosses the varactor's
+threshold there, and the large-signal loss is two to five times the
+small-signal one. The model keeps the AC table and adds a large-signal
+table in vtune, 0.1 V apart, each code its own.
+
+Model capacitance from drives between its fit points
+----------------------------------------------------
+
+The large-signal tables were first read from drives of the core across the
+tank at each fit level (commits 458dcec to 059dea0). At slow_cold, code 3,
+the drives put the capacitance at vtune 0.8 and 0.9 V 0.33 and 0.18% (in
+frequency) off the core's own oscillation, which the model bench's core runs
+gave as 2.3827 and 2.3980 GHz, and interpolating the drives' capacitance
+beyond the model's own varactor term instead of the whole made it worse
+(0.40% on the grid). The tables now come from the core running free at
+every code and fit level, the drives at mid tune giving only the current
+and the pair's capacitance against swing; the worst error on the grid fell
+from 0.32 to 0.16% at slow_cold (``model`` bench, commit 26b5b29).
+
+Model gain at slow_cold above the band
+--------------------------------------
+
+The row model_gain asks that the model's tuning curves rise from vtune 0.2
+to 1.0 V at every code. At slow_cold the model's smallest gain is negative
+in code 2 near vtune 0.895 V, at 2.52 GHz, 37 MHz above the band's top.
+There the core itself is flat: its own runs (the model bench's core run,
+slow_cold, code 2, vtune 0.8 to 1.0 V in 25 mV steps, commit 26b5b29's
+bench outside CI) gave 2.52053, 2.52067, 2.52067 and 2.52130 GHz at 0.825,
+0.85, 0.875 and 0.9 V. The varactor's loss falls as vtune rises, the swing
+grows from 0.79 to 0.90 V, the pair reaches triode and its capacitance
+rises, and that cancels the varactor's own tuning. A model that follows
+the core to 0.1% between fit points 0.1 V apart moves 2.5 MHz, which is a
+gain of about 50 MHz/V over a few tens of millivolts, so it cannot hold a
+gain above zero where the core's is zero. Four attempts:
+
+1. Large-signal tables from drives at each fit level: -46.1 MHz/V, code 3
+   at 0.895 V (``model`` bench at slow_cold, merge of main into the model
+   work, 2026-12-25).
+2. The drives' capacitance interpolated beyond the model's own varactor
+   and pair terms: -46.5 MHz/V, code 2 at 0.895 V.
+3. Tables from the core running free at every fit level: -52.2 MHz/V,
+   code 2 at 0.895 V, with the grid's frequency error down to 0.16%.
+4. The pair's capacitance against swing from nine drives 0.1 V apart
+   instead of five: -48.9 MHz/V at the same place, a minute longer a
+   corner; not kept.
+
+Within the band the model's smallest gain at slow_cold is 159 MHz/V (code 3
+at 0.995 V) and at fast_cold 38 MHz/V (code 0 at 0.205 V). model_gain
+carries these attempts as ``out_of_reach`` and stays in ``signoff/pending``,
+printed as unmet with its figure. The flat stretch is the circuit's own
+(the pair's capacitance rising with swing) and lies above the band; an
+amplitude regulation that holds the swing would remove it and is not part
+of this release.
+
 Stress read only in settled oscillation
 ---------------------------------------
 
