@@ -287,8 +287,19 @@ covers it. Findings whose fix is left to the next piece of work stand in
    * - R27
      - The model's agreement was judged only at its fit points.
      - serious
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R27``).
+     - The core runs free at every code at vtune 0.2 to 1.0 V in 0.1 V
+       steps, which set the model's large-signal loss and capacitance
+       tables; the model is judged on a grid at 0.25, 0.45, 0.65, 0.85 and
+       0.95 V, where nothing is fitted, with the fit points' errors printed
+       apart. The parabola is gone: what the small-signal C-V misses is a
+       table in vtune read from the core beside the varactor's C-V averaged
+       over the swing and the pair's capacitance against swing. The
+       model's gain stays above zero except at slow_cold in code 2 near
+       0.895 V, 37 MHz above the band, where the core's own gain is zero;
+       four attempts are recorded in ``doc/failures.rst``.
+     - ``model`` bench rows ``model_agreement`` (grid), ``model_gain`` (out
+       of reach, in ``signoff/pending``) and ``model_amplitude``; runs of
+       commit 26b5b29 and the CI run named in the README.
    * - R28
      - The phase-noise estimate took Rs and F at the balanced DC point, and
        its tank loss needed more fundamental current than the tail gives.
@@ -364,8 +375,15 @@ covers it. Findings whose fix is left to the next piece of work stand in
    * - R36
      - The model's varactor loss is a parabola through three tune levels.
      - serious
-     - Pending with the next piece of work.
-     - ``signoff/pending`` (``review_R36``).
+     - The varactor's loss is its AC conductance from the C-V sweep, tabled
+       at 0.1 V of gate to channel voltage, interpolated piecewise and
+       averaged over the swing. That table fell two to five times short of
+       the large-signal loss near the threshold (0.10 against 0.77 mS at
+       tt, code 3, vtune 0.85 V), so a large-signal table in vtune, 0.1 V
+       apart and per code, is read from the free-running core beside it.
+     - ``model`` bench (``model_amplitude`` row, at most 5%);
+       ``doc/failures.rst``, Model loss from the small-signal conductance
+       alone.
    * - R37
      - One RF instance a finger would make CI run for hours, and one
        instance with ng leaves the gate-resistance offset undivided.

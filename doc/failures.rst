@@ -467,8 +467,9 @@ gain above zero where the core's is zero. Four attempts:
    instead of five: -48.9 MHz/V at the same place, a minute longer a
    corner; not kept.
 
-Within the band the model's smallest gain at slow_cold is 159 MHz/V (code 3
-at 0.995 V) and at fast_cold 38 MHz/V (code 0 at 0.205 V). model_gain
+In the runs of attempt 4 the model's smallest gain within the band was
+159 MHz/V at slow_cold (code 3 at 0.995 V) and 38 MHz/V at fast_cold (code
+0 at 0.205 V). model_gain
 carries these attempts as ``out_of_reach`` and stays in ``signoff/pending``,
 printed as unmet with its figure. The flat stretch is the circuit's own
 (the pair's capacitance rising with swing) and lies above the band; an

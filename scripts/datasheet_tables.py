@@ -175,7 +175,33 @@ def supply_table(run):
     return lines
 
 
-TABLES = {"stress": stress_table, "supply": supply_table, "pnoise": pnoise_table, "currents": current_table,
+FIT_LINE = re.compile(r"^# at the fit points the worst errors are ([0-9.]+)% in frequency "
+                      r"and ([0-9.]+)% in swing$")
+
+
+def model_table(run):
+    """The model's errors on the grid and at its fit levels, and its smallest gain."""
+    lines = ["| Corner | Grid: frequency error (%) | Grid: swing error (%) | "
+             "Fit levels: frequency error (%) | Fit levels: swing error (%) | "
+             "Smallest gain (MHz/V), code, vtune (V) |", "|---|---|---|---|---|---|"]
+    for corner in corners_run(run, "model"):
+        values = figures(run, "model", corner)
+        where = f"model at {corner}"
+        log = run / "spec" / "model" / corner / "run.log"
+        fit = [FIT_LINE.match(line) for line in log.read_text(errors="replace").splitlines()]
+        fit = [match for match in fit if match]
+        if len(fit) != 1:
+            raise RunError(f"{where} printed {len(fit)} lines of errors at the fit points")
+        lines.append(f"| {corner} | {need(values, 'f_err_pct', where):.3f} | "
+                     f"{need(values, 'amp_err_pct', where):.2f} | {float(fit[0].group(1)):.3f} | "
+                     f"{float(fit[0].group(2)):.2f} | "
+                     f"{need(values, 'model_min_gain_mhz_v', where):.1f}, "
+                     f"{need(values, 'model_min_gain_code', where):.0f}, "
+                     f"{need(values, 'model_min_gain_vtune_v', where):.3f} |")
+    return lines
+
+
+TABLES = {"model": model_table, "stress": stress_table, "supply": supply_table, "pnoise": pnoise_table, "currents": current_table,
           "gain": gain_table, "startup": startup_table}
 
 

@@ -356,17 +356,36 @@ a search) run at W = 256, where two counts are 4 MHz.
 ## Model
 
 The Verilog-A model `model/altank_vco.va` maps vtune and the code to the
-static frequency and the peak differential amplitude. The tank is the
+static frequency and the fundamental differential swing. The tank is the
 spiral pair's L in series with its loss R and its self-capacitance, against
-the core's fixed capacitance, each code's bank capacitance and the
-varactor's C-V averaged over the swing with a sin² weight. The amplitude is
-the core's fundamental current over the tank's parallel loss, and the two
-are iterated to agreement. The varactor's loss and the capacitance that its
-small-signal C-V misses at the real swing enter as parabolas in vtune, the
-loss with each code's own departure from the common parabola. The `model` bench fits every parameter to the
-extracted core at each corner: the spirals from AC, the varactor's C-V from
-an AC sweep of vtune, and the fixed and bank capacitance, the current and
-the loss from transients of the core driven across the tank at its swing.
+the core's fixed capacitance, each code's bank capacitance, the varactor's
+C-V averaged over the swing with a sin² weight (its first harmonic) and the
+pair's capacitance against swing. The swing is the core's fundamental
+current over the tank's parallel loss: the spiral's, the core's, each
+code's bank, the varactor's AC conductance from its C-V sweep (a table at
+0.1 V of gate to channel voltage, interpolated piecewise and averaged over
+the swing), and what the large signal adds. Frequency and swing are
+iterated to agreement.
+
+The `model` bench fits it to the extracted core at each corner: the
+spirals from AC, the varactor's C-V and conductance from an AC sweep of
+vtune, the core's current and the pair's capacitance against swing from
+drives across the tank at mid tune, and the large-signal loss and
+capacitance from the core running free at every code at vtune 0.2 to 1.0 V
+in 0.1 V steps, a table a code, linear between its levels. It then judges
+the model against the core's own runs at 0.25, 0.45, 0.65, 0.85 and 0.95 V,
+where nothing is fitted (rows model_agreement and model_amplitude), and
+prints the errors at the fit levels apart.
+
+<!-- model: begin -->
+<!-- model: end -->
+
+The model's smallest tuning gain (row model_gain) is negative at slow_cold
+in code 2 near vtune 0.895 V, at 2.52 GHz, 37 MHz above the band. The core
+is flat there: its own runs gave 2.52067 GHz at both 0.85 and 0.875 V
+(doc/failures.rst, Model gain at slow_cold above the band), because the
+swing grows as the varactor's loss falls and the pair's capacitance rises
+with it. The row carries `out_of_reach` and is printed as unmet.
 
 ## Layout
 
@@ -443,15 +462,11 @@ Every item below stands in `signoff/pending`, which CI prints after each run.
 
 | Item | Status |
 |---|---|
-| Varactor gate to channel (stress_varactor_gate) | exception: 1.61 V peak at fast_cold against the 1.5 V rating of sg13_lv |
-| Tank to vss (stress_varactor_body) | exception: 1.81 V peak at fast_cold, the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd |
-| Off bank switch, gate to drain and source (stress_switch_vgd, stress_switch_vgs) | exception: 1.73 V peak at fast_cold; a lower off-state bias of the switch nodes would remove it and is not built |
-| Stress over the enable transient, the off switch's bias (design review R25, R38) | not built; the stress bench reads settled oscillation only |
-| Model agreement on unfitted tune levels, the model's loss taken piecewise (R27, R36) | not built; the agreement row is judged at the fit points |
-| Counter at the product's window of 1024 cycles, count bus timing (R29, R30) | not built |
-| Mirror-image tank routing, bus feeds and current density (R31, R32) | not built |
+| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: peaks above the 1.5 V rating at fast_cold from enable (figure in the stress table above), because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
+| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks above 1.5 V against vss at fast_cold from enable, the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
 | Fill of the counter's layout (bandsel_fill) | not built; the kit's density and coverage rules are left to the chip and counted apart from the counter's violations |
 
-The stress figures are peak voltages of the extracted core in settled
-oscillation (`stress` bench). The phase noise is an estimate, labelled so in
-its bench's output, and not a simulated phase noise.
+The two stress rows carry `out_of_reach` in `signoff/altank.toml`, so the
+whole-circuit configuration ends OPEN on them and prints them as unmet with
+their figures; no other row is waived. The phase noise is an estimate,
+labelled so in its bench's output, and not a simulated phase noise.
