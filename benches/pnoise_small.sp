@@ -17,8 +17,11 @@ Altank phase-noise bench, small signal: tank loss and pair noise at the balanced
 * point. The resistors are noiseless, so the holds add nothing to .noise.
 .include pnoise_hold.spice
 
-* KLU breaks the noise analysis
-.options klu=0
+* KLU breaks the noise analysis. Sparse 1.3 found a zero pivot on the inner
+* nodes of the bank's off-state divider at tt and slow_hot (ten rppd in series,
+* CI run of commit 1a55b6a); 1 Tohm from every node to ground clears it and
+* moves the admittances and noise by a few parts in a million
+.options klu=0 rshunt=1e12
 
 .control
 set codes = ( $CODES )

@@ -412,6 +412,19 @@ Verilog-A model). The agreement is still judged at the model's fit points,
 which the next piece of work replaces with a grid of unfitted tune levels
 (``signoff/pending``, review_R27 and review_R36).
 
+Phase-noise bench stopped on the bank's divider
+-----------------------------------------------
+
+In the CI run of commit 1a55b6a the ``pnoise`` bench gave no figure at tt
+and slow_hot: its small-signal deck, which runs on ngspice's Sparse 1.3
+solver because KLU breaks the noise analysis, printed "singular matrix" on
+the inner nodes of the bank's new off-state divider, ten rppd in series,
+and the bench takes any such line as a failed run. The analyses completed,
+but a run that warns is not a run. The deck now sets ``rshunt=1e12``, 1 Tohm
+from every node to ground, which clears the zero pivot and moves the
+admittances and noise densities by a few parts in a million (a copy of the
+tt deck with and without it, outside CI); tt gave -118.31 dBc/Hz after it.
+
 Model loss from the small-signal conductance alone
 ---------------------------------------------------
 

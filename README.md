@@ -173,14 +173,16 @@ ngspice, xschem, Magic, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the
 OpenROAD flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under
 `$PDK_ROOT`. Python 3 with numpy, scipy and pytest runs the measurement
 package, and matplotlib draws the datasheet's plots (`make plots`, outside
-CI).
+CI). `.ci/run` installs the Python packages into a virtual environment under
+`build/venv`, so that it runs on the distribution's own Python 3, and then
+runs the test command, `make check`.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem leaf cells, compiles the model, draws and extracts the core, runs the whole-circuit bench at tt and runs the counter's flow |
 | `make model` | compiles `model/altank_vco.va` with OpenVAF into `build/model/altank_vco.osdi` |
 | `make flow` | runs the kit's stock OpenROAD flow on the band-select counter (`flow/run.sh`) |
-| `make plots RUN=build/signoff/altank` | draws the datasheet's tuning and start-up plots from a sign-off run (`scripts/plots.py`) |
+| `make plots RUN=build/signoff/altank` | draws the datasheet's tuning, tuning-gain and start-up plots from a sign-off run (`scripts/plots.py`) |
 | `make layout` | writes `build/layout/altank_core.gds` from `layout/altank_core.tcl` |
 | `make extracted` | extracts the core (`signoff extract`) and merges its fingers into the netlist that the benches simulate |
 | `make rules` | measures LU.b and the spacing beside wide metal on the core's GDS (`layout/rules.py`) and fails on any violation; the `rules` bench of `signoff/altank.toml` runs the same script in CI |
@@ -207,5 +209,5 @@ which also lists every part of the specification not built yet.
 | `flow/` | `run.sh` and the configuration, constraints and timing script of the counter's OpenROAD flow |
 | `signoff/` | `altank.toml` (whole circuit), `core.toml` (the drawn core), the locked `altank.limits.toml` and `core.limits.toml`, and `pending` |
 | `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted-bug patches |
-| `scripts/` | `results_table.py` (writes the results table above and the datasheet's from a run's `spec/values.csv`), `merge_fingers.py`, `layout_png.py`, `plots.py` |
-| `doc/` | `datasheet.md`, `design_review.rst`, `failures.rst`, `crossings.rst`; `altank_core.png` (made by `scripts/layout_png.py`), `tuning.png` and `startup.png` (made by `scripts/plots.py` from a named run) |
+| `scripts/` | `results_table.py` (writes the results table above and the datasheet's from a run's `spec/values.csv`), `datasheet_tables.py` (writes the datasheet's per-corner tables of the model, stress, supply, phase noise, currents, tuning gain and start-up from a run's bench logs), `merge_fingers.py`, `layout_png.py`, `plots.py` |
+| `doc/` | `datasheet.md`, `design_review.rst`, `failures.rst`, `crossings.rst`; `attempts/`, one record for each attempt that a row's `out_of_reach` names; `altank_core.png` (made by `scripts/layout_png.py`), `tuning.png`, `tuning_gain.png` and `startup.png` (made by `scripts/plots.py` from a named run) |

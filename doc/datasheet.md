@@ -141,7 +141,8 @@ Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). Th
 
 Each code's tuning curve comes from the Verilog-A model fitted to the
 extracted core at that corner (lines), with the extracted core's own
-transients at the grid of tune levels where the model is judged (dots), both
+transients (dots) at every level that the bench runs: the fit levels 0.1 V
+apart and the grid between them where the model is judged, both
 from the `model` bench of the run named under the plot's table below, drawn
 by `scripts/plots.py`. The grey band is 2.400 to 2.4835 GHz. The code chosen
 for the band centre holds the whole band at every corner (row
