@@ -294,9 +294,10 @@ covers it. Findings whose fix is left to the next piece of work stand in
        apart. The parabola is gone: what the small-signal C-V misses is a
        table in vtune read from the core beside the varactor's C-V averaged
        over the swing and the pair's capacitance against swing. The
-       model's gain stays above zero except at slow_cold in code 2 near
-       0.895 V, 37 MHz above the band, where the core's own gain is zero;
-       four attempts are recorded in ``doc/failures.rst``.
+       model's gain stays above zero except at slow_cold: in code 2 near
+       0.895 V, 37 MHz above the band, where the core's own gain is zero,
+       and in code 3 at 0.895 V (-3.4 MHz/V, 2 MHz below the band); four
+       attempts are recorded in ``doc/failures.rst``.
      - ``model`` bench rows ``model_agreement`` (grid), ``model_gain`` (out
        of reach, in ``signoff/pending``) and ``model_amplitude``; runs of
        commit 26b5b29 and the CI run named in the README.

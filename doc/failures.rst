@@ -480,14 +480,18 @@ gain above zero where the core's is zero. Four attempts:
    instead of five: -48.9 MHz/V at the same place, a minute longer a
    corner; not kept.
 
-In the runs of attempt 4 the model's smallest gain within the band was
-159 MHz/V at slow_cold (code 3 at 0.995 V) and 38 MHz/V at fast_cold (code
-0 at 0.205 V). model_gain
-carries these attempts as ``out_of_reach`` and stays in ``signoff/pending``,
-printed as unmet with its figure. The flat stretch is the circuit's own
-(the pair's capacitance rising with swing) and lies above the band; an
-amplitude regulation that holds the swing would remove it and is not part
-of this release.
+In the CI run of commit e14779a the model of attempt 3 also dips in code 3
+at slow_cold, to -3.4 MHz/V at 0.895 V and 2.398 GHz, 2 MHz below the band,
+where the core's own gain is about 160 MHz/V (2.39395 and 2.39795 GHz at
+0.875 and 0.9 V): there the dip is the model's own, from its error between
+fit points (0.16% at 0.85 V on the grid). Within the band the model's
+smallest gain is 34 MHz/V (fast_hot, code 1, vtune 0.205 V), and outside
+slow_cold it is positive everywhere. model_gain names the records of
+attempts 1 to 3 (``doc/attempts``) in its ``out_of_reach`` and stays in
+``signoff/pending``, printed as unmet with its figure. The flat stretch in
+code 2 is the circuit's own (the pair's capacitance rising with swing) and
+lies above the band; an amplitude regulation that holds the swing would
+remove it and is not part of this release.
 
 Stress read only in settled oscillation
 ---------------------------------------
@@ -571,8 +575,9 @@ outside CI).
    the model would have to be set again, so it was not adopted in this
    release.
 
-stress_varactor_gate and stress_varactor_body carry these attempts as
-``out_of_reach`` in ``signoff/altank.toml`` and stay in ``signoff/pending``,
+stress_varactor_gate and stress_varactor_body name the records of these
+attempts (``doc/attempts``) in their ``out_of_reach`` in
+``signoff/altank.toml`` and stay in ``signoff/pending``,
 printed as unmet with their figures. The tank's 1.77 V is also above the
 1.6 V safe-operating limit in the kit's PSP parameters, at the fast corners
 alone.

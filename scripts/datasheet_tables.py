@@ -42,7 +42,9 @@ class RunError(Exception):
 def figures(run, bench, corner):
     """Every 'name = number' line that a bench printed at a corner."""
     folder = run / "spec" / bench / corner
-    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    # a deck bench writes run.log and post.log, a command bench command.log
+    logs = [folder / name for name in ("run.log", "post.log", "command.log")
+            if (folder / name).is_file()]
     if not logs:
         raise RunError(f"no log of bench {bench} at {corner} in {folder}")
     found = {}
@@ -187,7 +189,7 @@ def model_table(run):
     for corner in corners_run(run, "model"):
         values = figures(run, "model", corner)
         where = f"model at {corner}"
-        log = run / "spec" / "model" / corner / "run.log"
+        log = run / "spec" / "model" / corner / "command.log"
         fit = [FIT_LINE.match(line) for line in log.read_text(errors="replace").splitlines()]
         fit = [match for match in fit if match]
         if len(fit) != 1:

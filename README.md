@@ -58,71 +58,81 @@ it with the rest of the block.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| coverage | ≥ 0 | MHz | extracted core | 175.5 | 206.9 | 217.1 | 161.9 | 144 | 233.2 |  |
-| overlap | ≥ 20 | % | extracted core | 64.54 | 60.82 | 61.19 | 67.78 | 62.32 | 49.33 |  |
-| tuning_range | ≥ 18 | % | extracted core | 26.13 | 25.75 | 29 | 22.22 | 23.14 | 23.59 |  |
-| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 174.9 |
-| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.45 |
-| startup | ≤ 200 | ns | extracted core | 16.1 | 18.64 | 23.96 | 11.17 | 14.22 | 15.83 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 14.74 |
-| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.114 |  |  |  |  |
-| phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.2 | -121.1 | -114.2 | -121.6 | -115.4 | -114.4 |  |
-| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.2 |  |  |  |  |  |  |
-| supply_current | ≤ 4 | mA | extracted core | 3.498 |  |  |  |  |  |  |
-| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6209 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 483 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 483 | 500.6 | 454 | 463.9 | 445.1 | 484.3 |  |
-| model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.438 | 0.36 | 0.518 | 0.28 | 0.296 | 0.259 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 21.83 |  |  |  |  |  |  |
+| coverage | ≥ 0 | MHz | extracted core | 186.3 | 217 | 227.7 | 172.7 | 155.4 | 210.5 |  |
+| overlap | ≥ 20 | % | extracted core | 64.9 | 61.23 | 61.41 | 67.9 | 62.54 | 49.76 |  |
+| tuning_range | ≥ 18 | % | extracted core | 25.52 | 25.19 | 28.41 | 21.64 | 22.58 | 23.07 |  |
+| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 184.3 |
+| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.42 |
+| startup | ≤ 200 | ns | extracted core | 25.53 | 36.57 | 37.12 | 13.23 | 18.65 | 20.45 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 26.7 |
+| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.098 |  |  |  |  |
+| phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -121.3 | -114.2 | -121.7 | -115.5 | -114.5 |  |
+| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.3 |  |  |  |  |  |  |
+| supply_current | ≤ 4 | mA | extracted core | 3.547 |  |  |  |  |  |  |
+| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6457 |  |  |
+| function_typical | ≥ 300 | mV | extracted core | 483.1 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 483.1 | 500.7 | 452.4 | 464 | 444.5 | 483.3 |  |
+| model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.084 | 0.159 | 0.063 | 0.037 | 0.028 | 0.036 |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 30.26 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
 | bandsel_slack_slow | ≥ 0 | ns | routed netlist (OpenROAD) | 0.349 |  |  |  |  |  |  |
 | bandsel_slack_fast | ≥ 0 | ns | routed netlist (OpenROAD) | 0.115 |  |  |  |  |  |  |
 | bank_q_bit0 | ≥ 22 |  | bank schematic | 35.19 | 27.05 | 22.96 | 48.91 | 38.77 | 31.77 |  |
+| bank_off_share | ≤ 25 | % | bank schematic | 17.52 | 16.39 | 16.57 | 18.75 | 18.91 | 15.5 |  |
 | bank_q_bit1 | ≥ 22 |  | bank schematic | 37.13 | 28.55 | 24.23 | 51.6 | 40.91 | 33.52 |  |
 | spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 |  |  |  |  |  |  |
 | spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
-| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.859 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 88.06 | 59.09 | 85.56 | 83.11 | 62.15 | 66.5 |  |
-| vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.27 | 1.19 | 5.78 | 3.65 | 3.95 |  |
-| tank_swing | ≥ 400 | mV | extracted core | 579.5 | 619.6 | 423.8 | 785.1 | 533.9 | 468.5 |  |
-| supply_ripple | ≤ 10 | mV | extracted core | 5.297 | 6.922 | 3.62 | 6.627 | 3.638 | 3.305 |  |
-| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.727 | 0.696 | 0.696 | 0.7626 | 0.7627 | 0.6948 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 44.2 | 46.3 | 44.73 | 38.88 | 43.01 | 55.01 |  |
-| bias_early | ≤ 20 | ns | bias schematic | 5.064 | 7.777 | 7.641 | 2.451 | 2.592 | 2.672 |  |
+| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.836 |  |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 96.14 | 43.35 | 67.86 | 64.93 | 75.42 | 70.72 |  |
+| vtune_ripple | ≤ 10 | mV | extracted core | 3.98 | 2.24 | 1.18 | 5.57 | 3.52 | 3.83 |  |
+| tank_swing | ≥ 400 | mV | extracted core | 579.7 | 624.1 | 422.6 | 785.8 | 531.7 | 466.3 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.22 | 6.818 | 3.55 | 6.551 | 3.567 | 3.234 |  |
+| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.7267 | 0.6957 | 0.6957 | 0.7622 | 0.7623 | 0.6945 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 32.4 | 48.08 | 49.71 | 19.68 | 22.21 | 32.25 |  |
+| bias_landing | ≤ 0 | % | bias schematic | -8.71 | -14.42 | -14.16 | -1.284 | -3.517 | -4.411 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 5.856 | 8.483 | 8.451 | 4.108 | 4.324 | 4.459 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.611 | 1.435 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.813 | 1.637 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.008 | 0.7069 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
-| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.728 | 1.587 |  |  |
-| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.729 | 1.588 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9494 |  | 0.8272 | 0.5804 |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.607 | 1.433 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.81 | 1.635 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.116 |  | 1.005 | 0.7031 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
+| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
+| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.937 |  | 0.8186 | 0.5731 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
-| model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 170.6 | 203.7 | 213.6 | 155.2 | 141.3 | 244.4 |  |
-| model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.97 | 59.22 | 60.18 | 67.54 | 61.33 | 50.58 |  |
-| model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 26.25 | 25.53 | 29.59 | 22.49 | 23.54 | 23.94 |  |
-| core_tuning_range | ≥ 18 | % | extracted core | 26.3 | 25.93 | 29.2 | 22.38 | 23.26 |  |  |
+| model_gain | ≥ 0 | MHz/V | Verilog-A model against extracted core | 39.4 | -52.2 | 61.6 | 24.9 | 26.9 | 22.9 |  |
+| model_amplitude | ≤ 5 | % | Verilog-A model against extracted core | 1.45 | 1.55 | 1.14 | 0.47 | 0.47 | 0.56 |  |
+| model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 181.5 | 212.6 | 222.9 | 168.6 | 150.3 | 214.4 |  |
+| model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.09 | 61.14 | 61.34 | 67.53 | 62.03 | 49.48 |  |
+| model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.63 | 25.29 | 28.57 | 21.67 | 22.53 | 23.04 |  |
+| core_tuning_range | ≥ 18 | % | extracted core | 25.69 | 25.36 | 28.59 | 21.79 | 22.69 |  |  |
+| tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 26 min 36 s (1596 s) on 8 cores in that run, within
-the aim of 30 minutes. The verdict of `signoff/altank.toml` was
-`SIGNOFF OPEN`, with every row met except the four device-stress exceptions,
-which stand in `signoff/pending` with their figures, and that of
-`signoff/core.toml` was `SIGNOFF PASS`. The planted faults were caught: F1 by
-loop_gain (1.41 at slow_hot), F2 by model_coverage (-83.5 MHz at fast_hot,
-every corner outside), F3 by LVS of the core and F4 by bandsel_bench (2
-failures). The rules bench measured 0 LU.b and 0 wide-metal spacing
-violations on the core's GDS. The phase noise is an estimate at the mean
-operating point, and the model's worst frequency error was 0.52% at slow_hot
-(code 3, vtune 1.0 V).
+The whole `.ci/run` took 33 min 20 s (2000 s) on 8 cores in that run, over
+the aim of 30 minutes by 3 min 20 s; the `model` bench, now run on the core
+at 56 tune levels a corner and again under fault F2, is the largest part.
+The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`, with every row met
+except three that carry `out_of_reach` and stand in `signoff/pending` with
+their figures: stress_varactor_gate (1.607 V at fast_cold), stress_varactor_body
+(1.810 V at fast_cold) and model_gain (-52.2 MHz/V at slow_cold, in code 2 at
+2.52 GHz above the band, where the core's own tuning gain is zero). The
+verdict of `signoff/core.toml` was `SIGNOFF PASS`. The planted faults were
+caught: F1 by loop_gain (1.40 at slow_hot), F2 by model_coverage (-83.5 MHz
+at fast_hot, five of six corners outside), F3 by LVS of the core and F4 by
+bandsel_bench (2 failures). The rules bench measured 0 LU.b and 0 wide-metal
+spacing violations on the core's GDS. The phase noise is an estimate at the
+mean operating point. The model's worst frequency error on the grid of tune
+levels where nothing is fitted was 0.159% at slow_cold (code 3, vtune
+0.85 V), and its worst swing error 1.55%, also at slow_cold.
 
 ## Layout
 

@@ -81,58 +81,63 @@ which the band top sits lowest.
 ## Characteristics
 
 <!-- results: begin -->
-Figures from the CI run of commit 8092cc4 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| coverage | ≥ 0 | MHz | extracted core | 175.5 | 206.9 | 217.1 | 161.9 | 144 | 233.2 |  |
-| overlap | ≥ 20 | % | extracted core | 64.54 | 60.82 | 61.19 | 67.78 | 62.32 | 49.33 |  |
-| tuning_range | ≥ 18 | % | extracted core | 26.13 | 25.75 | 29 | 22.22 | 23.14 | 23.59 |  |
-| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 174.9 |
-| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.45 |
-| startup | ≤ 200 | ns | extracted core | 16.1 | 18.64 | 23.96 | 11.17 | 14.22 | 15.83 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 14.74 |
-| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.114 |  |  |  |  |
-| phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.2 | -121.1 | -114.2 | -121.6 | -115.4 | -114.4 |  |
-| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.2 |  |  |  |  |  |  |
-| supply_current | ≤ 4 | mA | extracted core | 3.498 |  |  |  |  |  |  |
-| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6209 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 483 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 483 | 500.6 | 454 | 463.9 | 445.1 | 484.3 |  |
-| model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.438 | 0.36 | 0.518 | 0.28 | 0.296 | 0.259 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 21.83 |  |  |  |  |  |  |
+| coverage | ≥ 0 | MHz | extracted core | 186.3 | 217 | 227.7 | 172.7 | 155.4 | 210.5 |  |
+| overlap | ≥ 20 | % | extracted core | 64.9 | 61.23 | 61.41 | 67.9 | 62.54 | 49.76 |  |
+| tuning_range | ≥ 18 | % | extracted core | 25.52 | 25.19 | 28.41 | 21.64 | 22.58 | 23.07 |  |
+| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 184.3 |
+| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.42 |
+| startup | ≤ 200 | ns | extracted core | 25.53 | 36.57 | 37.12 | 13.23 | 18.65 | 20.45 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 26.7 |
+| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.098 |  |  |  |  |
+| phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -121.3 | -114.2 | -121.7 | -115.5 | -114.5 |  |
+| phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.3 |  |  |  |  |  |  |
+| supply_current | ≤ 4 | mA | extracted core | 3.547 |  |  |  |  |  |  |
+| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6457 |  |  |
+| function_typical | ≥ 300 | mV | extracted core | 483.1 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 483.1 | 500.7 | 452.4 | 464 | 444.5 | 483.3 |  |
+| model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.084 | 0.159 | 0.063 | 0.037 | 0.028 | 0.036 |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 30.26 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
 | bandsel_slack_slow | ≥ 0 | ns | routed netlist (OpenROAD) | 0.349 |  |  |  |  |  |  |
 | bandsel_slack_fast | ≥ 0 | ns | routed netlist (OpenROAD) | 0.115 |  |  |  |  |  |  |
 | bank_q_bit0 | ≥ 22 |  | bank schematic | 35.19 | 27.05 | 22.96 | 48.91 | 38.77 | 31.77 |  |
+| bank_off_share | ≤ 25 | % | bank schematic | 17.52 | 16.39 | 16.57 | 18.75 | 18.91 | 15.5 |  |
 | bank_q_bit1 | ≥ 22 |  | bank schematic | 37.13 | 28.55 | 24.23 | 51.6 | 40.91 | 33.52 |  |
 | spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 |  |  |  |  |  |  |
 | spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
-| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.859 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 88.06 | 59.09 | 85.56 | 83.11 | 62.15 | 66.5 |  |
-| vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.27 | 1.19 | 5.78 | 3.65 | 3.95 |  |
-| tank_swing | ≥ 400 | mV | extracted core | 579.5 | 619.6 | 423.8 | 785.1 | 533.9 | 468.5 |  |
-| supply_ripple | ≤ 10 | mV | extracted core | 5.297 | 6.922 | 3.62 | 6.627 | 3.638 | 3.305 |  |
-| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.727 | 0.696 | 0.696 | 0.7626 | 0.7627 | 0.6948 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 44.2 | 46.3 | 44.73 | 38.88 | 43.01 | 55.01 |  |
-| bias_early | ≤ 20 | ns | bias schematic | 5.064 | 7.777 | 7.641 | 2.451 | 2.592 | 2.672 |  |
+| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.836 |  |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 96.14 | 43.35 | 67.86 | 64.93 | 75.42 | 70.72 |  |
+| vtune_ripple | ≤ 10 | mV | extracted core | 3.98 | 2.24 | 1.18 | 5.57 | 3.52 | 3.83 |  |
+| tank_swing | ≥ 400 | mV | extracted core | 579.7 | 624.1 | 422.6 | 785.8 | 531.7 | 466.3 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.22 | 6.818 | 3.55 | 6.551 | 3.567 | 3.234 |  |
+| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.7267 | 0.6957 | 0.6957 | 0.7622 | 0.7623 | 0.6945 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 32.4 | 48.08 | 49.71 | 19.68 | 22.21 | 32.25 |  |
+| bias_landing | ≤ 0 | % | bias schematic | -8.71 | -14.42 | -14.16 | -1.284 | -3.517 | -4.411 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 5.856 | 8.483 | 8.451 | 4.108 | 4.324 | 4.459 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.611 | 1.435 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.813 | 1.637 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.008 | 0.7069 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.133 |  | 1.02 | 0.7389 |  |  |
-| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.728 | 1.587 |  |  |
-| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.729 | 1.588 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9494 |  | 0.8272 | 0.5804 |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.607 | 1.433 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.81 | 1.635 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.116 |  | 1.005 | 0.7031 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
+| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
+| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.937 |  | 0.8186 | 0.5731 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
-| model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 170.6 | 203.7 | 213.6 | 155.2 | 141.3 | 244.4 |  |
-| model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.97 | 59.22 | 60.18 | 67.54 | 61.33 | 50.58 |  |
-| model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 26.25 | 25.53 | 29.59 | 22.49 | 23.54 | 23.94 |  |
-| core_tuning_range | ≥ 18 | % | extracted core | 26.3 | 25.93 | 29.2 | 22.38 | 23.26 |  |  |
+| model_gain | ≥ 0 | MHz/V | Verilog-A model against extracted core | 39.4 | -52.2 | 61.6 | 24.9 | 26.9 | 22.9 |  |
+| model_amplitude | ≤ 5 | % | Verilog-A model against extracted core | 1.45 | 1.55 | 1.14 | 0.47 | 0.47 | 0.56 |  |
+| model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 181.5 | 212.6 | 222.9 | 168.6 | 150.3 | 214.4 |  |
+| model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.09 | 61.14 | 61.34 | 67.53 | 62.03 | 49.48 |  |
+| model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.63 | 25.29 | 28.57 | 21.67 | 22.53 | 23.04 |  |
+| core_tuning_range | ≥ 18 | % | extracted core | 25.69 | 25.36 | 28.59 | 21.79 | 22.69 |  |  |
+| tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
 ## Tuning
@@ -153,9 +158,19 @@ chosen_code_band), but the counter picks a code for each channel.
 The tuning gain is the slope of the model's tuning curve, smallest and
 largest over vtune 0.2 to 1.0 V, in MHz/V (model, fitted to the extracted
 core). It is largest where the varactor's channel crosses into inversion and
-smallest at the tune ends.
+smallest at the tune ends. The steps every 0.1 V in the plot are the
+model's: its large-signal tables are linear in vtune between the levels
+where the core was run, so its slope jumps at each of them.
 
 <!-- gain: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Code | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs |
+|---|---|---|---|---|---|---|
+| 0 | 65 to 678 | 114 to 551 | 107 to 766 | 38 to 578 | 39 to 805 | 35 to 761 |
+| 1 | 54 to 646 | 69 to 545 | 66 to 733 | 33 to 556 | 34 to 763 | 30 to 723 |
+| 2 | 46 to 621 | -52 to 530 | 73 to 676 | 28 to 538 | 30 to 727 | 26 to 671 |
+| 3 | 39 to 590 | -3 to 497 | 62 to 609 | 25 to 526 | 27 to 682 | 23 to 608 |
 <!-- gain: end -->
 
 The varactor's gate sits on the tank's common mode at vdd, so the supply
@@ -206,6 +221,16 @@ the varactor's loss peak, about 0.45 V below vdd on vtune (row tank_swing,
 `swing` bench).
 
 <!-- startup: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Corner | t90 (ns) | Settled swing (mV) | Smallest seed (uV) | vdd pin deviation after enable (mV) |
+|---|---|---|---|---|
+| tt | 25.5 | 606 | 5.04 | 3.37 |
+| slow_cold | 36.6 | 722 | 1.93 | 2.48 |
+| slow_hot | 37.1 | 436 | 0.15 | 1.73 |
+| fast_cold | 13.2 | 843 | 16.8 | 3.07 |
+| fast_hot | 18.6 | 528 | 2.91 | 3.67 |
+| fast_hot_wcs | 20.4 | 470 | 4.53 | 2.59 |
 <!-- startup: end -->
 
 ## Supply and current
@@ -221,6 +246,16 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 band (`supply_z` bench).
 
 <!-- supply: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | Unit |
+|---|---|---|---|---|---|---|---|
+| Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.22 | 6.82 | 3.55 | 6.55 | 3.57 | 3.23 | mV |
+| Largest deviation of the vdd pin from the supply after enable | 3.37 | 2.48 | 1.73 | 3.07 | 3.67 | 2.59 | mV |
+| Resonance of the package with the decoupling (row supply_resonance) | 0.727 | 0.696 | 0.696 | 0.762 | 0.762 | 0.694 | GHz |
+| Pin impedance at that resonance | 75.2 | 69.8 | 71.8 | 76.8 | 81.8 | 72.1 | ohm |
+| Pin impedance at 2.4418 GHz | 1.43 | 1.31 | 1.31 | 1.57 | 1.58 | 1.30 | ohm |
+| Pin impedance at 4.8836 GHz | 0.79 | 0.72 | 0.72 | 0.88 | 0.88 | 0.71 | ohm |
 <!-- supply: end -->
 
 The supply current of the whole circuit is held at tt (row supply_current)
@@ -228,10 +263,22 @@ and its power-down current at fast_hot (row powerdown_current). The table
 below splits the enabled current by block from the `bias` bench, which runs
 the bias block's schematic with its two tails held at 0.6 V: the tail of
 the core's pair, the buffer's tail, and the bias block with the bench's
-reference. The rest of the whole circuit's current at tt, about 50 uA, is
-the bank's off-state divider (0.7 vdd from 25 kohm) and the code drivers.
+reference. The whole circuit drew 3.547 mA at tt in the same run (row
+supply_current), 95 uA more than the three blocks; the bank's off-state
+divider (ten rppd segments of about 2.5 kohm, 0.7 vdd at its tap) takes
+about 48 uA of it at 1.2 V, and the rest was not broken down.
 
 <!-- currents: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Corner | Tail, core (mA) | Buffer (mA) | Bias and reference (mA) | Power-down, whole circuit (uA) |
+|---|---|---|---|---|
+| tt | 2.438 | 0.914 | 0.100 | 0.037 |
+| slow_cold | 2.383 | 0.894 | 0.099 |  |
+| slow_hot | 2.370 | 0.889 | 0.099 |  |
+| fast_cold | 2.507 | 0.940 | 0.101 |  |
+| fast_hot | 2.472 | 0.927 | 0.101 | 0.646 |
+| fast_hot_wcs | 2.472 | 0.927 | 0.101 |  |
 <!-- currents: end -->
 
 ## Phase noise
@@ -288,6 +335,16 @@ FOM = -L + 20 log10(f0/Δf) - 10 log10(P/1 mW) with f0 = 2.4418 GHz, Δf =
 the `bias` bench). Both are estimates, not simulated phase noise.
 
 <!-- pnoise: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Corner | Estimate (dBc/Hz) | Where (code, vtune) | Balanced point (dBc/Hz) | Tail current (mA) | Figure of merit (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -118.3 | 3, 0.75 V | -114.8 | 2.438 | 181.4 | 2, 0.646 V | 570 | 1.43 |
+| slow_cold | -121.3 | 3, 0.60 V | -116.9 | 2.383 | 185.0 | 2, 0.608 V | 519 | 1.08 |
+| slow_hot | -114.2 | 3, 0.60 V | -112.0 | 2.370 | 177.9 | 2, 0.708 V | 598 | 2.13 |
+| fast_cold | -121.7 | 0, 1.00 V | -117.8 | 2.507 | 184.3 | 2, 0.682 V | 465 | 1.20 |
+| fast_hot | -115.5 | 3, 1.00 V | -112.8 | 2.472 | 178.1 | 2, 0.613 V | 167 | 6.86 |
+| fast_hot_wcs | -114.5 | 3, 1.00 V | -112.3 | 2.472 | 177.1 | 1, 0.636 V | 197 | 5.79 |
 <!-- pnoise: end -->
 
 A 10 kohm resistor makes about 12.9 nV/√Hz of thermal noise, well above
@@ -310,6 +367,19 @@ PSP parameters for sg13_lv set safe-operating limits of 1.6 V on every
 terminal pair.
 
 <!-- stress: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Terminals | slow_cold | fast_cold | fast_hot | Unit |
+|---|---|---|---|---|
+| Varactor gate to channel | 1.307 | 1.607 | 1.433 | V |
+| Tank to vss (gate to body on the tank) | 1.593 | 1.810 | 1.635 | V |
+| Pair gate to source | 1.125 | 1.016 | 0.736 | V |
+| Pair gate to drain | 1.116 | 1.005 | 0.703 | V |
+| Pair drain to source | 1.125 | 1.016 | 0.736 | V |
+| Off bank switch, gate to drain | 1.312 | 1.476 | 1.322 | V |
+| Off bank switch, gate to source | 1.313 | 1.476 | 1.322 | V |
+| Off bank switch, drain to source | 0.937 | 0.819 | 0.573 | V |
+| Envelope peak over its settled value | 1.000 | 1.000 | 1.000 | |
 <!-- stress: end -->
 
 The varactor's gate against its channel and the tank against vss stay above
@@ -344,12 +414,14 @@ paths. The counter goes through the kit's stock OpenROAD flow
 (`flow/run.sh`) with timing at the slow and the fast corner and a 5% derate.
 
 The `bandsel` bench runs the RTL in Icarus through ngspice's d_cosim around
-the Verilog-A model, with model parameter sets typed in from a named run of
-the model bench. Searches run with the product's window, W = 1024, at 2.400
+the Verilog-A model, with the parameter sets that the model bench printed
+in its runs of commit 26b5b29 at tt, slow_hot and fast_hot copied into it,
+and a narrow set made from tt. Searches run with the product's window, W = 1024, at 2.400
 and 2.4835 GHz on every set, where two counts are 1 MHz of VCO frequency, so
 a code whose margin is within 1 MHz of the best is accepted. One more search
-runs at the fdiv limit of 180 MHz (5760 counts) from an ideal source whose
-code 0 reaches 2.88 GHz, which only a 13-bit count resolves. The mid-band
+runs at 2.870 GHz (fdiv 179.4 MHz, 5740 counts) from an ideal source whose
+code 0 reaches 2.88 GHz, the 180 MHz limit of fdiv (5760 counts), which
+only a 13-bit count resolves. The mid-band
 channel and seven fault cases (a stopped or stalled fdiv, no answer, an ack
 stuck high or never released, a channel outside every code, a reset during
 a search) run at W = 256, where two counts are 4 MHz.
@@ -379,14 +451,30 @@ where nothing is fitted (rows model_agreement and model_amplitude), and
 prints the errors at the fit levels apart.
 
 <!-- model: begin -->
+From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+
+| Corner | Grid: frequency error (%) | Grid: swing error (%) | Fit levels: frequency error (%) | Fit levels: swing error (%) | Smallest gain (MHz/V), code, vtune (V) |
+|---|---|---|---|---|---|
+| tt | 0.084 | 1.45 | 0.000 | 0.00 | 39.4, 3, 0.205 |
+| slow_cold | 0.159 | 1.55 | 0.000 | 0.00 | -52.2, 2, 0.895 |
+| slow_hot | 0.063 | 1.14 | 0.000 | 0.00 | 61.6, 3, 0.205 |
+| fast_cold | 0.037 | 0.47 | 0.000 | 0.00 | 24.9, 3, 0.205 |
+| fast_hot | 0.028 | 0.47 | 0.000 | 0.00 | 26.9, 3, 0.205 |
+| fast_hot_wcs | 0.036 | 0.56 | 0.000 | 0.00 | 22.9, 3, 0.205 |
 <!-- model: end -->
 
-The model's smallest tuning gain (row model_gain) is negative at slow_cold
-in code 2 near vtune 0.895 V, at 2.52 GHz, 37 MHz above the band. The core
-is flat there: its own runs gave 2.52067 GHz at both 0.85 and 0.875 V
-(doc/failures.rst, Model gain at slow_cold above the band), because the
-swing grows as the varactor's loss falls and the pair's capacitance rises
-with it. The row carries `out_of_reach` and is printed as unmet.
+The model's smallest tuning gain (row model_gain) is negative only at
+slow_cold: -52.2 MHz/V in code 2 near vtune 0.895 V, at 2.52 GHz, 37 MHz
+above the band, and -3.4 MHz/V in code 3 at 0.895 V, at 2.398 GHz, 2 MHz
+below it. In code 2 the core itself is flat: its own runs gave 2.52067 GHz
+at both 0.85 and 0.875 V (doc/failures.rst, Model gain at slow_cold above
+the band), because the swing grows as the varactor's loss falls and the
+pair's capacitance rises with it. In code 3 the core rises at about
+160 MHz/V there, and the dip is the model's error between fit points.
+Within the band the model's smallest gain is 34 MHz/V at every corner. The
+row carries `out_of_reach` and is printed as unmet. The frequency error at
+the fit levels is zero by construction, since the tables are read from the
+core's runs there; the grid columns are the model's true errors.
 
 ## Layout
 
@@ -463,11 +551,14 @@ Every item below stands in `signoff/pending`, which CI prints after each run.
 
 | Item | Status |
 |---|---|
-| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: peaks above the 1.5 V rating at fast_cold from enable (figure in the stress table above), because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
-| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks above 1.5 V against vss at fast_cold from enable, the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
+| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: 1.607 V at fast_cold from enable, above the 1.5 V rating (CI run of commit e14779a), because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
+| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks 1.810 V against vss at fast_cold from enable (CI run of commit e14779a), the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
+| Model's tuning gain (model_gain) | out of reach, unmet: -52.2 MHz/V at slow_cold in code 2 near vtune 0.895 V, 37 MHz above the band, where the core's own gain is zero, and -3.4 MHz/V in code 3 at 0.895 V, 2 MHz below the band; four attempts in doc/failures.rst |
 | Fill of the counter's layout (bandsel_fill) | not built; the kit's density and coverage rules are left to the chip and counted apart from the counter's violations |
 
-The two stress rows carry `out_of_reach` in `signoff/altank.toml`, so the
-whole-circuit configuration ends OPEN on them and prints them as unmet with
-their figures; no other row is waived. The phase noise is an estimate,
-labelled so in its bench's output, and not a simulated phase noise.
+The two stress rows and model_gain carry `out_of_reach` in
+`signoff/altank.toml`, each naming the records of three attempts in
+`doc/attempts`, so the whole-circuit configuration ends `SIGNOFF OPEN` on
+them and prints them as unmet with their figures; no other row is waived.
+The phase noise is an estimate, labelled so in its bench's output, and not a
+simulated phase noise.
