@@ -191,5 +191,109 @@ same crossing. The loop gain is lowest at fast_hot_wcs (2.13), and the
 loop_gain_typical row, which holds tt alone, is not judged here. The
 device-stress figures of the varactor, the tank and the off switch exceed
 1.5 V at every crossing with a 1.32 V supply, as at the fast corners, and the
-tank against vss reaches 1.53 V at ff_wcs_cold_lv as well. They stand as
-exceptions in ``signoff/pending``.
+tank against vss reaches 1.53 V at ff_wcs_cold_lv as well. That was before
+the off switch's bias and the fast-charge trim; the rerun below gives the
+figures of this release.
+
+Rerun of the changed blocks
+---------------------------
+
+This release changed the bias block's fast charge (it lands the tail at or
+below its final current), gave the bank an off-state bias of 0.7 vdd for
+its switches' nodes, and moved the stress bench to read its peaks from
+enable. Those three benches were run again at the five crossings, outside
+CI, with ``signoff sim benches/crossings.toml bias bank_q stress --corner
+...`` on 2026-12-25 on the circuit and layout of commit e14779a (the bank
+and bias on their schematics, the stress bench on the extracted core). The
+table above keeps the earlier run's figures for the other benches; its
+bank, bias and stress rows are replaced by these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_wcs_cold_lv
+     - ff_bcs_hot_lv
+     - ss_bcs_hot_lv
+     - ss_bcs_cold_hv
+     - ss_wcs_cold_hv
+   * - bank Q, bit 0 / bit 1
+     - at least 22
+     - 30.9 / 32.6
+     - 31.2 / 32.9
+     - 28.0 / 29.6
+     - 48.0 / 50.7
+     - 39.3 / 41.5
+   * - unit's off capacitance over its step (%)
+     - at most 25
+     - 15.9
+     - 19.5
+     - 20.2
+     - 19.4
+     - 15.9
+   * - tail settling (ns)
+     - at most 60
+     - 34.2
+     - 28.5
+     - 40.0
+     - 25.1
+     - 34.6
+   * - tail past 40% (ns)
+     - at most 20
+     - 5.5
+     - 5.9
+     - 8.5
+     - 5.7
+     - 5.7
+   * - fast charge's landing against the final tail (%)
+     - at most 0
+     - -8.0
+     - -8.0
+     - -14.1
+     - -7.7
+     - -8.3
+   * - varactor gate to channel (V)
+     - at most 1.5
+     - 1.32
+     - 1.18
+     - 1.19
+     - 1.62
+     - 1.60
+   * - tank to vss (V)
+     - at most 1.5
+     - 1.53
+     - 1.41
+     - 1.46
+     - 1.82
+     - 1.80
+   * - off switch gate to drain (V)
+     - at most 1.5
+     - 1.31
+     - 1.16
+     - 1.16
+     - 1.45
+     - 1.49
+   * - pair gate to source (V)
+     - at most 1.5
+     - 1.05
+     - 0.79
+     - 0.86
+     - 1.09
+     - 1.04
+   * - off switch drain to source (V)
+     - at most 1.5
+     - 0.88
+     - 0.63
+     - 0.68
+     - 0.88
+     - 0.87
+
+The tail settles within 40 ns and the fast charge lands 7.7 to 14.1% low at
+every crossing. With the 1.32 V supply the varactor's gate and the tank
+against vss exceed 1.5 V at both ss crossings, as at fast_cold (rows
+stress_varactor_gate and stress_varactor_body, out of reach), and the tank
+against vss reaches 1.53 V at ff_wcs_cold_lv as well. The off switch's gate
+to drain, 1.73 V at ss_wcs_cold_hv before its off-state bias, is now
+1.49 V there, within the rating by 7 mV; it is the tightest of the rows
+that hold.
