@@ -8,7 +8,10 @@ of the rewritten band-select plan added R15 to R18. R19 to R22 come from a
 reading of the first cut's netlists and waveforms. R23 to R34 come from a
 reading of the signed core, model and counter, with runs of the reviewers'
 own on the extracted core in the kit's RF MOS card, and R35 to R39 from a
-reading of the plan as changed for them (hand estimates). The table keeps
+reading of the plan as changed for them (hand estimates). R40 to R52 come
+from a reading of the design on the RF card with runs of the reviewers' own
+and of the plan as changed for R44; their fixes are the next issue's work
+(issue 15). The table keeps
 each finding that held, its severity, the fix, and the bench, row or run that
 covers it. Findings whose fix is left to the next piece of work stand in
 ``signoff/pending`` under ``review_R<number>``.
@@ -412,3 +415,68 @@ covers it. Findings whose fix is left to the next piece of work stand in
      - The estimate is judged at every code's lowest tank Q as well as both
        tune ends; 44 pF at the tap (resonance near 0.73 GHz).
      - ``pnoise`` bench; ``supply_z`` bench and ``supply_resonance`` row.
+   * - R40
+     - The settled swing spreads from 424 mV to 990 mV over corners and codes because the tail current is fixed; on re-enable at fast_cold the tank and the varactor's gate peak higher still.
+     - serious
+     - Open: a static tail that follows the tank's loss, and the stress bench from re-enable, are issue 15's work.
+     - ``signoff/pending`` (``review_R40``).
+   * - R41
+     - The supply pushes the frequency by -409 to -552 MHz/V at tt, because the varactor's gate sits on vdd.
+     - moderate
+     - Open: the pushing is in the datasheet from make pushing, outside CI; a quieter varactor reference or a stated supply regulation, and the pushing in CI, are issue 15's work.
+     - ``signoff/pending`` (``review_R41``).
+   * - R42
+     - The tuning gain spreads 5.5 times over corners and codes, and a 150 ohm resistor's noise on vtune adds 1 dB to the estimate.
+     - moderate
+     - Open: the datasheet gives the tuning gain per code and the vtune noise allowance; a lower, flatter gain is issue 15's work.
+     - ``signoff/pending`` (``review_R42``).
+   * - R43
+     - The pair's noise factor at the mean operating point reads lower than the closed form of Rael and Abidi.
+     - moderate
+     - Open: printing the closed-form figure beside the estimate is issue 15's work.
+     - ``signoff/pending`` (``review_R43``).
+   * - R44
+     - The estimate omits the tail current's noise near DC, which moves the frequency through the swing (about -106 dBc/Hz near the band top in code 2 at tt).
+     - serious
+     - Open: a filtered tail and the AM-FM term beside the estimate are issue 15's work.
+     - ``signoff/pending`` (``review_R44``).
+   * - R45
+     - The phase-noise bench places the channel by linear interpolation across a convex tuning curve, 49 MHz off at tt.
+     - moderate
+     - Open: the channel found on the oscillation's own frequency is issue 15's work.
+     - ``signoff/pending`` (``review_R45``).
+   * - R46
+     - A 32 pF tail filter needs a larger fast charge than the boost gives.
+     - serious
+     - Open: issue 15's work, with R44's filter.
+     - ``signoff/pending`` (``review_R46``).
+   * - R47
+     - The replica's landing error persists behind a slow tail filter.
+     - serious
+     - Open: issue 15's work, with R44's filter.
+     - ``signoff/pending`` (``review_R47``).
+   * - R48
+     - The bias and start-up benches take their final values inside the run, where a slow residual reads as settled.
+     - serious
+     - Open: issue 15's work, with R44's filter.
+     - ``signoff/pending`` (``review_R48``).
+   * - R49
+     - After a short power-down no fast charge follows, because the one-shot's delay node recharges slowly.
+     - serious
+     - Open: a quick reset of the delay node and an enable-toggle bench are issue 15's work.
+     - ``signoff/pending`` (``review_R49``).
+   * - R50
+     - The amplitude-to-frequency gain from a 2% step lies below the frequency reader's accuracy.
+     - moderate
+     - Open: a central difference and a reader test are issue 15's work.
+     - ``signoff/pending`` (``review_R50``).
+   * - R51
+     - Leakage on vbt drops across a large filter resistor.
+     - moderate
+     - Open: issue 15's work, with R44's filter.
+     - ``signoff/pending`` (``review_R51``).
+   * - R52
+     - The filter resistor's and the tail's own noise leave no room under a 20 dB cut of the tail noise.
+     - minor
+     - Open: issue 15's work, with R44's filter.
+     - ``signoff/pending`` (``review_R52``).

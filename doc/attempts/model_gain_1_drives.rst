@@ -1,5 +1,5 @@
 Attempt 1 on the model's tuning gain: large-signal tables from drives
-====================================================================
+=====================================================================
 
 Row: model_gain (``signoff/altank.toml``).
 

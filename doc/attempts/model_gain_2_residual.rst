@@ -1,5 +1,5 @@
 Attempt 2 on the model's tuning gain: the drives' capacitance beyond the model's terms
-=====================================================================================
+======================================================================================
 
 Row: model_gain (``signoff/altank.toml``).
 

@@ -1,5 +1,5 @@
 Attempt 3 on the model's tuning gain: tables from the core running free
-======================================================================
+=======================================================================
 
 Row: model_gain (``signoff/altank.toml``).
 

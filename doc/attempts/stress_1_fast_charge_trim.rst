@@ -1,5 +1,5 @@
 Attempt 1 on the varactor's oxide and the tank against vss: fast-charge trim
-===========================================================================
+============================================================================
 
 Rows: stress_varactor_gate, stress_varactor_body (``signoff/altank.toml``).
 

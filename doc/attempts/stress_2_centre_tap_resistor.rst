@@ -1,5 +1,5 @@
 Attempt 2 on the varactor's oxide and the tank against vss: lower tank common mode
-=================================================================================
+==================================================================================
 
 Rows: stress_varactor_gate, stress_varactor_body (``signoff/altank.toml``).
 

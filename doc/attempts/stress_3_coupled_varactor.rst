@@ -1,5 +1,5 @@
 Attempt 3 on the varactor's oxide and the tank against vss: varactor coupled through cap_cmim
-============================================================================================
+=============================================================================================
 
 Rows: stress_varactor_gate, stress_varactor_body (``signoff/altank.toml``).
 
