@@ -236,12 +236,17 @@ def pair_capacitance(amplitude, start, step, table):
     return float(table[index] + share * (table[index + 1] - table[index]))
 
 
-def smallest_gain(levels, freqs):
-    """Smallest df/dvtune between neighbouring points, with the level where it lies."""
+def tuning_gains(levels, freqs):
+    """df/dvtune between neighbouring points, at the midpoints between their levels."""
     levels = np.asarray(levels, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     if levels.shape != freqs.shape or len(levels) < 2 or not np.all(np.diff(levels) > 0):
         raise ValueError("need two or more rising tune levels, one frequency each")
-    gains = np.diff(freqs) / np.diff(levels)
+    return 0.5 * (levels[1:] + levels[:-1]), np.diff(freqs) / np.diff(levels)
+
+
+def smallest_gain(levels, freqs):
+    """Smallest df/dvtune between neighbouring points, with the level where it lies."""
+    middles, gains = tuning_gains(levels, freqs)
     index = int(np.argmin(gains))
-    return float(gains[index]), float(0.5 * (levels[index] + levels[index + 1]))
+    return float(gains[index]), float(middles[index])

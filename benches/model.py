@@ -233,12 +233,13 @@ def balance(runs, results, l_tank, r_series, c_par):
     return cases
 
 
-def core_runs(points):
-    """The core oscillating on the spirals at each (code, vtune), read near the model's frequency."""
+def core_runs(estimates):
+    """The core oscillating on the spirals at each (code, vtune), run for about RUN_CYCLES
+    cycles of its estimated frequency after RUN_SETTLE."""
     def text(part, keys):
         steps = []
         for code, level in keys:
-            f = points[code, level][0]
+            f = estimates[code, level]
             stop = RUN_SETTLE + RUN_CYCLES / f + 0.5e-9
             steps.append(f"  alterparam code = {code}\n  alterparam level = {level}\n  reset\n"
                          f"  tran 4p {stop:.4g}\n"
@@ -258,7 +259,7 @@ set wr_vecnames
 """ % "\n".join(steps)
         return (f"core_{part}", deck("core", {"code": 0, "level": 0.2}, body))
 
-    keys = sorted(points)
+    keys = sorted(estimates)
     in_parallel([text(part, half) for part, half in enumerate(halves(keys)) if half])
     results = {}
     for code, level in keys:
@@ -350,16 +351,17 @@ def main():
 
     # the core running free at every code and tune level: the fit levels
     # set the model's large-signal tables, the grid judges it. Drives at
-    # each fit level (commit 1b292bf and its successors) read the
-    # capacitance 0.2 to 0.33% off the core's own frequency at slow_cold,
-    # code 3, vtune 0.8 and 0.9 V, enough to turn the model's gain negative
-    # between them; the free-running core has no such error
+    # each fit level (this bench on the merge of main, commit 12c999c, at
+    # slow_cold) read the capacitance 0.33 and 0.18% (in frequency) off the
+    # core's own oscillation at code 3, vtune 0.8 and 0.9 V; tables read
+    # from the free-running core give its frequency at the fit levels by
+    # construction, and the grid's error fell from 0.32 to 0.16% there
     estimate = {}
     for code in CODES:
         a_mid, c_mid_code, _ = cases[code, MID_LEVEL]
         for level in FIT_LEVELS + GRID:
             c = c_mid_code - c_varactor(MID_LEVEL, a_mid) + c_varactor(level, a_mid) + c_par
-            estimate[code, level] = (resonance(l_tank, r_series, c) / (2 * math.pi), None)
+            estimate[code, level] = resonance(l_tank, r_series, c) / (2 * math.pi)
     core = core_runs(estimate)
 
     def core_capacitance(code, level):

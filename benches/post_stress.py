@@ -61,9 +61,8 @@ settled_table = {}
 overshoot = {}
 for point, (code, tune) in POINTS.items():
     data = read_wrdata(os.path.join(run_dir, f"stress_{point}.dat"), NETS)
-    late = data["time"] >= SETTLED_FROM
     data = {net: values[data["time"] >= T_ENABLE] for net, values in data.items()}
-    late = late[late.size - data["time"].size:]
+    late = data["time"] >= SETTLED_FROM
     try:
         swing = settled_swing(data["time"][late], (data["tankp"] - data["tankn"])[late])
     except ValueError as error:

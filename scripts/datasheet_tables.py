@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from altank import read_wrdata  # noqa: E402
+from altank.model import tuning_gains  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot", "fast_hot_wcs"]
 VDD = {"tt": 1.2, "slow_cold": 1.08, "slow_hot": 1.08, "fast_cold": 1.32, "fast_hot": 1.32,
@@ -126,8 +127,7 @@ def current_table(run):
 def tuning_gain(run, corner, code):
     """Smallest and largest slope of the model's tuning curve, in MHz/V."""
     data = read_wrdata(run / "spec" / "model" / corner / f"model_{code}", ["v(freq)"])
-    level, freq = data["v-sweep"], data["v(freq)"] * 1e3
-    slope = np.diff(freq) / np.diff(level)
+    _, slope = tuning_gains(data["v-sweep"], data["v(freq)"] * 1e3)
     return float(np.min(slope)), float(np.max(slope))
 
 

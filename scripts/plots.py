@@ -5,7 +5,6 @@ import sys
 from pathlib import Path
 
 import matplotlib
-import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -13,6 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from altank import envelope, frequency, read_wrdata  # noqa: E402
+from altank.model import tuning_gains  # noqa: E402
 
 CORNERS = ("slow_hot", "tt", "fast_hot")
 STYLES = {"slow_hot": ":", "tt": "-", "fast_hot": "--"}
@@ -34,44 +34,47 @@ def core_points(folder, code):
     return sorted(points)
 
 
-def tuning(run, out):
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=110)
+def model_curves(run):
+    """The model's tuning curve of every code at each plotted corner: (corner, code, colour, vtune, GHz)."""
     for corner in CORNERS:
         folder = run / "spec" / "model" / corner
         for code, colour in enumerate(COLOURS):
             model = read_wrdata(folder / f"model_{code}", ["v(freq)"])
-            axes.plot(model["v-sweep"], model["v(freq)"], STYLES[corner], color=colour,
-                      label=f"code {code}" if corner == "tt" else None)
-            levels, freqs = zip(*core_points(folder, code))
-            axes.plot(levels, freqs, "o", color=colour, markersize=3.5)
+            yield corner, code, colour, model["v-sweep"], model["v(freq)"]
+
+
+def finish(figure, axes, path, legend="upper left"):
+    axes.legend(fontsize=8, loc=legend)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def tuning(run, out):
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=110)
+    for corner, code, colour, level, freq in model_curves(run):
+        axes.plot(level, freq, STYLES[corner], color=colour,
+                  label=f"code {code}" if corner == "tt" else None)
+        levels, freqs = zip(*core_points(run / "spec" / "model" / corner, code))
+        axes.plot(levels, freqs, "o", color=colour, markersize=3.5)
     axes.axhspan(*BAND, color="0.85", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("Model (lines: slow_hot dotted, tt solid, fast_hot dashed),\n"
                    "extracted core transients (dots)", fontsize=9)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "tuning.png")
+    finish(figure, axes, out / "tuning.png")
 
 
 def tuning_gain(run, out):
     figure, axes = plt.subplots(figsize=(6.4, 3.8), dpi=110)
-    for corner in CORNERS:
-        folder = run / "spec" / "model" / corner
-        for code, colour in enumerate(COLOURS):
-            model = read_wrdata(folder / f"model_{code}", ["v(freq)"])
-            level, freq = model["v-sweep"], model["v(freq)"] * 1e3
-            middle = (level[1:] + level[:-1]) / 2
-            axes.plot(middle, np.diff(freq) / np.diff(level), STYLES[corner], color=colour,
-                      label=f"code {code}" if corner == "tt" else None)
+    for corner, code, colour, level, freq in model_curves(run):
+        middle, gain = tuning_gains(level, freq * 1e3)
+        axes.plot(middle, gain, STYLES[corner], color=colour,
+                  label=f"code {code}" if corner == "tt" else None)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("tuning gain (MHz/V)")
     axes.set_title("Model's tuning gain (slow_hot dotted, tt solid, fast_hot dashed)", fontsize=9)
-    axes.legend(fontsize=8, loc="upper left")
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "tuning_gain.png")
+    finish(figure, axes, out / "tuning_gain.png")
 
 
 def startup(run, out):
@@ -84,10 +87,7 @@ def startup(run, out):
     axes.set_xlabel("time (ns), enable at 1.05 ns")
     axes.set_ylabel("peak differential swing (mV)")
     axes.set_title("Start-up envelope, code 3, vtune 0.2 V, extracted core", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "startup.png")
+    finish(figure, axes, out / "startup.png", legend="best")
 
 
 def main(argv=None):

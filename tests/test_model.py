@@ -8,7 +8,8 @@ from pathlib import Path
 from altank.model import (conductance_table, cv_fit, cv_shape, pair_capacitance, phasor,
                           resonance, settled_swing,
                           smallest_gain, spiral_conductance, spiral_fit, swing_average,
-                          tank_capacitance, varactor_first_harmonic, worst_error_pct)
+                          tank_capacitance, tuning_gains, varactor_first_harmonic,
+                          worst_error_pct)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -199,3 +200,11 @@ def test_tank_capacitance_inverts_resonance():
         assert tank_capacitance(l_tank, r_series, omega) == pytest.approx(capacitance, rel=1e-12)
     with pytest.raises(ValueError):
         tank_capacitance(l_tank, r_series, 0.0)
+
+
+def test_tuning_gains_at_the_midpoints():
+    middles, gains = tuning_gains([0.2, 0.4, 0.8], [2.40, 2.44, 2.42])
+    assert middles == pytest.approx([0.3, 0.6])
+    assert gains == pytest.approx([0.2, -0.05])
+    with pytest.raises(ValueError):
+        tuning_gains([0.4, 0.2], [2.40, 2.44])
