@@ -425,6 +425,17 @@ from every node to ground, which clears the zero pivot and moves the
 admittances and noise densities by a few parts in a million (a copy of the
 tt deck with and without it, outside CI); tt gave -118.31 dBc/Hz after it.
 
+Out-of-reach rows without their records
+---------------------------------------
+
+The same CI run (commit 1a55b6a) ended ``SIGNOFF FAIL`` on the three rows
+that carry ``out_of_reach``: their entries were sentences describing the
+attempts, and ``signoff`` takes each entry as the path of an attempt's
+record and found no such file. Each attempt now has its own record under
+``doc/attempts`` (what was changed, the run, the figures and whether it was
+kept), the rows name those files, and the configuration ends
+``SIGNOFF OPEN`` on them.
+
 Model loss from the small-signal conductance alone
 ---------------------------------------------------
 

@@ -118,9 +118,10 @@ Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). Th
 <!-- results: end -->
 
 The whole `.ci/run` took 33 min 20 s (2000 s) on 8 cores in that run, over
-the aim of 30 minutes by 3 min 20 s. A second CI run, of commit 48496c3
-(which changed only the docs and the pending list), gave the same figure for
-every row and the same verdicts in 33 min 33 s; the `model` bench, now run on the core
+the aim of 30 minutes by 3 min 20 s. Two later CI runs, of commit 48496c3
+(docs and the pending list changed) and of commit 8386f10 (the tuning-gain
+helper folded, the plots' code folded, no figure changed), gave the same
+figure for every row and the same verdicts in 33 min 33 s and 32 min 12 s; the `model` bench, now run on the core
 at 56 tune levels a corner and again under fault F2, is the largest part.
 The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`, with every row met
 except three that carry `out_of_reach` and stand in `signoff/pending` with
