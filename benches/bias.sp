@@ -1,15 +1,15 @@
 altank_bias enable and power-down bench
 
 .include $ROOT/benches/reference.spice
-.param edge=20n
+.param edge=20n low=1
 .options method=gear reltol=1e-4
 
 * supplies
 Vdd vdd 0 {vdd}
 Vdrive drive 0 {vdd}
 
-* enable
-Vstep step 0 pwl(0 {vdd} {edge} {vdd} {edge+100p} 0)
+* enable, through a logic driver; low=0 holds en high from the start
+Vstep step 0 pwl(0 {low*vdd} {edge} {low*vdd} {edge+100p} 0)
 Xdriver en step drive 0 sg13g2_inv_1
 
 Xreference en reference vdd 0 altank_reference
@@ -24,24 +24,44 @@ Vbuffer buffer 0 0.6
 Xbuffer buffer vbt buffer_foot 0 sg13_lv_nmos w=72u l=1u ng=18
 Xbuffer_foot buffer_foot en 0 0 sg13_lv_nmos w=72u l=0.13u ng=18
 
-* A 20 fC charge step on vbt, long after settling, gives the filter's own time constant.
-Ikick 0 vbt pwl(0 0 420n 0 420.1n 2u 430n 2u 430.1n 0)
-
 .control
 set num_threads=1
 
+* settled values: the operating point with en high, where the filter carries no current
+alterparam low=0
+reset
+op
+let itail_final = -i(vpair)
+let ibuffer_final = -i(vbuffer)
+let vbt_final = v(vbt)
+let iref_final = i(viref)
+let ienabled = -i(vdd)
+let rtail_drop = v(xbias.vdiode) - v(vbt)
+let itail_ma = itail_final * 1e3
+let ibuffer_ma = ibuffer_final * 1e3
+let iref_ua = iref_final * 1e6
+let ienabled_ua = ienabled * 1e6
+let rtail_drop_mv = rtail_drop * 1e3
+echo "itail_ma = $&itail_ma"
+echo "ibuffer_ma = $&ibuffer_ma"
+echo "iref_ua = $&iref_ua"
+echo "ienabled_ua = $&ienabled_ua"
+echo "vbt_final_v = $&vbt_final"
+echo "rtail_drop_mv = $&rtail_drop_mv"
+* vectors stay with their plot, so the settled values travel as variables
+set itail_op = $&itail_final
+set vbt_op = $&vbt_final
+
 * enable transient
-tran 20p 500n
+alterparam low=1
+reset
+tran 20p 400n
+let itail_final = $itail_op
+let vbt_final = $vbt_op
 let half = v(vdd)[0] / 2
 let itail = -i(vpair)
-let ibuffer = -i(vbuffer)
 let t_en = -1
 meas tran t_en when v(en)=$&half rise=1
-meas tran itail_final avg itail from=300n to=400n
-meas tran ibuffer_final avg ibuffer from=300n to=400n
-meas tran vbt_final avg v(vbt) from=300n to=400n
-meas tran iref_final avg i(viref) from=300n to=400n
-meas tran ivdd_on avg i(vdd) from=300n to=400n
 
 let window = time lt 400n
 let out_tail = (abs(itail - itail_final) gt 0.03 * itail_final) * window
@@ -60,35 +80,20 @@ meas tran pulse_off when v(xbias.pulse)=$&half fall=1
 let t_land = pulse_off - 1n
 let i_land = -1
 meas tran i_land find itail at=$&t_land
-
-* the tail's highest point from enable until the charge kick
 meas tran itail_peak max itail from=$&t_en to=400n
 
-meas tran vbt_kick1 find v(vbt) at=435n
-meas tran vbt_kick2 find v(vbt) at=455n
-
-* results
 if t_en gt 0
-  let itail_ma = itail_final * 1e3
-  let ibuffer_ma = ibuffer_final * 1e3
-  let iref_ua = iref_final * 1e6
-  let ienabled_ua = -ivdd_on * 1e6
-  echo "itail_ma = $&itail_ma"
-  echo "ibuffer_ma = $&ibuffer_ma"
-  echo "iref_ua = $&iref_ua"
-  echo "ienabled_ua = $&ienabled_ua"
-  echo "vbt_final_v = $&vbt_final"
-  if last_tail lt 300n
+  if last_tail lt 380n
     let settle_tail_ns = (last_tail - t_en) * 1e9
     echo "settle_tail_ns = $&settle_tail_ns"
   else
-    echo "tail current not within 3% before 300 ns"
+    echo "tail current not within 3% of its operating point before 380 ns"
   end
-  if last_vbt lt 300n
+  if last_vbt lt 380n
     let settle_vbt_ns = (last_vbt - t_en) * 1e9
     echo "settle_vbt_ns = $&settle_vbt_ns"
   else
-    echo "vbt not within 1% before 300 ns"
+    echo "vbt not within 1% of its operating point before 380 ns"
   end
   if t40 gt t_en
     let t40_ns = (t40 - t_en) * 1e9
@@ -104,14 +109,39 @@ if t_en gt 0
     let tail_peak_pct = (itail_peak / itail_final - 1) * 100
     echo "tail_peak_pct = $&tail_peak_pct"
   end
-  let rise1 = vbt_kick1 - vbt_final
-  let rise2 = vbt_kick2 - vbt_final
-  if rise2 gt 1e-5
-    let tau_ns = 20 / ln(rise1 / rise2)
-    echo "tau_ns = $&tau_ns"
-  end
 else
   echo "en never rose"
+end
+
+* the slow residual behind the filter, and the tail with the bypass closed
+reset
+tran 2n 11.1u
+let itail_final = $itail_op
+let half = v(vdd)[0] / 2
+let itail = -i(vpair)
+let t_en = -1
+let bypass_on = -1
+let bypass_off = -1
+meas tran t_en when v(en)=$&half rise=1
+meas tran bypass_on when v(xbias.bypass)=$&half rise=last
+meas tran bypass_off when v(xbias.bypass)=$&half fall=last
+if t_en gt 0
+  if bypass_off gt bypass_on
+    let bypass_ns = (bypass_off - bypass_on) * 1e9
+    echo "bypass_ns = $&bypass_ns"
+    let t_closed = bypass_off - 20n
+    meas tran i_closed find itail at=$&t_closed
+    let leak_pct = (itail_final / i_closed - 1) * 100
+    echo "leak_pct = $&leak_pct"
+  end
+  let t_1us = t_en + 1u
+  let t_10us = t_en + 10u
+  meas tran i_1us find itail at=$&t_1us
+  meas tran i_10us find itail at=$&t_10us
+  let tail_1us_pct = (i_1us / itail_final - 1) * 100
+  let tail_10us_pct = (i_10us / itail_final - 1) * 100
+  echo "tail_1us_pct = $&tail_1us_pct"
+  echo "tail_10us_pct = $&tail_10us_pct"
 end
 
 * power-down, en low throughout
@@ -121,12 +151,15 @@ tran 100p 300n
 meas tran ivdd_pd avg i(vdd) from=100n to=300n
 meas tran itail_pd avg i(vpair) from=100n to=300n
 meas tran ibuffer_pd avg i(vbuffer) from=100n to=300n
+meas tran vbt_pd max v(vbt) from=100n to=300n
 let ipd_ua = -ivdd_pd * 1e6
 let itail_pd_ua = -itail_pd * 1e6
 let ibuffer_pd_ua = -ibuffer_pd * 1e6
+let vbt_pd_mv = vbt_pd * 1e3
 echo "ipd_ua = $&ipd_ua"
 echo "itail_pd_ua = $&itail_pd_ua"
 echo "ibuffer_pd_ua = $&ibuffer_pd_ua"
+echo "vbt_pd_mv = $&vbt_pd_mv"
 .endc
 
 .end
