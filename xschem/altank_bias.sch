@@ -11,30 +11,30 @@ C {opin.sym} -300 -360 0 0 {name=p3 lab=vbt}
 C {iopin.sym} -300 -340 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -320 0 0 {name=p5 lab=vss}
 T {enable and fast-charge one-shot} -80 -340 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Men_n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Men_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p6 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} -20 0 0 0 {name=p7 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=p8 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=p9 sig_type=std_logic lab=vss}
-T {minimum logic} -40 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=Pen_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives both one-shots and the pull-downs} -40 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=Pen_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=p10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=p11 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 -90 0 1 {name=p12 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 20 -120 0 1 {name=p13 sig_type=std_logic lab=vdd}
-T {minimum logic} -40 -75 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Men_buf l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives both one-shots and the pull-downs} -40 -75 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=Men_buf l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=p14 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 240 0 0 0 {name=p15 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 280 30 0 1 {name=p16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 0 0 1 {name=p17 sig_type=std_logic lab=vss}
-T {minimum logic} 220 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 -120 0 0 {name=Pen_buf l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives 200u of foot switches} 220 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 -120 0 0 {name=Pen_buf l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -150 0 1 {name=p18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 -120 0 0 {name=p19 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 280 -90 0 1 {name=p20 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 280 -120 0 1 {name=p21 sig_type=std_logic lab=vdd}
-T {minimum logic} 220 -75 0 0 0.15 0.15 {}
+T {drives 200u of foot switches} 220 -75 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=Rdelay w=0.5e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -90 0 1 {name=p22 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 520 -30 0 1 {name=p23 sig_type=std_logic lab=delay}
@@ -223,110 +223,106 @@ C {sg13g2_pr/cap_cmim.sym} 1040 1040 0 0 {name=Ctail model=cap_cmim w=146e-6 l=1
 C {lab_pin.sym} 1040 1010 0 1 {name=p140 sig_type=std_logic lab=vbt}
 C {lab_pin.sym} 1040 1070 0 1 {name=p141 sig_type=std_logic lab=vss}
 T {about 32 pf beside 2.6 pf of tail gates; its charge is what the fast charge delivers} 1000 1085 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=Rbypass w=1e-6 l=2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 770 0 1 {name=p142 sig_type=std_logic lab=vdiode}
-C {lab_pin.sym} 1300 830 0 1 {name=p143 sig_type=std_logic lab=vbypass}
-T {about 600 ohm, limits the bypass current} 1260 845 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 860 0 0 {name=Mbypass l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 830 0 1 {name=p144 sig_type=std_logic lab=vbypass}
-C {lab_pin.sym} 1540 860 0 0 {name=p145 sig_type=std_logic lab=bypass}
-C {lab_pin.sym} 1580 890 0 1 {name=p146 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1580 860 0 1 {name=p147 sig_type=std_logic lab=vss}
-T {l=0.3u for the lower vt, under 600 ohm at ss cold} 1520 905 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 860 0 0 {name=Mbypass_dummy l=0.3u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 830 0 1 {name=p148 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1800 860 0 0 {name=p149 sig_type=std_logic lab=bypass_n}
-C {lab_pin.sym} 1840 890 0 1 {name=p150 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 1840 860 0 1 {name=p151 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 860 0 0 {name=Mbypass l=0.3u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 830 0 1 {name=p142 sig_type=std_logic lab=vdiode}
+C {lab_pin.sym} 1540 860 0 0 {name=p143 sig_type=std_logic lab=bypass}
+C {lab_pin.sym} 1580 890 0 1 {name=p144 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1580 860 0 1 {name=p145 sig_type=std_logic lab=vss}
+T {l=0.3u for the lower vt; wide, so the diode's own 1/gm sets the bypass time constant} 1520 905 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 860 0 0 {name=Mbypass_dummy l=0.3u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 830 0 1 {name=p146 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1800 860 0 0 {name=p147 sig_type=std_logic lab=bypass_n}
+C {lab_pin.sym} 1840 890 0 1 {name=p148 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 1840 860 0 1 {name=p149 sig_type=std_logic lab=vss}
 T {half of mbypass, takes back its channel charge on ctail's side} 1780 905 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 860 0 0 {name=Mvbt_pd_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 830 0 1 {name=p152 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2060 860 0 0 {name=p153 sig_type=std_logic lab=en_n}
-C {lab_pin.sym} 2100 890 0 1 {name=p154 sig_type=std_logic lab=vbt_pd_mid}
-C {lab_pin.sym} 2100 860 0 1 {name=p155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 830 0 1 {name=p150 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2060 860 0 0 {name=p151 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 2100 890 0 1 {name=p152 sig_type=std_logic lab=vbt_pd_mid}
+C {lab_pin.sym} 2100 860 0 1 {name=p153 sig_type=std_logic lab=vss}
 T {stacked pair: holds vbt at vss in power-down, and its off leakage sees the stack} 2040 905 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1000 0 0 {name=Mvbt_pd_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 970 0 1 {name=p156 sig_type=std_logic lab=vbt_pd_mid}
-C {lab_pin.sym} 2060 1000 0 0 {name=p157 sig_type=std_logic lab=en_n}
-C {lab_pin.sym} 2100 1030 0 1 {name=p158 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2100 1000 0 1 {name=p159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 970 0 1 {name=p154 sig_type=std_logic lab=vbt_pd_mid}
+C {lab_pin.sym} 2060 1000 0 0 {name=p155 sig_type=std_logic lab=en_n}
+C {lab_pin.sym} 2100 1030 0 1 {name=p156 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1000 0 1 {name=p157 sig_type=std_logic lab=vss}
 T {stacked pair} 2040 1045 0 0 0.15 0.15 {}
 T {fast charge} -80 1200 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1320 0 0 {name=Pboost l=0.13u w=72u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 1 {name=p160 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1320 0 0 {name=p161 sig_type=std_logic lab=pulse_n}
-C {lab_pin.sym} 20 1350 0 1 {name=p162 sig_type=std_logic lab=boost_source}
-C {lab_pin.sym} 20 1320 0 1 {name=p163 sig_type=std_logic lab=vdd}
-T {about 1.5 ma at 50 mv drop} -40 1365 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 1290 0 1 {name=p158 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1320 0 0 {name=p159 sig_type=std_logic lab=pulse_n}
+C {lab_pin.sym} 20 1350 0 1 {name=p160 sig_type=std_logic lab=boost_source}
+C {lab_pin.sym} 20 1320 0 1 {name=p161 sig_type=std_logic lab=vdd}
+T {about 2 ma at 50 mv drop} -40 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1320 0 0 {name=Mgate l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 1290 0 1 {name=p164 sig_type=std_logic lab=vdiode}
-C {lab_pin.sym} 240 1320 0 0 {name=p165 sig_type=std_logic lab=pulse_drive}
-C {lab_pin.sym} 280 1350 0 1 {name=p166 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 280 1320 0 1 {name=p167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 1290 0 1 {name=p162 sig_type=std_logic lab=vdiode}
+C {lab_pin.sym} 240 1320 0 0 {name=p163 sig_type=std_logic lab=pulse_drive}
+C {lab_pin.sym} 280 1350 0 1 {name=p164 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 280 1320 0 1 {name=p165 sig_type=std_logic lab=vss}
 T {gate only, no dc; l=0.3u has the lower vt} 220 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1320 0 0 {name=Mgate_pd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 1290 0 1 {name=p168 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 500 1320 0 0 {name=p169 sig_type=std_logic lab=pulse_n}
-C {lab_pin.sym} 540 1350 0 1 {name=p170 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 540 1320 0 1 {name=p171 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1290 0 1 {name=p166 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 500 1320 0 0 {name=p167 sig_type=std_logic lab=pulse_n}
+C {lab_pin.sym} 540 1350 0 1 {name=p168 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 1320 0 1 {name=p169 sig_type=std_logic lab=vss}
 T {holds the mirror off} 480 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1320 0 0 {name=Mmirror l=2u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1290 0 1 {name=p172 sig_type=std_logic lab=boost_gate}
-C {lab_pin.sym} 760 1320 0 0 {name=p173 sig_type=std_logic lab=mirror_gate}
-C {lab_pin.sym} 800 1350 0 1 {name=p174 sig_type=std_logic lab=mirror_foot}
-C {lab_pin.sym} 800 1320 0 1 {name=p175 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1290 0 1 {name=p170 sig_type=std_logic lab=boost_gate}
+C {lab_pin.sym} 760 1320 0 0 {name=p171 sig_type=std_logic lab=mirror_gate}
+C {lab_pin.sym} 800 1350 0 1 {name=p172 sig_type=std_logic lab=mirror_foot}
+C {lab_pin.sym} 800 1320 0 1 {name=p173 sig_type=std_logic lab=vss}
 T {two units at l=2u, matched to the replica rather than the diode; small, so its gate follows vdiode fast} 740 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1460 0 0 {name=Mmirror_foot l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 1430 0 1 {name=p176 sig_type=std_logic lab=mirror_foot}
-C {lab_pin.sym} 760 1460 0 0 {name=p177 sig_type=std_logic lab=en_buf}
-C {lab_pin.sym} 800 1490 0 1 {name=p178 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 800 1460 0 1 {name=p179 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1430 0 1 {name=p174 sig_type=std_logic lab=mirror_foot}
+C {lab_pin.sym} 760 1460 0 0 {name=p175 sig_type=std_logic lab=en_buf}
+C {lab_pin.sym} 800 1490 0 1 {name=p176 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 800 1460 0 1 {name=p177 sig_type=std_logic lab=vss}
 T {two units of the foot switch, as under the replica} 740 1505 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1320 0 0 {name=Mboost_pd l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1290 0 1 {name=p180 sig_type=std_logic lab=boost_gate}
-C {lab_pin.sym} 1020 1320 0 0 {name=p181 sig_type=std_logic lab=pulse_n}
-C {lab_pin.sym} 1060 1350 0 1 {name=p182 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1060 1320 0 1 {name=p183 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1290 0 1 {name=p178 sig_type=std_logic lab=boost_gate}
+C {lab_pin.sym} 1020 1320 0 0 {name=p179 sig_type=std_logic lab=pulse_n}
+C {lab_pin.sym} 1060 1350 0 1 {name=p180 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 1320 0 1 {name=p181 sig_type=std_logic lab=vss}
 T {presets the boost gate low} 1000 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1320 0 0 {name=Pboost_in l=0.5u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 1290 0 1 {name=p184 sig_type=std_logic lab=boost_source}
-C {lab_pin.sym} 1280 1320 0 0 {name=p185 sig_type=std_logic lab=boost_gate}
-C {lab_pin.sym} 1320 1350 0 1 {name=p186 sig_type=std_logic lab=boost_gate}
-C {lab_pin.sym} 1320 1320 0 1 {name=p187 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 1290 0 1 {name=p182 sig_type=std_logic lab=boost_source}
+C {lab_pin.sym} 1280 1320 0 0 {name=p183 sig_type=std_logic lab=boost_gate}
+C {lab_pin.sym} 1320 1350 0 1 {name=p184 sig_type=std_logic lab=boost_gate}
+C {lab_pin.sym} 1320 1320 0 1 {name=p185 sig_type=std_logic lab=vdd}
 T {wide, low vsg keeps the mirror drain up} 1260 1365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1320 0 0 {name=Pboost_out l=0.5u w=576u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 1290 0 1 {name=p188 sig_type=std_logic lab=boost_source}
-C {lab_pin.sym} 1540 1320 0 0 {name=p189 sig_type=std_logic lab=boost_gate}
-C {lab_pin.sym} 1580 1350 0 1 {name=p190 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 1580 1320 0 1 {name=p191 sig_type=std_logic lab=vdd}
-T {24 times the input, about 1.5 ma} 1520 1365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1320 0 0 {name=Mreplica l=2u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1290 0 1 {name=p192 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 1800 1320 0 0 {name=p193 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 1840 1350 0 1 {name=p194 sig_type=std_logic lab=replica_foot}
-C {lab_pin.sym} 1840 1320 0 1 {name=p195 sig_type=std_logic lab=vss}
-T {48 units of the mirror's device: lands vbt where they sink the boost current} 1780 1365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1460 0 0 {name=Mreplica_foot l=0.13u w=192u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 1430 0 1 {name=p196 sig_type=std_logic lab=replica_foot}
-C {lab_pin.sym} 1800 1460 0 0 {name=p197 sig_type=std_logic lab=en_buf}
-C {lab_pin.sym} 1840 1490 0 1 {name=p198 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1840 1460 0 1 {name=p199 sig_type=std_logic lab=vss}
-T {48 units of the foot switch} 1780 1505 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1320 0 0 {name=Pboost_out l=0.5u w=720u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 1290 0 1 {name=p186 sig_type=std_logic lab=boost_source}
+C {lab_pin.sym} 1540 1320 0 0 {name=p187 sig_type=std_logic lab=boost_gate}
+C {lab_pin.sym} 1580 1350 0 1 {name=p188 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1580 1320 0 1 {name=p189 sig_type=std_logic lab=vdd}
+T {30 times the input, about 2 ma: 40% of the tail within 20 ns at ss} 1520 1365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1320 0 0 {name=Mreplica l=2u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1290 0 1 {name=p190 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1800 1320 0 0 {name=p191 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 1840 1350 0 1 {name=p192 sig_type=std_logic lab=replica_foot}
+C {lab_pin.sym} 1840 1320 0 1 {name=p193 sig_type=std_logic lab=vss}
+T {60 units of the mirror's device: lands vbt where they sink the boost current} 1780 1365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1460 0 0 {name=Mreplica_foot l=0.13u w=240u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1430 0 1 {name=p194 sig_type=std_logic lab=replica_foot}
+C {lab_pin.sym} 1800 1460 0 0 {name=p195 sig_type=std_logic lab=en_buf}
+C {lab_pin.sym} 1840 1490 0 1 {name=p196 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1840 1460 0 1 {name=p197 sig_type=std_logic lab=vss}
+T {60 units of the foot switch} 1780 1505 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1320 0 0 {name=Mreplica_sw l=0.3u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 1290 0 1 {name=p200 sig_type=std_logic lab=replica}
-C {lab_pin.sym} 2060 1320 0 0 {name=p201 sig_type=std_logic lab=pulse_drive}
-C {lab_pin.sym} 2100 1350 0 1 {name=p202 sig_type=std_logic lab=charge_mid}
-C {lab_pin.sym} 2100 1320 0 1 {name=p203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2100 1290 0 1 {name=p198 sig_type=std_logic lab=replica}
+C {lab_pin.sym} 2060 1320 0 0 {name=p199 sig_type=std_logic lab=pulse_drive}
+C {lab_pin.sym} 2100 1350 0 1 {name=p200 sig_type=std_logic lab=charge_mid}
+C {lab_pin.sym} 2100 1320 0 1 {name=p201 sig_type=std_logic lab=vss}
 T {l=0.3u for the lower vt, wide for a fast charge} 2040 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2340 1320 0 0 {name=Mcharge_sw l=0.3u w=120u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 1290 0 1 {name=p204 sig_type=std_logic lab=charge_mid}
-C {lab_pin.sym} 2320 1320 0 0 {name=p205 sig_type=std_logic lab=pulse_drive}
-C {lab_pin.sym} 2360 1350 0 1 {name=p206 sig_type=std_logic lab=vbt}
-C {lab_pin.sym} 2360 1320 0 1 {name=p207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2360 1290 0 1 {name=p202 sig_type=std_logic lab=charge_mid}
+C {lab_pin.sym} 2320 1320 0 0 {name=p203 sig_type=std_logic lab=pulse_drive}
+C {lab_pin.sym} 2360 1350 0 1 {name=p204 sig_type=std_logic lab=vbt}
+C {lab_pin.sym} 2360 1320 0 1 {name=p205 sig_type=std_logic lab=vss}
 T {second half of a t-switch, as wide} 2300 1365 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1320 0 0 {name=Mcharge_hold l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 1290 0 1 {name=p208 sig_type=std_logic lab=vdiode}
-C {lab_pin.sym} 2580 1320 0 0 {name=p209 sig_type=std_logic lab=pulse_n}
-C {lab_pin.sym} 2620 1350 0 1 {name=p210 sig_type=std_logic lab=charge_mid}
-C {lab_pin.sym} 2620 1320 0 1 {name=p211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 1290 0 1 {name=p206 sig_type=std_logic lab=vdiode}
+C {lab_pin.sym} 2580 1320 0 0 {name=p207 sig_type=std_logic lab=pulse_n}
+C {lab_pin.sym} 2620 1350 0 1 {name=p208 sig_type=std_logic lab=charge_mid}
+C {lab_pin.sym} 2620 1320 0 1 {name=p209 sig_type=std_logic lab=vss}
 T {holds the t-switch's middle at vdiode once the charge ends, so no leakage crosses rtail} 2560 1365 0 0 0.15 0.15 {}
