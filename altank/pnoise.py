@@ -329,22 +329,12 @@ def tuning_gain(freqs_by_level):
     return max(slopes)
 
 
-def tune_level_at(freqs_by_level, target):
-    """Tune level where the frequency reaches target, interpolated between the
-    two simulated levels that hold it."""
-    levels = sorted(freqs_by_level)
-    for low, high in zip(levels[:-1], levels[1:]):
-        f_low, f_high = freqs_by_level[low], freqs_by_level[high]
-        if min(f_low, f_high) <= target <= max(f_low, f_high) and f_low != f_high:
-            return low + (target - f_low) / (f_high - f_low) * (high - low)
-    raise ValueError(f"no two tune levels hold {target:g} Hz")
-
-
 def vtune_noise_density(gain_hz_per_v, pn_dbc, offset_hz, added_db=1.0):
     """Noise density on vtune, in V/sqrt(Hz), that adds added_db to pn_dbc.
 
     Noise of one-sided density Sv on vtune gives L = Kv^2 Sv / (2 df^2).
-    Adding added_db to L asks for (10^(added_db/10) - 1) L of it.
+    Adding added_db to L asks for (10^(added_db/10) - 1) L of it. With the
+    pushing in place of Kv the same holds for the supply.
     """
     for name, value in (("gain_hz_per_v", gain_hz_per_v), ("offset_hz", offset_hz),
                         ("added_db", added_db)):
@@ -354,6 +344,76 @@ def vtune_noise_density(gain_hz_per_v, pn_dbc, offset_hz, added_db=1.0):
         raise ValueError(f"phase noise {pn_dbc} is not finite")
     allowed = (10 ** (added_db / 10) - 1) * 10 ** (pn_dbc / 10)
     return math.sqrt(2 * offset_hz ** 2 * allowed / gain_hz_per_v ** 2)
+
+
+def secant_level(freqs_by_level, target, low=0.2, high=1.0):
+    """Next tune level towards target, on the secant through the two levels
+    whose frequencies lie nearest it, clipped to [low, high]."""
+    levels = sorted(freqs_by_level, key=lambda level: abs(freqs_by_level[level] - target))
+    if len(levels) < 2:
+        raise ValueError("a secant needs at least two tune levels")
+    first, second = levels[:2]
+    f_first, f_second = freqs_by_level[first], freqs_by_level[second]
+    if not (math.isfinite(f_first) and math.isfinite(f_second)) or f_first == f_second:
+        raise ValueError(f"no secant through {first} V and {second} V: "
+                         f"{f_first:g} and {f_second:g} Hz")
+    level = first + (target - f_first) * (second - first) / (f_second - f_first)
+    return min(high, max(low, level))
+
+
+def frequency_slope(low, high):
+    """Slope of frequency against another quantity from two (x, f) points, in Hz per unit of x."""
+    (x_low, f_low), (x_high, f_high) = low, high
+    if not all(math.isfinite(value) for value in (x_low, f_low, x_high, f_high)):
+        raise ValueError("non-finite point")
+    if x_low == x_high:
+        raise ValueError(f"both points at {x_low}")
+    return (f_high - f_low) / (x_high - x_low)
+
+
+def fm_noise_dbc(gain, density, offset_hz):
+    """Phase noise in dBc/Hz of narrowband FM from noise on an input.
+
+    gain is the frequency's sensitivity to the input (Hz per unit) and
+    density the input's one-sided noise density (unit/sqrt(Hz)) at
+    offset_hz: L = 10 log10((K i_n / f_m)^2 / 2).
+    """
+    for name, value in (("gain", gain), ("density", density), ("offset_hz", offset_hz)):
+        if not math.isfinite(value):
+            raise ValueError(f"{name} is not finite: {value}")
+    if not (density > 0 and offset_hz > 0 and gain != 0):
+        raise ValueError(f"no FM term from gain {gain}, density {density}, offset {offset_hz}")
+    return 10 * math.log10((gain * density / offset_hz) ** 2 / 2)
+
+
+def power_sum_dbc(*levels):
+    """Sum of uncorrelated noise levels given in dB."""
+    if not levels or not all(math.isfinite(level) for level in levels):
+        raise ValueError(f"bad levels {levels}")
+    return 10 * math.log10(sum(10 ** (level / 10) for level in levels))
+
+
+def closed_form_noise_factor(tail_current, resistance, swing, gamma, tail_density, temp_c):
+    """Rael and Abidi's noise factor of a differential LC oscillator with a tail.
+
+    F = 1 + 4 gamma I R / (pi V0) + gamma (4/9) g_m,bias R, from "Physical
+    processes of phase noise in differential LC oscillators". I is the tail
+    current, R the tank's parallel loss resistance and V0 the peak
+    differential swing. gamma applies to the switching pair. The tail term
+    takes gamma g_m,bias from tail_density, the tail's own drain noise at
+    2 f0 in A^2/Hz (4kT gamma g_m,bias), so it carries the model's gamma.
+    Returns (F, pair term, tail term).
+    """
+    for name, value in (("tail_current", tail_current), ("resistance", resistance),
+                        ("swing", swing), ("gamma", gamma)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be positive, not {value}")
+    if not (math.isfinite(tail_density) and tail_density >= 0):
+        raise ValueError(f"bad tail noise density {tail_density}")
+    four_kt = 4 * Boltzmann * (temp_c + zero_Celsius)
+    pair = 4 * gamma * tail_current * resistance / (math.pi * swing)
+    tail = 4 / 9 * tail_density / four_kt * resistance
+    return 1 + pair + tail, pair, tail
 
 
 def _joined(text):

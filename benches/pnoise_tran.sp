@@ -37,8 +37,9 @@ foreach n $CASES
   tran 4p $STOP
   let vdiff = v(tankp) - v(tankn)
   let ipair = (i(v.xdut.vprobe_tankn) - i(v.xdut.vprobe_tankp))/2
+  let itail = i(v.xdut.vprobe_tankp) + i(v.xdut.vprobe_tankn)
 $VECTORS
-  wrdata $PREFIX_{$n} vdiff ipair $MEANS
+  wrdata $PREFIX_{$n} vdiff ipair itail $MEANS
 end
 .endc
 .end

@@ -4,12 +4,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from altank.pnoise import (cycle_average, cycle_window, inductance, large_signal_conductance,
-                           mos_instances, noise_factor, noise_summary, pair_and_tail,
-                           pair_self_conductance, port_noise, print_values, probe_pair,
-                           read_print, series_loss, settled_swing, tank_conductance,
-                           tank_quality, tank_resonance, tune_level_at, tuning_gain,
-                           vtune_noise_density)
+from altank.pnoise import (closed_form_noise_factor, cycle_average, cycle_window,
+                           fm_noise_dbc, frequency_slope, inductance,
+                           large_signal_conductance, mos_instances, noise_factor, noise_summary,
+                           pair_and_tail, pair_self_conductance, port_noise, power_sum_dbc,
+                           print_values, probe_pair, read_print, secant_level, series_loss,
+                           settled_swing, tank_conductance, tank_quality, tank_resonance,
+                           tuning_gain, vtune_noise_density)
 
 CASES = Path(__file__).parent / "cases"
 DIVIDER = CASES / "pnoise_divider_noise.txt"
@@ -351,18 +352,6 @@ def test_tuning_gain_by_hand():
         tuning_gain({0.2: 2.3e9})
 
 
-def test_tune_level_at_by_hand():
-    freqs = {0.2: 2.30e9, 0.6: 2.50e9, 1.0: 2.56e9}
-    assert tune_level_at(freqs, 2.4418e9) == pytest.approx(0.4836)
-    assert tune_level_at(freqs, 2.53e9) == pytest.approx(0.8)
-    # a falling curve is read the same way
-    assert tune_level_at({0.2: 2.56e9, 1.0: 2.30e9}, 2.4418e9) == pytest.approx(0.5637, rel=1e-4)
-    with pytest.raises(ValueError):
-        tune_level_at(freqs, 2.6e9)
-    with pytest.raises(ValueError):
-        tune_level_at({0.2: 2.3e9}, 2.3e9)
-
-
 def test_vtune_noise_density_by_hand():
     # -113 dBc/Hz at 1 MHz with 500 MHz/V: Sv = 2e12 x 0.2589 x 5.012e-12 / 2.5e17
     density = vtune_noise_density(500e6, -113, 1e6)
@@ -374,6 +363,99 @@ def test_vtune_noise_density_by_hand():
     for args in ((0, -113, 1e6), (500e6, math.nan, 1e6), (500e6, -113, -1e6)):
         with pytest.raises(ValueError):
             vtune_noise_density(*args)
+
+
+# channel search and the low-frequency terms
+
+def test_secant_level_by_hand():
+    # on a straight curve one step lands exactly
+    line = {0.2: 2.30e9, 0.75: 2.52e9, 1.0: 2.62e9}
+    assert secant_level(line, 2.4418e9) == pytest.approx(0.2 + 0.1418e9 / 0.4e9)
+    # the two points nearest in frequency carry the step, even where both lie above
+    curve = {0.2: 2.30e9, 0.6: 2.40e9, 0.7: 2.46e9, 0.8: 2.50e9}
+    assert secant_level(curve, 2.43e9) == pytest.approx(0.65)
+    assert secant_level(curve, 2.39e9) == pytest.approx(0.6 - 0.1 / 6)
+    # a falling curve and the clip at the tune ends
+    assert secant_level({0.2: 2.50e9, 1.0: 2.30e9}, 2.45e9) == pytest.approx(0.4)
+    assert secant_level(curve, 2.60e9) == 1.0
+    assert secant_level(curve, 2.10e9) == 0.2
+
+
+def test_secant_level_converges_on_a_convex_curve():
+    def curve(level):
+        return 2.2e9 + 0.45e9 * level ** 2
+
+    target = 2.4418e9
+    levels = {0.2: curve(0.2), 0.75: curve(0.75), 1.0: curve(1.0)}
+    for _ in range(3):
+        level = secant_level(levels, target)
+        levels[level] = curve(level)
+    assert abs(curve(level) - target) < 5e6
+
+
+def test_secant_level_rejects():
+    with pytest.raises(ValueError, match="two"):
+        secant_level({0.5: 2.4e9}, 2.44e9)
+    with pytest.raises(ValueError, match="no secant"):
+        secant_level({0.5: 2.4e9, 0.6: 2.4e9}, 2.44e9)
+    with pytest.raises(ValueError):
+        secant_level({0.5: math.nan, 0.6: 2.4e9}, 2.44e9)
+
+
+def test_frequency_slope_by_hand():
+    # 2.44 GHz less 4.7 MHz at 2.28 mA, 2.44 GHz plus 1.0 MHz at 2.75 mA
+    slope = frequency_slope((2.28e-3, 2.4353e9), (2.75e-3, 2.4410e9))
+    assert slope == pytest.approx(5.7e6 / 0.47e-3)
+    assert frequency_slope((2.75e-3, 2.4410e9), (2.28e-3, 2.4353e9)) == pytest.approx(slope)
+    with pytest.raises(ValueError):
+        frequency_slope((1e-3, 2.4e9), (1e-3, 2.5e9))
+    with pytest.raises(ValueError):
+        frequency_slope((1e-3, math.inf), (2e-3, 2.5e9))
+
+
+def test_fm_noise_by_hand():
+    # 13 MHz/mA and 315 pA/rtHz: (13e9 x 315e-12 / 1e6)^2 / 2 = 8.385e-12
+    assert fm_noise_dbc(13e9, 315e-12, 1e6) == pytest.approx(-110.765, abs=1e-3)
+    assert fm_noise_dbc(-13e9, 315e-12, 1e6) == pytest.approx(-110.765, abs=1e-3)
+    # twice the gain is 6 dB, ten times the offset 20 dB less
+    assert fm_noise_dbc(26e9, 315e-12, 1e6) - fm_noise_dbc(13e9, 315e-12, 1e6) == \
+        pytest.approx(20 * math.log10(2))
+    assert fm_noise_dbc(13e9, 315e-12, 10e6) == pytest.approx(-130.765, abs=1e-3)
+    # the same as the vtune allowance read backwards
+    density = vtune_noise_density(500e6, -113, 1e6)
+    added = 10 * math.log10(10 ** 0.1 - 1) - 113
+    assert fm_noise_dbc(500e6, density, 1e6) == pytest.approx(added)
+    for args in ((0, 315e-12, 1e6), (13e9, 0, 1e6), (13e9, 315e-12, 0), (math.nan, 1e-12, 1e6)):
+        with pytest.raises(ValueError):
+            fm_noise_dbc(*args)
+
+
+def test_power_sum_by_hand():
+    assert power_sum_dbc(-110, -110) == pytest.approx(-110 + 10 * math.log10(2))
+    assert power_sum_dbc(-118.91, -113.06) == pytest.approx(-112.06, abs=5e-3)
+    assert power_sum_dbc(-118.0) == pytest.approx(-118.0)
+    assert power_sum_dbc(-100, -200) == pytest.approx(-100, abs=1e-9)
+    with pytest.raises(ValueError):
+        power_sum_dbc()
+    with pytest.raises(ValueError):
+        power_sum_dbc(-110, math.nan)
+
+
+def test_closed_form_noise_factor_by_hand():
+    # 2.4 mA, 351 ohm and 0.589 V: 4 I R / (pi V0) = 1.8211
+    total, pair, tail = closed_form_noise_factor(2.4e-3, 351, 0.589, 1.0, 0.0, 27)
+    assert pair == pytest.approx(1.8211, rel=1e-4)
+    assert (tail, total) == (0.0, pytest.approx(2.8211, rel=1e-4))
+    _, pair, _ = closed_form_noise_factor(2.4e-3, 351, 0.589, 2 / 3, 0.0, 27)
+    assert pair == pytest.approx(1.2141, rel=1e-4)
+    # a tail of 10 mS with gamma 1 makes 4kT x 10 mS: (4/9) 10 mS x 351 ohm = 1.56
+    total, pair, tail = closed_form_noise_factor(2.4e-3, 351, 0.589, 1.0, FOUR_KT * 10e-3, 27)
+    assert tail == pytest.approx(1.56, rel=1e-4)
+    assert total == pytest.approx(1 + pair + tail)
+    for args in ((0, 351, 0.589, 1.0, 0.0, 27), (2.4e-3, 351, 0.0, 1.0, 0.0, 27),
+                 (2.4e-3, 351, 0.589, 0.0, 0.0, 27), (2.4e-3, 351, 0.589, 1.0, -1e-22, 27)):
+        with pytest.raises(ValueError):
+            closed_form_noise_factor(*args)
 
 
 # ammeters on the pair

@@ -118,6 +118,37 @@ def test_frequency_window():
     assert frequency(t, v, 31e-9, 60e-9) == pytest.approx(2.48e9, rel=5e-4)
 
 
+# Two oscillations 100 kHz (41 ppm) apart must read 100 kHz apart within 1 kHz,
+# as the phase-noise bench reads them (up to 4 ps steps, 8 to 26 ns). The
+# bench divides such differences by tail steps of about 0.47 mA, where 1 kHz
+# is 0.002 MHz/mA, far below any gain whose FM term nears the estimate.
+DIFFERENCE = 100e3
+DIFFERENCE_TOLERANCE = 1e3
+
+
+def test_frequency_resolves_100khz():
+    t = np.arange(0, 26e-9, 4e-12)
+    for phase in np.linspace(0, 2 * np.pi, 7, endpoint=False):
+        low = frequency(t, np.sin(2 * np.pi * 2.44e9 * t + phase), 8e-9, 26e-9)
+        high = frequency(t, np.sin(2 * np.pi * (2.44e9 + DIFFERENCE) * t + 2 * phase),
+                         8e-9, 26e-9)
+        assert abs(high - low - DIFFERENCE) < DIFFERENCE_TOLERANCE
+
+
+def test_frequency_resolves_100khz_on_uneven_steps():
+    # steps of 1 to 4 ps as the simulator's own, and a tank wave with harmonics
+    rng = np.random.default_rng(7)
+    for _ in range(10):
+        t = np.cumsum(np.concatenate([[0], rng.uniform(1e-12, 4e-12, 20000)]))
+        t = t[t <= 26e-9]
+        waves = []
+        for f in (2.44e9, 2.44e9 + DIFFERENCE):
+            x = 2 * np.pi * f * t + rng.uniform(0, 2 * np.pi)
+            waves.append(0.7 * (np.sin(x) + 0.05 * np.cos(2 * x + 0.3) + 0.1 * np.sin(3 * x)))
+        low, high = (frequency(t, v, 8e-9, 26e-9) for v in waves)
+        assert abs(high - low - DIFFERENCE) < DIFFERENCE_TOLERANCE
+
+
 def test_frequency_too_few_cycles():
     t, v = sine()
     with pytest.raises(ValueError, match="cycles"):
