@@ -47,7 +47,6 @@ SUPPLY_STEP = 0.02
 GAMMAS = ((2 / 3, "0p67"), (1.0, "1"))
 STRETCH_DBC = -113
 TAIL_NOISE_DECK = ROOT / "benches" / "tail_noise.sp"
-TAIL_NOISE_PLACEHOLDER = 315e-12
 FAILURE = re.compile(r"error|abort|too small|singular|not found", re.IGNORECASE)
 
 # the core's ports as the bench connects them
@@ -191,18 +190,19 @@ def tail_noise_density():
     if core not in text:
         sys.exit(f"{TAIL_NOISE_DECK.name} does not include {core}, so it cannot be run "
                  "on the extracted core")
+    blocks = "".join(f".include {ROOT / 'build' / 'xschem' / name}.spice\n"
+                     for name in ("altank_bias", "altank_buffer"))
     title, _, body = text.partition("\n")
     deck = run_dir / "pnoise_tail_noise.sp"
-    deck.write_text(f"{title}\n.include {header}\n"
+    deck.write_text(f"{title}\n.include {header}\n{blocks}"
                     + body.replace(core, netlist).replace("$ROOT", str(ROOT)))
     simulate(deck)
-    found = re.findall(r"^itail_noise_pa\s*=\s*(\S+)\s*$",
-                       deck.with_suffix(".log").read_text(), re.MULTILINE)
-    if len(found) != 1:
-        sys.exit(f"{deck.name} printed itail_noise_pa {len(found)} times, once needed")
-    density = float(found[0]) * 1e-12
-    if not density > 0:
-        sys.exit(f"{deck.name} gives a tail noise of {found[0]} pA/rtHz")
+    tail = [name for name, drain, gate, source, bulk, model, card
+            in mos_instances(Path(netlist).read_text(), CELL) if gate == "vbt"]
+    try:
+        density, _ = tail_noise_groups(deck.with_suffix(".log").read_text(), tail)
+    except ValueError as error:
+        sys.exit(f"{deck.name}: {error}")
     return density
 
 
@@ -365,13 +365,8 @@ for channel in CHANNELS:
 settings.append((found[TARGET][0], 0.0, vdd * (1 + SUPPLY_STEP)))
 results = channel_runs(settings, "pnoise_steps")
 
-if TAIL_NOISE_DECK.exists():
-    tail_density = tail_noise_density()
-    tail_source = f"from {TAIL_NOISE_DECK.name} at this corner"
-else:
-    tail_density = TAIL_NOISE_PLACEHOLDER
-    tail_source = ("a placeholder, the review's .noise of the tail at tt, until "
-                   f"{TAIL_NOISE_DECK.name} is in the tree")
+tail_density = tail_noise_density()
+tail_source = f"from {TAIL_NOISE_DECK.name} at this corner"
 
 pn_chosen = max(pn for (code, _), pn in estimate.items() if code == chosen)
 channel_figures = {}

@@ -3,6 +3,7 @@ import math
 import pytest
 
 from altank import pn_estimate_dbc
+from altank.noise import tail_noise_groups
 
 
 def test_known_estimate():
@@ -33,3 +34,26 @@ def test_scaling():
 def test_bad_input(args):
     with pytest.raises(ValueError):
         pn_estimate_dbc(*args)
+
+
+def test_tail_noise_groups_counts_device_totals_once():
+    text = "\n".join([
+        "onoise_n.xref.xout.nsg13_lv_pmos = 3.0e-12",
+        "onoise_n.xref.xout.nsg13_lv_pmos_flicker = 2.0e-12",
+        "onoise_n.xbias.xrtail.nr1 = 4.0e-12",
+        "onoise_n.xbias.xmdiode.nsg13_lv_nmos = 1.0e-12",
+        "onoise_n.xcore.x12.nsg13_lv_nmos = 12.0e-12",
+        "onoise_spectrum = 1.3e-11",
+    ])
+    total, power = tail_noise_groups(text, ["x12"])
+    assert total == pytest.approx(13e-12)
+    assert power["reference"] == pytest.approx(9e-24)
+    assert power["filter_resistor"] == pytest.approx(16e-24)
+    assert power["mirror"] == pytest.approx(1e-24)
+    assert power["tail"] == pytest.approx(144e-24)
+
+
+def test_tail_noise_groups_rejects_a_printout_that_does_not_add_up():
+    text = "onoise_n.xcore.x12.nsg13_lv_nmos = 1.0e-12\nonoise_spectrum = 2.0e-12\n"
+    with pytest.raises(ValueError):
+        tail_noise_groups(text, ["x12"])
