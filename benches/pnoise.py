@@ -13,6 +13,7 @@ from scipy.constants import Boltzmann, zero_Celsius
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from altank.noise import tail_noise_groups
 from altank import (chosen_code, envelope, frequency, pn_estimate_dbc, pushing_mhz_per_v,
                     read_wrdata, worst)
 from altank.pnoise import (closed_form_noise_factor, commutated_tail_factor, cycle_average,
