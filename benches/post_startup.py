@@ -1,4 +1,4 @@
-"""Start-up figures from the start-up bench's transient."""
+"""Start-up figures from the start-up bench's transients."""
 import os
 import sys
 
@@ -10,49 +10,69 @@ from altank import envelope, final_swing, peak_deviation, peak_ripple, read_wrda
 
 T_ENABLE = 1.05e-9
 FINAL_WINDOW = 50e-9
+RIPPLE_WINDOW = 20e-9
 
 
-def settle_time(t, x, t_from, tolerance):
-    """Time after t_from from which x stays within tolerance of its final mean."""
-    final = np.mean(x[t >= t[-1] - FINAL_WINDOW])
+def settle_time(t, x, t_from, final, tolerance):
+    """Time after t_from from which x stays within tolerance of final."""
     outside = np.nonzero(np.abs(x - final) > tolerance * abs(final))[0]
     if outside.size == 0 or t[outside[-1]] < t_from:
         return 0.0
     if outside[-1] + 1 >= t.size or t[outside[-1] + 1] >= t[-1] - FINAL_WINDOW:
-        raise ValueError("not settled before the final window")
+        raise ValueError("not settled 50 ns before the end of the run")
     return t[outside[-1] + 1] - t_from
 
 
-# --settled prints only the settled figures, for a run whose bias line
-# carries the varactor's 2 f0 ripple beyond the settling test's 1%
-run_dir = os.environ.get("SIGNOFF_DIR", ".")
-arguments = [argument for argument in sys.argv[1:] if argument != "--settled"]
-settled_only = "--settled" in sys.argv[1:]
-name = arguments[0] if arguments else "startup"
-data = read_wrdata(os.path.join(run_dir, f"{name}.dat"),
-                   ["vdiff", "v(xdut.xblocks.vbt)", "idd", "v(vdd)", "v(vdd_pin)"])
-t, v = data["time"], data["vdiff"]
+def settled_run(run_dir, name, names=("vdiff",)):
+    """The run with the bias on from the start, and its settled swing.
 
-t_env, env = envelope(t, v)
-final = final_swing(t_env, env, FINAL_WINDOW)
-print(f"swing_mv = {final * 1e3:.1f}")
+    Its operating point has en high, so the bias starts at its DC values and
+    no slow residual of the enable can reach the final window.
+    """
+    data = read_wrdata(os.path.join(run_dir, f"{name}_settled.dat"), list(names))
+    return data, final_swing(*envelope(data["time"], data["vdiff"]), FINAL_WINDOW)
 
-# vdd pin behind the package: ripple once settled, and the largest excursion
-# from the board supply after enable. The transient's start kicks the pin,
-# which then rings for a few ns, so nothing before enable is the reference.
-pin = data["v(vdd_pin)"]
-board = float(np.mean(data["v(vdd)"]))
-print(f"vdd_ripple_mv = {peak_ripple(t, pin, t[-1] - FINAL_WINDOW, t[-1]) * 1e3:.3f}")
-print(f"vdd_deviation_mv = {peak_deviation(t, pin, board, T_ENABLE) * 1e3:.3f}")
-if settled_only:
-    sys.exit(0)
 
-print(f"t90_ns = {t90(t_env, env, T_ENABLE, final) * 1e9:.2f}")
+def main(arguments):
+    # --settled for a bench with the settled run alone
+    run_dir = os.environ.get("SIGNOFF_DIR", ".")
+    settled_only = "--settled" in arguments
+    arguments = [argument for argument in arguments if argument != "--settled"]
+    name = arguments[0] if arguments else "startup"
 
-# the seed decays until the pair's gain passes the tank loss
-growing = np.nonzero((t_env > T_ENABLE) & (env > 0.1 * final))[0]
-if growing.size == 0:
-    sys.exit("no growth after enable")
-seed = env[(t_env > T_ENABLE) & (t_env < t_env[growing[0]])]
-print(f"min_seed_uv = {(np.min(seed) if seed.size else env[growing[0]]) * 1e6:.4g}")
-print(f"vbt_settle_ns = {settle_time(t, data['v(xdut.xblocks.vbt)'], T_ENABLE, 0.01) * 1e9:.2f}")
+    settled, final = settled_run(run_dir, name, ["vdiff", "v(xdut.xblocks.vbt)", "v(vdd_pin)"])
+    print(f"swing_mv = {final * 1e3:.1f}")
+
+    # The seed's release rings the package for some 30 ns, and the ripple is
+    # a peak, so it is read over the last 20 ns alone.
+    t_settled, pin = settled["time"], settled["v(vdd_pin)"]
+    print(f"vdd_ripple_mv = {peak_ripple(t_settled, pin, t_settled[-1] - RIPPLE_WINDOW, t_settled[-1]) * 1e3:.3f}")
+    if settled_only:
+        return
+
+    data = read_wrdata(os.path.join(run_dir, f"{name}.dat"),
+                       ["vdiff", "v(xdut.xblocks.vbt)", "v(vdd)", "v(vdd_pin)"])
+    t, v = data["time"], data["vdiff"]
+    t_env, env = envelope(t, v)
+    print(f"swing_in_run_mv = {final_swing(t_env, env, FINAL_WINDOW) * 1e3:.1f}")
+
+    # The transient's start kicks the pin, which then rings for a few ns,
+    # so nothing before enable is the reference.
+    board = float(np.mean(data["v(vdd)"]))
+    print(f"vdd_deviation_mv = {peak_deviation(t, data['v(vdd_pin)'], board, T_ENABLE) * 1e3:.3f}")
+
+    print(f"t90_ns = {t90(t_env, env, T_ENABLE, final) * 1e9:.2f}")
+
+    # the seed decays until the pair's gain passes the tank loss
+    growing = np.nonzero((t_env > T_ENABLE) & (env > 0.1 * final))[0]
+    if growing.size == 0:
+        sys.exit("no growth after enable")
+    seed = env[(t_env > T_ENABLE) & (t_env < t_env[growing[0]])]
+    print(f"min_seed_uv = {(np.min(seed) if seed.size else env[growing[0]]) * 1e6:.4g}")
+
+    vbt_final = np.mean(settled["v(xdut.xblocks.vbt)"][t_settled >= t_settled[-1] - FINAL_WINDOW])
+    print(f"vbt_settle_ns = {settle_time(t, data['v(xdut.xblocks.vbt)'], T_ENABLE, vbt_final, 0.01) * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,4 +1,4 @@
-Altank swing bench: enable from power-down in code 3 at the varactor's loss peak
+Altank swing bench: settled oscillation in code 3 at the varactor's loss peak
 .include $ROOT/spice/altank.spice
 .include $ROOT/spice/altank_core.spice
 .include $ROOT/benches/reference.spice
@@ -6,8 +6,9 @@ Altank swing bench: enable from power-down in code 3 at the varactor's loss peak
 .include $ROOT/benches/package.spice
 
 vdd vdd 0 {vdd}
-* enable edge of 100 ps at 1 ns through a driver resistance
-ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+* en is high from the start, so the bias starts at its DC values and no slow
+* residual of an enable reaches the final window
+ven en_src 0 {vdd}
 ren en_src en 1k
 * The swing is smallest where the varactor's loss peaks, with its channel
 * weakly inverted about 0.45 V below its gate at vdd: of runs from 0.2 to
@@ -24,16 +25,16 @@ xpackage vdd vdd_pin altank_package
 xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
-.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+* the 30 mV seed rings the tank up to about its settled swing in a few cycles
+.ic v(xdut.tankp)={vdd+0.03} v(xdut.tankn)={vdd-0.03}
 .options method=gear reltol=1e-4
-.save v(xdut.tankp) v(xdut.tankn) v(xdut.xblocks.vbt) i(vdd) v(vdd) v(vdd_pin)
+.save v(xdut.tankp) v(xdut.tankn) v(xdut.xblocks.vbt) v(vdd_pin)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 130n
+tran 5p 80n
 let vdiff = v(xdut.tankp) - v(xdut.tankn)
-let idd = -i(vdd)
-wrdata swing.dat vdiff v(xdut.xblocks.vbt) idd v(vdd) v(vdd_pin)
+wrdata swing_settled.dat vdiff v(xdut.xblocks.vbt) v(vdd_pin)
 .endc
 .end
