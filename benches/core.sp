@@ -15,7 +15,9 @@ xspiraln tankn vdd 0 altank_spiral
 xbuffer tankp tankn outp outn iref en vdd 0 altank_buffer
 xload outp outn vdd 0 altank_divider_load
 
-.ic v(tankp)={vdd+0.5u} v(tankn)={vdd-0.5u}
+* the 30 mV offset rings the tank up to about its settled swing within a few
+* cycles, as in the tune bench, whose post script reads 14 to 36 ns
+.ic v(tankp)={vdd+0.03} v(tankn)={vdd-0.03}
 .options method=gear reltol=1e-4
 .save v(tankp) v(tankn) v(vtune)
 
@@ -29,7 +31,7 @@ foreach c 0 1 2 3
     alterparam code = $c
     alterparam level = $levels[$index]
     reset
-    tran 4p 54n
+    tran 4p 36n
     let vdiff = v(tankp) - v(tankn)
     wrdata tune_code{$c}_$ends[$index] vdiff v(vtune)
   end

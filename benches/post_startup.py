@@ -71,7 +71,12 @@ def main(arguments):
     print(f"min_seed_uv = {(np.min(seed) if seed.size else env[growing[0]]) * 1e6:.4g}")
 
     vbt_final = np.mean(settled["v(xdut.xblocks.vbt)"][t_settled >= t_settled[-1] - FINAL_WINDOW])
-    print(f"vbt_settle_ns = {settle_time(t, data['v(xdut.xblocks.vbt)'], T_ENABLE, vbt_final, 0.01) * 1e9:.2f}")
+    try:
+        vbt_settle = settle_time(t, data["v(xdut.xblocks.vbt)"], T_ENABLE, vbt_final, 0.01)
+    except ValueError:
+        print("# vbt not within 1% of its settled value 50 ns before the end of the run")
+    else:
+        print(f"vbt_settle_ns = {vbt_settle * 1e9:.2f}")
 
 
 if __name__ == "__main__":

@@ -7,9 +7,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 from altank import (band_margin_mhz, chosen_code, frequency, overlap_pct,
                     peak_ripple, range_pct, read_wrdata)
 
-# the last 22 ns of each 54 ns run; the envelope was within 0.5% of its
-# final value by 31 ns at slow_hot, the slowest growth
-WINDOW = (32e-9, 54e-9)
+# the last 22 ns of each 36 ns run, which starts from the large offset
+WINDOW = (14e-9, 36e-9)
 
 run_dir = os.environ.get("SIGNOFF_DIR", ".")
 ranges = {}

@@ -26,7 +26,10 @@ xpackage vdd vdd_pin altank_package
 xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
-.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+* The 30 mV offset rings the tank up to about its settled swing within a few
+* cycles, so no growth from noise is paid; frequencies read over 14 to 36 ns
+* matched those of 54 ns runs from 1 uV to five digits at tt and slow_hot.
+.ic v(xdut.tankp)={vdd+0.03} v(xdut.tankn)={vdd-0.03}
 .options method=gear reltol=1e-4
 .save v(xdut.tankp) v(xdut.tankn) v(vtune)
 
@@ -40,7 +43,7 @@ foreach c 0 1 2 3
     alterparam code = $c
     alterparam level = $levels[$index]
     reset
-    tran 4p 54n
+    tran 4p 36n
     let vdiff = v(xdut.tankp) - v(xdut.tankn)
     wrdata tune_code{$c}_$ends[$index] vdiff v(vtune)
   end

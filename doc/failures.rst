@@ -592,3 +592,63 @@ attempts (``doc/attempts``) in their ``out_of_reach`` in
 printed as unmet with their figures. The tank's 1.77 V is also above the
 1.6 V safe-operating limit in the kit's PSP parameters, at the fast corners
 alone.
+
+Fast charge into the tail filter
+--------------------------------
+
+With the tail gates behind 500 kohm and 32 pF (design review R44), the fast
+charge has to deliver about 19 pC in the one-shot, and the tail lands where
+the replica sinks the boost current. The landing error follows the supply,
+because the boost mirror's NMOS has its drain on the PMOS diode: at the end
+of a 150 to 240 ns test pulse (``bias`` bench, schematic, variants of the
+working tree between commits 29c0d21 and a08c715, outside CI) that drain sat
+at 0.40 V at slow_cold and 0.77 V at fast_cold against the replica's 0.55
+and 0.48 V, and the PMOS mirror's ratio read 2.4% low and 3.7% high. The
+attempts, each run at the corners named:
+
+1. Boost of 1.2 mA, an 8-unit mirror at the diode's length without a foot,
+   a 24-unit replica, the replica switched onto vbt through a T-switch whose
+   middle is held at vdiode after the pulse: the tail landed -19.6% (slow_hot)
+   to +10.7% (fast_cold), and at the end of a long pulse -0.5% (slow_cold)
+   and +12.9% (fast_cold).
+2. A foot switch under the mirror, as under the diode and the replica: -7.6%
+   and +6.4% at the end of a long pulse.
+3. Cascodes in both branches of the PMOS mirror: -11.1% and +6.0%. The PMOS
+   mirror was not the main cause, and at 1.08 V the cascode takes the
+   headroom that the slow corners need. No NMOS cascode fits either: vdiode
+   (0.565 V at slow_cold) and a PMOS source-gate voltage of about 0.6 V
+   already exceed the supply.
+4. The mirror and the replica at 2 um, matched to each other instead of to
+   the diode: -6.2% (slow_cold) and +7.5% (fast_cold) at the end of a long
+   pulse.
+5. The PMOS output straight onto vbt, with no pass switch at mid-rail, and
+   the replica's foot opened after the pulse: the open foot leaked enough
+   to drop 78 mV across rtail at fast_hot, and turning the PMOS off at the
+   pulse's end put the tail 17% above its operating point.
+6. A kick holding the PMOS mirror's gate low for 6 to 10 ns: the tail passed
+   40% within 13 ns at slow_cold but overshot by 114 to 291% at tt and the
+   fast corners.
+
+The cell keeps attempt 4 with a 2-unit mirror, a 60-unit replica (30 times
+the mirror, about 2 mA), a buffered pulse drive and stronger enable buffers.
+Over the five corners and fast_hot_wcs it lands the tail -12.3% (slow_hot)
+to +9.5% (fast_hot_wcs), passes 40% within 19.2 ns, and comes within 3% by
+27.6 to 44.6 ns at the fast corners, 121 ns at tt and 256 to 291 ns at the
+slow corners. At tt the tail lands 1.1% low, but the T-switch's channel
+charge takes vbt 8 mV down at the pulse's end, and the bypass then settles
+with the filter capacitor over the diode's transconductance, about 110 ns,
+because the diode carries only iref. bias_settle, bias_landing,
+bias_landing_low and bias_landing_mismatch stay in ``signoff/pending`` with
+these attempts. A landing within a few percent over 1.08 to 1.32 V needs a
+boost whose error does not follow the supply (an amplifier that holds the
+mirror's drain at vdiode), which was not built.
+
+Tail current noise before and after the filter
+----------------------------------------------
+
+The tail current carried 280 to 310 pA/√Hz at 1 MHz with the 600 ohm,
+0.3 pF filter of the release (``tail_noise`` bench on commit b66b33e's
+bias, schematic, outside CI), 64 to 71% of it from the bench's reference and
+28 to 35% from the mirror, both multiplied by 48. Behind 500 kohm and 32 pF
+it reads 24.4 to 29.7 pA/√Hz (commit 29c0d21): the tail's own noise (22 to
+24 pA/√Hz) is now the largest part, then rtail (9.5 to 16.8 pA/√Hz).

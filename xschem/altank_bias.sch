@@ -43,7 +43,7 @@ C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=Cdelay model=cap_cmim w=30e-6 l=30e
 C {lab_pin.sym} 520 90 0 1 {name=p24 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 520 150 0 1 {name=p25 sig_type=std_logic lab=vss}
 T {about 1.35 pf} 480 165 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -240 0 0 {name=Pdelay_reset l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 -240 0 0 {name=Pdelay_reset l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -270 0 1 {name=p26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 -240 0 0 {name=p27 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 540 -210 0 1 {name=p28 sig_type=std_logic lab=delay}
@@ -118,12 +118,12 @@ C {sg13g2_pr/cap_cmim.sym} 0 480 0 0 {name=Cwindow model=cap_cmim w=52e-6 l=52e-
 C {lab_pin.sym} 0 450 0 1 {name=p72 sig_type=std_logic lab=window_delay}
 C {lab_pin.sym} 0 510 0 1 {name=p73 sig_type=std_logic lab=vss}
 T {about 4 pf} -40 525 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 240 0 0 {name=Pwindow_reset l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 240 0 0 {name=Pwindow_reset l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 210 0 1 {name=p74 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 240 240 0 0 {name=p75 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 280 270 0 1 {name=p76 sig_type=std_logic lab=window_delay}
 C {lab_pin.sym} 280 240 0 1 {name=p77 sig_type=std_logic lab=vdd}
-T {recharges cwindow within a few ns of en falling} 220 285 0 0 0.15 0.15 {}
+T {recharges cwindow within about 1 ns of en falling, so a 5 ns power-down gets a full bypass} 220 285 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 360 0 0 {name=Mwindow_late l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 330 0 1 {name=p78 sig_type=std_logic lab=window_late}
 C {lab_pin.sym} 500 360 0 0 {name=p79 sig_type=std_logic lab=window_delay}

@@ -36,7 +36,7 @@ groups = [
         mos("p", "Pen_buf", 260, -120, "8u", "0.13u", 2, "en_buf", "en_n", "vdd", "drives 200u of foot switches"),
         res("Rdelay", 520, -60, "0.5e-6", "68e-6", "en_n", "delay", "about 35 kohm with cdelay: a one-shot of about 28 ns (ff, bcs) to 45 ns (ss, wcs)"),
         cap("Cdelay", 520, 120, "30e-6", "30e-6", "delay", "vss", "about 1.35 pf"),
-        mos("p", "Pdelay_reset", 520, -240, "2u", "0.13u", 1, "delay", "en_buf", "vdd",
+        mos("p", "Pdelay_reset", 520, -240, "6u", "0.13u", 2, "delay", "en_buf", "vdd",
             "recharges the delay node within a few ns of en falling, so every enable gets a full pulse"),
         mos("n", "Mlate", 780, 0, "0.5u", "0.13u", 1, "en_late", "delay", "vss", "minimum logic"),
         mos("p", "Plate", 780, -120, "1u", "0.13u", 1, "en_late", "delay", "vdd", "minimum logic"),
@@ -52,7 +52,7 @@ groups = [
     ("bypass one-shot", 360, [
         res("Rwindow", 0, 300, "0.5e-6", "122e-6", "en_n", "window_delay", "about 360 kohm with cwindow: about 1 us", "rhigh"),
         cap("Cwindow", 0, 480, "52e-6", "52e-6", "window_delay", "vss", "about 4 pf"),
-        mos("p", "Pwindow_reset", 260, 240, "4u", "0.13u", 1, "window_delay", "en_buf", "vdd", "recharges cwindow within a few ns of en falling"),
+        mos("p", "Pwindow_reset", 260, 240, "16u", "0.13u", 4, "window_delay", "en_buf", "vdd", "recharges cwindow within about 1 ns of en falling, so a 5 ns power-down gets a full bypass"),
         mos("n", "Mwindow_late", 520, 360, "0.5u", "0.13u", 1, "window_late", "window_delay", "vss", "minimum logic"),
         mos("p", "Pwindow_late", 520, 240, "1u", "0.13u", 1, "window_late", "window_delay", "vdd", "minimum logic"),
         mos("p", "Pbypass_a", 780, 120, "3u", "0.13u", 1, "bypass_mid1", "en_n", "vdd", "three in series, three times the width"),
