@@ -56,8 +56,9 @@ png: layout
 
 # the datasheet's curves from the folder of a whole sign-off run
 RUN ?= build/signoff/altank
+UNFILTERED ?=
 plots:
-	python3 scripts/plots.py $(RUN) doc
+	python3 scripts/plots.py $(RUN) doc $(if $(UNFILTERED),--unfiltered $(UNFILTERED))
 
 # xschem exits 1 without a netlist when HOME has no .xschem, and drops runs
 # that start in the same second unless undo is kept in memory

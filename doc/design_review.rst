@@ -10,8 +10,7 @@ reading of the signed core, model and counter, with runs of the reviewers'
 own on the extracted core in the kit's RF MOS card, and R35 to R39 from a
 reading of the plan as changed for them (hand estimates). R40 to R52 come
 from a reading of the design on the RF card with runs of the reviewers' own
-and of the plan as changed for R44; their fixes are the next issue's work
-(issue 15). The table keeps
+and of the plan as changed for R44. The table keeps
 each finding that held, its severity, the fix, and the bench, row or run that
 covers it. Findings whose fix is left to the next piece of work stand in
 ``signoff/pending`` under ``review_R<number>``.
@@ -418,65 +417,65 @@ covers it. Findings whose fix is left to the next piece of work stand in
    * - R40
      - The settled swing spreads from 424 mV to 990 mV over corners and codes because the tail current is fixed; on re-enable at fast_cold the tank and the varactor's gate peak higher still.
      - serious
-     - Open: a static tail that follows the tank's loss, and the stress bench from re-enable, are issue 15's work.
+     - Open: the tail is still fixed. A static tail that follows the tank's loss was not built; the stress bench runs from enable, and the enable-toggle bench runs re-enable after 5, 20 and 50 ns at slow_hot and fast_cold for start-up only.
      - ``signoff/pending`` (``review_R40``).
    * - R41
      - The supply pushes the frequency by -409 to -552 MHz/V at tt, because the varactor's gate sits on vdd.
      - moderate
-     - Open: the pushing is in the datasheet from make pushing, outside CI; a quieter varactor reference or a stated supply regulation, and the pushing in CI, are issue 15's work.
-     - ``signoff/pending`` (``review_R41``).
+     - The pushing at the chosen code for 2.4418 GHz (one more run at vdd + 2%) and the vdd noise density at 1 MHz that adds 1 dB to the estimate are printed by the phase-noise bench in CI and given in the datasheet as the supply regulation that the radio must provide. The varactor still sits on vdd.
+     - ``pnoise`` bench (``pushing_mhz_per_v``, ``vdd_noise_nv_rthz``); datasheet.
    * - R42
      - The tuning gain spreads 5.5 times over corners and codes, and a 150 ohm resistor's noise on vtune adds 1 dB to the estimate.
      - moderate
-     - Open: the datasheet gives the tuning gain per code and the vtune noise allowance; a lower, flatter gain is issue 15's work.
-     - ``signoff/pending`` (``review_R42``).
+     - The tuning gain is read at each channel's own tune level and printed with the vtune noise that adds 1 dB; the datasheet gives the tuning gain per code and the phase noise from the benches' 10 kohm loop-filter source beside the estimate. A lower, flatter tuning gain (a segmented varactor or a finer bank) was not built.
+     - ``pnoise`` bench; datasheet; ``signoff/pending`` (``review_R42``).
    * - R43
      - The pair's noise factor at the mean operating point reads lower than the closed form of Rael and Abidi.
      - moderate
-     - Open: printing the closed-form figure beside the estimate is issue 15's work.
-     - ``signoff/pending`` (``review_R43``).
+     - The closed form ("Physical processes of phase noise in differential LC oscillators") is printed beside the estimate for every code, for a pair gamma of 2/3 and 1, labelled as a cross-check; the estimate is kept as the specification defines it.
+     - ``pnoise`` bench; datasheet.
    * - R44
      - The estimate omits the tail current's noise near DC, which moves the frequency through the swing (about -106 dBc/Hz near the band top in code 2 at tt).
      - serious
-     - Open: a filtered tail and the AM-FM term beside the estimate are issue 15's work.
-     - ``signoff/pending`` (``review_R44``).
+     - The tail gates sit behind 500 kohm of rhigh and 32 pF of cap_cmim (a pole near 9 kHz), which takes the tail current noise at 1 MHz from 280 to 310 pA/√Hz to 24 to 30. The tail term (K_I from a central difference of the tail current, times the tail-noise density, as narrowband FM) and its power sum with the estimate are printed at the chosen code for 2.402, 2.4418 and 2.480 GHz, and the sum is held as a row.
+     - ``tail_noise`` bench and row; ``pnoise`` bench, row ``pn_with_tail``.
    * - R45
      - The phase-noise bench places the channel by linear interpolation across a convex tuning curve, 49 MHz off at tt.
      - moderate
-     - Open: the channel found on the oscillation's own frequency is issue 15's work.
-     - ``signoff/pending`` (``review_R45``).
+     - Each channel's tune level at the chosen code is found by secant steps on short transients of the core until its own frequency is within 5 MHz, and the tuning gain, the tail gain and the pushing are read there.
+     - ``pnoise`` bench.
    * - R46
      - A 32 pF tail filter needs a larger fast charge than the boost gives.
      - serious
-     - Open: issue 15's work, with R44's filter.
-     - ``signoff/pending`` (``review_R46``).
+     - The boost gives about 2 mA (30 times a 2-unit mirror into a 60-unit replica), which takes the tail past 40% within 20 ns at every corner. Its landing error follows the supply (R47).
+     - ``bias`` bench, row ``bias_early``.
    * - R47
      - The replica's landing error persists behind a slow tail filter.
      - serious
-     - Open: issue 15's work, with R44's filter.
-     - ``signoff/pending`` (``review_R47``).
+     - A second one-shot of about 1 us closes a switch across the filter resistor, so the landing error settles with the filter capacitor over the diode's transconductance, about 110 ns. The landing itself is not within 3.5%: the mirror's drain follows vdd, and no cascode fits at 1.08 V, so the tail lands about 12% low at the slow corners and 8 to 10% high at the fast ones (six attempts in ``doc/failures.rst``).
+     - ``bias`` bench, rows ``bias_landing``, ``bias_landing_low``, ``bias_landing_mismatch``, ``bias_settle``; ``signoff/pending``.
    * - R48
      - The bias and start-up benches take their final values inside the run, where a slow residual reads as settled.
      - serious
-     - Open: issue 15's work, with R44's filter.
-     - ``signoff/pending`` (``review_R48``).
+     - The bias bench judges the tail against the operating point with en high and runs 11 us, printing the tail at 1 and 10 us after enable. The start-up, swing and enable-toggle benches take their final swing from a run with en high from the start.
+     - ``bias``, ``startup``, ``startup_q53``, ``swing``, ``toggle`` benches.
    * - R49
      - After a short power-down no fast charge follows, because the one-shot's delay node recharges slowly.
      - serious
-     - Open: a quick reset of the delay node and an enable-toggle bench are issue 15's work.
-     - ``signoff/pending`` (``review_R49``).
+     - Both one-shots' delay nodes are recharged by a PMOS while en is low, within about 1 ns, and vbt is pulled to vss through a stacked pair. Start-up after en low for 5, 20 and 50 ns is held at slow_hot and fast_cold.
+     - ``toggle`` bench, rows ``startup_toggle_5``, ``startup_toggle_20``, ``startup_toggle_50``.
    * - R50
      - The amplitude-to-frequency gain from a 2% step lies below the frequency reader's accuracy.
      - moderate
-     - Open: a central difference and a reader test are issue 15's work.
-     - ``signoff/pending`` (``review_R50``).
+     - The gain is a central difference of +-10% of the tail current in one deck with identical options, with the zero-step run printed beside it, and the frequency reader is tested on two sines 100 kHz apart.
+     - ``pnoise`` bench; ``tests/test_wave.py``.
    * - R51
      - Leakage on vbt drops across a large filter resistor.
      - moderate
-     - Open: issue 15's work, with R44's filter.
-     - ``signoff/pending`` (``review_R51``).
+     - The pull-down on vbt is a stacked pair and the fast charge's switch onto vbt is a T-switch whose middle is held at vdiode, so the tail with the resistor bypassed and at its operating point differ by under 1%, held as a row.
+     - ``bias`` bench, row ``bias_leakage``; ``supply`` bench, row ``powerdown_current``.
    * - R52
      - The filter resistor's and the tail's own noise leave no room under a 20 dB cut of the tail noise.
      - minor
-     - Open: issue 15's work, with R44's filter.
-     - ``signoff/pending`` (``review_R52``).
+     - The filter capacitor is 32 pF, and the tail current noise at 1 MHz is held at 45 pA/√Hz or less, with the shares of the reference, the mirror, the filter resistor and the tail printed.
+     - ``tail_noise`` bench and row.

@@ -24,6 +24,13 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]
 DATASHEET = Path("doc/datasheet.md")
 CHANNEL_HZ = 2.4418e9
 OFFSET_HZ = 1e6
+CHANNELS = [("2402", "2.402"), ("2442", "2.4418"), ("2480", "2.480")]
+TEMP_C = {"tt": 27, "slow_cold": -40, "slow_hot": 85, "fast_cold": -40, "fast_hot": 85,
+          "fast_hot_wcs": 85}
+# the benches' loop filter: 10 kohm into the core's vtune decoupling (8 cap_cmim of 43 um)
+LOOP_FILTER_OHM = 10e3
+VTUNE_DECOUPLING_F = 22e-12
+BOLTZMANN = 1.380649e-23
 STRESS = [
     ("varactor_gate_v", "Varactor gate to channel"),
     ("varactor_gate_body_v", "Tank to vss (gate to body on the tank)"),
@@ -124,6 +131,94 @@ def current_table(run):
     return lines
 
 
+def fm_dbc(gain_hz_per_unit, density, offset_hz=OFFSET_HZ):
+    """Narrowband FM from a noise density through a gain, L = 10 log10((K n / fm)^2 / 2)."""
+    return 10 * math.log10((gain_hz_per_unit * density / offset_hz) ** 2 / 2)
+
+
+def loop_filter_density(corner):
+    """Thermal noise of the benches' 10 kohm on vtune at 1 MHz, behind the core's decoupling."""
+    four_ktr = 4 * BOLTZMANN * (TEMP_C[corner] + 273.15) * LOOP_FILTER_OHM
+    pole = 2 * math.pi * OFFSET_HZ * LOOP_FILTER_OHM * VTUNE_DECOUPLING_F
+    return math.sqrt(four_ktr / (1 + pole ** 2))
+
+
+def lowfreq_table(run):
+    lines = ["| Corner | Channel (GHz) | Code, vtune (V) | f (GHz) | Tuning gain (MHz/V) | "
+             "Tail gain (MHz/mA) | Tail term (dBc/Hz) | Estimate (dBc/Hz) | Sum (dBc/Hz) | "
+             "10 kohm loop filter (dBc/Hz) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners_run(run, "pnoise"):
+        noise = figures(run, "pnoise", corner)
+        where = f"pnoise at {corner}"
+        code = need(noise, "chosen_code", where)
+        estimate = need(noise, f"pn_code{code:.0f}_dbc", where)
+        for key, label in CHANNELS:
+            gain = need(noise, f"ch{key}_gain_mhz_per_v", where)
+            loop = fm_dbc(gain * 1e6, loop_filter_density(corner))
+            lines.append(
+                f"| {corner} | {label} | {code:.0f}, {need(noise, f'ch{key}_vtune_v', where):.3f} | "
+                f"{need(noise, f'ch{key}_f_ghz', where):.4f} | {gain:.0f} | "
+                f"{need(noise, f'ch{key}_ki_mhz_per_ma', where):.1f} | "
+                f"{need(noise, f'ch{key}_tail_dbc', where):.1f} | {estimate:.1f} | "
+                f"{need(noise, f'ch{key}_pn_with_tail_dbc', where):.1f} | {loop:.1f} |")
+    return lines
+
+
+def radio_table(run):
+    lines = ["| Corner | Tail noise (pA/√Hz) | Closed form, code 3 (dBc/Hz) | Pushing (MHz/V) | "
+             "vtune noise for 1 dB (nV/√Hz) | vdd noise for 1 dB (nV/√Hz) |",
+             "|---|---|---|---|---|---|"]
+    for corner in corners_run(run, "pnoise"):
+        noise = figures(run, "pnoise", corner)
+        where = f"pnoise at {corner}"
+        lines.append(
+            f"| {corner} | {need(noise, 'itail_noise_pa', where):.1f} | "
+            f"{need(noise, 'pn_closed_code3_gamma0p67_dbc', where):.1f} to "
+            f"{need(noise, 'pn_closed_code3_gamma1_dbc', where):.1f} | "
+            f"{need(noise, 'pushing_mhz_per_v', where):.0f} | "
+            f"{need(noise, 'vtune_noise_nv_rthz', where):.2f} | "
+            f"{need(noise, 'vdd_noise_nv_rthz', where):.2f} |")
+    return lines
+
+
+def tailnoise_table(run):
+    lines = ["| Corner | Total (pA/√Hz) | Reference | Mirror | Filter resistor | Tail | Other |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in corners_run(run, "tail_noise"):
+        values = figures(run, "tail_noise", corner)
+        where = f"tail_noise at {corner}"
+        cells = [f"{need(values, name + '_pa', where):.1f}"
+                 for name in ("reference", "mirror", "filter_resistor", "tail", "other")]
+        lines.append(f"| {corner} | {need(values, 'itail_noise_pa', where):.1f} | "
+                     + " | ".join(cells) + " |")
+    return lines
+
+
+def bias_table(run):
+    lines = ["| Corner | One-shot (ns) | Landing (%) | 40% (ns) | Within 3% (ns) | "
+             "Bypass (ns) | At 1 us (%) | At 10 us (%) | Offset at 1 us (MHz) | "
+             "Offset at 10 us (MHz) | Leakage shift (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in corners_run(run, "bias"):
+        bias = figures(run, "bias", corner)
+        where = f"bias at {corner}"
+        settle = (f"{bias['settle_tail_ns']:.1f}" if "settle_tail_ns" in bias
+                  else "not within 380 ns")
+        tail_ma = need(bias, "itail_ma", where)
+        offsets = ["", ""]
+        if (run / "spec" / "pnoise" / corner).is_dir():
+            gain = need(figures(run, "pnoise", corner), "ch2442_ki_mhz_per_ma", f"pnoise at {corner}")
+            offsets = [f"{need(bias, name, where) / 100 * tail_ma * gain:+.2f}"
+                       for name in ("tail_1us_pct", "tail_10us_pct")]
+        lines.append(
+            f"| {corner} | {need(bias, 'oneshot_ns', where):.1f} | "
+            f"{need(bias, 'land_pct', where):+.1f} | {need(bias, 't40_ns', where):.1f} | "
+            f"{settle} | {need(bias, 'bypass_ns', where):.0f} | "
+            f"{need(bias, 'tail_1us_pct', where):+.2f} | {need(bias, 'tail_10us_pct', where):+.2f} | "
+            f"{offsets[0]} | {offsets[1]} | {need(bias, 'leak_pct', where):+.2f} |")
+    return lines
+
+
 def tuning_gain(run, corner, code):
     """Smallest and largest slope of the model's tuning curve, in MHz/V."""
     data = read_wrdata(run / "spec" / "model" / corner / f"model_{code}", ["v(freq)"])
@@ -203,8 +298,10 @@ def model_table(run):
     return lines
 
 
-TABLES = {"model": model_table, "stress": stress_table, "supply": supply_table, "pnoise": pnoise_table, "currents": current_table,
-          "gain": gain_table, "startup": startup_table}
+TABLES = {"model": model_table, "stress": stress_table, "supply": supply_table,
+          "pnoise": pnoise_table, "currents": current_table, "gain": gain_table,
+          "startup": startup_table, "lowfreq": lowfreq_table, "radio": radio_table,
+          "tailnoise": tailnoise_table, "bias": bias_table}
 
 
 def main(run, run_name):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a sign-off run folder: tuning curves, tuning gain and start-up envelopes."""
+"""Datasheet plots from a sign-off run folder: tuning curves, tuning gain, start-up envelopes and tail noise."""
 import argparse
 import sys
 from pathlib import Path
@@ -90,14 +90,32 @@ def startup(run, out):
     finish(figure, axes, out / "startup.png", legend="best")
 
 
+def tail_noise(run, unfiltered, out):
+    figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
+    spectra = [(run / "spec" / "tail_noise" / "tt", "behind 500 kohm and 32 pF")]
+    if unfiltered:
+        spectra.append((unfiltered, "behind 600 ohm and 0.3 pF (release bias)"))
+    for folder, label in spectra:
+        data = read_wrdata(folder / "tail_noise_spectrum.dat", ["onoise_spectrum"])
+        axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e12, label=label)
+    axes.axvline(1e6, color="0.5", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("tail current noise (pA/√Hz)")
+    axes.set_title("Tail current noise at tt, bias and bench reference as built", fontsize=9)
+    finish(figure, axes, out / "tail_noise.png", legend="upper right")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="a signoff run folder, such as build/signoff/altank")
     parser.add_argument("out", type=Path, help="folder for the PNG files")
+    parser.add_argument("--unfiltered", type=Path,
+                        help="a tail_noise run folder of the bias without the tail filter")
     args = parser.parse_args(argv)
     tuning(args.run, args.out)
     tuning_gain(args.run, args.out)
     startup(args.run, args.out)
+    tail_noise(args.run, args.unfiltered, args.out)
 
 
 if __name__ == "__main__":
