@@ -652,3 +652,29 @@ bias, schematic, outside CI), 64 to 71% of it from the bench's reference and
 28 to 35% from the mirror, both multiplied by 48. Behind 500 kohm and 32 pF
 it reads 24.4 to 29.7 pA/√Hz (commit 29c0d21): the tail's own noise (22 to
 24 pA/√Hz) is now the largest part, then rtail (9.5 to 16.8 pA/√Hz).
+
+Leakage across the tail filter resistor
+---------------------------------------
+
+In the first cut of the filtered bias the replica's switch onto vbt was one
+NMOS. After the one-shot its source, the replica's diode node, fell to 15 mV,
+so the switch leaked from vbt with its gate at 0 V and 0.5 V across it: the
+operating point with en high had 5.7 mV across rtail at tt and the tail 3.7%
+below its value with rtail bypassed (``bias`` bench, schematic, working tree
+before commit 29c0d21). The switch is now a T-switch whose middle is held at
+vdiode once the charge ends, which took the drop to 0.3 mV (0.2%). A dummy
+switch on vbt with its gate on pulse_n, tried against the T-switch's
+channel charge, put the gate current of its thin oxide onto vbt at 1.32 V
+(-1.1 to -2.8 mV across rtail at the fast corners), and was taken out.
+
+Short power-down without a full bypass
+--------------------------------------
+
+With both one-shots' delay nodes recharged by a 2 um and a 4 um PMOS while
+en is low, a 5 ns power-down at slow_hot recharged the 1.35 pF delay node
+but only part of the 4 pF of the bypass one-shot, so the fast charge ran but
+the bypass ended early: the tail stayed about 12% low behind the 16 us pole
+and the swing was at 67% of settled 220 ns after the re-enable (``toggle``
+bench, schematic, commit a08c715 with the toggle bench merged). The resets
+are now 6 um and 16 um PMOS, which recharge both nodes within about 1 ns:
+t90 after 5, 20 and 50 ns off is then 82, 84 and 90 ns at slow_hot.

@@ -219,6 +219,21 @@ def bias_table(run):
     return lines
 
 
+def toggle_table(run):
+    lines = ["| Corner | Settled swing (mV) | en low 5 ns | en low 20 ns | en low 50 ns |",
+             "|---|---|---|---|---|"]
+    for corner in corners_run(run, "toggle"):
+        values = figures(run, "toggle", corner)
+        where = f"toggle at {corner}"
+        cells = []
+        for off in (5, 20, 50):
+            name = f"t90_off{off}_ns"
+            cells.append(f"{values[name]:.1f} ns, vbt {need(values, f'vbt_reenable_off{off}_mv', where):.0f} mV"
+                         if name in values else "no t90 within 200 ns")
+        lines.append(f"| {corner} | {need(values, 'swing_mv', where):.0f} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def tuning_gain(run, corner, code):
     """Smallest and largest slope of the model's tuning curve, in MHz/V."""
     data = read_wrdata(run / "spec" / "model" / corner / f"model_{code}", ["v(freq)"])
@@ -301,7 +316,7 @@ def model_table(run):
 TABLES = {"model": model_table, "stress": stress_table, "supply": supply_table,
           "pnoise": pnoise_table, "currents": current_table, "gain": gain_table,
           "startup": startup_table, "lowfreq": lowfreq_table, "radio": radio_table,
-          "tailnoise": tailnoise_table, "bias": bias_table}
+          "tailnoise": tailnoise_table, "bias": bias_table, "toggle": toggle_table}
 
 
 def main(run, run_name):

@@ -92,12 +92,12 @@ def startup(run, out):
 
 def tail_noise(run, unfiltered, out):
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=110)
-    spectra = [(run / "spec" / "tail_noise" / "tt", "behind 500 kohm and 32 pF")]
+    spectra = [(run / "spec" / "tail_noise" / "tt", "-", "behind 500 kohm and 32 pF")]
     if unfiltered:
-        spectra.append((unfiltered, "behind 600 ohm and 0.3 pF (release bias)"))
-    for folder, label in spectra:
+        spectra.append((unfiltered, "--", "behind 600 ohm and 0.3 pF (release bias)"))
+    for folder, style, label in spectra:
         data = read_wrdata(folder / "tail_noise_spectrum.dat", ["onoise_spectrum"])
-        axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e12, label=label)
+        axes.loglog(data["frequency"], data["onoise_spectrum"] * 1e12, style, label=label)
     axes.axvline(1e6, color="0.5", linestyle="--", linewidth=0.8)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("tail current noise (pA/√Hz)")

@@ -6,9 +6,11 @@ a 1.2 V supply (1.08 to 1.32 V, -40 to 85 C) and reaches settled swing well
 within 200 ns of enable. An NMOS cross-coupled pair drives a centre-tapped
 tank of two lumped spiral models. A 2-bit binary bank of cap_cmim with sg13_lv
 switches picks the band, and an inversion-mode NMOS varactor tunes between the
-codes. The tail is mirrored from the radio's 50 uA reference, and a fast-charge
-path from a boosted replica diode brings it to its final current within about
-60 ns of enable. A CML buffer drives the input of the radio's divider. The
+codes. The tail is mirrored from the radio's 50 uA reference behind a filter
+with its pole near 9 kHz (500 kohm and 32 pF), which holds the tail current's
+noise at 1 MHz under 30 pA/√Hz. At enable a boosted replica diode charges the
+filter within a one-shot of 26 to 42 ns, and a second one-shot bypasses the
+filter resistor for about a microsecond. A CML buffer drives the input of the radio's divider. The
 core (pair, tail, varactor, bank, fixed capacitance and 44 pF of supply
 decoupling at the centre tap) is drawn in Magic, and every bench simulates
 its extraction. The tank's devices run on the kit's RF MOS card, the spiral's
@@ -195,7 +197,7 @@ runs the test command, `make check`.
 | `make` | netlists the xschem leaf cells, compiles the model, draws and extracts the core, runs the whole-circuit bench at tt and runs the counter's flow |
 | `make model` | compiles `model/altank_vco.va` with OpenVAF into `build/model/altank_vco.osdi` |
 | `make flow` | runs the kit's stock OpenROAD flow on the band-select counter (`flow/run.sh`) |
-| `make plots RUN=build/signoff/altank` | draws the datasheet's tuning, tuning-gain and start-up plots from a sign-off run (`scripts/plots.py`) |
+| `make plots RUN=build/signoff/altank UNFILTERED=folder` | draws the datasheet's tuning, tuning-gain, start-up and tail-noise plots from a sign-off run (`scripts/plots.py`); UNFILTERED names a `tail_noise` run folder of the bias without the filter, drawn beside it |
 | `make layout` | writes `build/layout/altank_core.gds` from `layout/altank_core.tcl` |
 | `make extracted` | extracts the core (`signoff extract`) and merges its fingers into the netlist that the benches simulate |
 | `make rules` | measures LU.b and the spacing beside wide metal on the core's GDS (`layout/rules.py`) and fails on any violation; the `rules` bench of `signoff/altank.toml` runs the same script in CI |
@@ -222,5 +224,5 @@ which also lists every part of the specification not built yet.
 | `flow/` | `run.sh` and the configuration, constraints and timing script of the counter's OpenROAD flow |
 | `signoff/` | `altank.toml` (whole circuit), `core.toml` (the drawn core), the locked `altank.limits.toml` and `core.limits.toml`, and `pending` |
 | `tests/` | pytest, `cases/` for inputs written here, `faults/` for planted-bug patches |
-| `scripts/` | `results_table.py` (writes the results table above and the datasheet's from a run's `spec/values.csv`), `datasheet_tables.py` (writes the datasheet's per-corner tables of the model, stress, supply, phase noise, currents, tuning gain and start-up from a run's bench logs), `merge_fingers.py`, `layout_png.py`, `plots.py` |
-| `doc/` | `datasheet.md`, `design_review.rst`, `failures.rst`, `crossings.rst`; `attempts/`, one record for each attempt that a row's `out_of_reach` names; `altank_core.png` (made by `scripts/layout_png.py`), `tuning.png`, `tuning_gain.png` and `startup.png` (made by `scripts/plots.py` from a named run) |
+| `scripts/` | `results_table.py` (writes the results table above and the datasheet's from a run's `spec/values.csv`), `datasheet_tables.py` (writes the datasheet's per-corner tables of the model, stress, supply, phase noise, currents, tuning gain and start-up from a run's bench logs, with the bias, tail-noise, enable-toggle and low-frequency phase-noise tables), `merge_fingers.py`, `layout_png.py`, `plots.py` |
+| `doc/` | `datasheet.md`, `design_review.rst`, `failures.rst`, `crossings.rst`; `attempts/`, one record for each attempt that a row's `out_of_reach` names; `altank_core.png` (made by `scripts/layout_png.py`), `tuning.png`, `tuning_gain.png`, `startup.png` and `tail_noise.png` (made by `scripts/plots.py` from a named run) |

@@ -213,12 +213,14 @@ channel is weakly inverted, which moves with vdd and the threshold.
 The envelope is the peak differential tank swing from enable, in code 3 at
 vtune 0.2 V, where the loop gain is lowest, from a 1 uV differential initial
 condition on the extracted core (`startup` bench, drawn by
-`scripts/plots.py`). The fast charge ends with the tail 1 to 15% below its
-final current (row bias_landing), so the envelope rises to its settled swing
-without overshoot, and the tail is within 3% of its final current in under
-50 ns at every corner (row bias_settle). The smallest settled swing lies at
-the varactor's loss peak, about 0.45 V below vdd on vtune (row tank_swing,
-`swing` bench).
+`scripts/plots.py`). t90 is judged against the settled swing of a second run
+in the same deck with en high from the start, so the bias sits at its
+operating point and no slow residual of the tail filter reads as settled.
+The fast charge lands the tail about 10 to 12% low at the slow corners (see
+Bias), so there the envelope first settles low and then follows the tail as
+the bypass brings it up. The smallest settled swing lies at the varactor's
+loss peak, about 0.45 V below vdd on vtune (row tank_swing, `swing` bench,
+from a run with en high throughout).
 
 <!-- startup: begin -->
 From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
@@ -232,6 +234,42 @@ From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
 | fast_hot | 18.6 | 528 | 2.91 | 3.67 |
 | fast_hot_wcs | 20.4 | 470 | 4.53 | 2.59 |
 <!-- startup: end -->
+
+The `toggle` bench powers the oscillating circuit down for 5, 20 and 50 ns
+and enables it again (code 3, vtune 0.2 V). Both one-shots of the bias block
+have their delay nodes recharged within about 1 ns of en falling, so every
+enable gets a full fast charge and a full bypass, and vbt is pulled to vss
+through a stacked pair while en is low. t90 counts from the re-enable edge
+against the settled swing.
+
+<!-- toggle: begin -->
+<!-- toggle: end -->
+
+## Bias
+
+The tail gates of the pair and the buffer sit behind 500 kohm of rhigh and
+32 pF of cap_cmim, a pole near 9 kHz, so the mirror's and the reference's
+noise, multiplied by 48 in the tail, is about 40 dB down at 1 MHz. At enable
+a one-shot of about 26 to 42 ns drives about 2 mA from a PMOS mirror (30
+times a 2-unit copy of the diode) into vbt through a T-switch, and a 60-unit
+replica of that copy lands vbt where it sinks the boost. A second one-shot of
+about 0.6 to 1.7 us then closes a switch from vdiode to vbt, so the landing
+error and the switches' charge settle with the filter capacitor over the
+diode's transconductance, about 110 ns, instead of through the 16 us pole.
+The settled values are the operating point with en high; the `bias` bench
+runs the bias block with both tails as loads for 11 us from enable.
+
+The boost mirror's drain sits on the PMOS diode, which follows vdd, so the
+landing error follows the supply: about 10 to 12% low at 1.08 V and 7 to
+10% high at 1.32 V. No cascode fits at 1.08 V. The rows bias_landing,
+bias_landing_low, bias_landing_mismatch and bias_settle are unmet at some
+corners and stand in `signoff/pending` (six attempts in `doc/failures.rst`).
+The offsets in the table are the tail's deviation at 1 and 10 us after
+enable times the tail gain at 2.4418 GHz from the `pnoise` bench, the
+carrier's offset from its settled frequency at those times.
+
+<!-- bias: begin -->
+<!-- bias: end -->
 
 ## Supply and current
 
@@ -311,11 +349,31 @@ of that code's lowest tank Q. That level comes from an AC sweep of vtune from
 small-signal resonance, where G_tank is the loss without the pair's
 cross-coupled gain.
 
-Noise on vtune is outside the estimate. With a one-sided density Sv on vtune
-and a tuning gain Kv, it adds Kv² Sv / (2 Δf²). The tuning gain is taken at
-the chosen code from transients 50 mV either side of the level that gives
-2.4418 GHz, and the bench prints the density that adds 1 dB to that code's
-estimate.
+Noise near DC reaches the frequency by three other paths, each printed
+beside the estimate and labelled as an estimate. Each channel's tune level at
+the chosen code (2.402, 2.4418 and 2.480 GHz) is found by secant steps on
+short transients of the core until its own frequency is within 5 MHz, and
+the gains are read there. A density n through a gain K adds, as narrowband
+FM, L = 10 log10((K n / Δf)² / 2).
+
+1. The tail current's noise (`tail_noise` bench) through the tail gain K_I,
+   a central difference of the core's frequency over +-10% of its tail
+   current with the zero step printed beside it. Its power sum with the
+   code's worst estimate is held as the row pn_with_tail at every corner and
+   channel.
+2. Noise on vtune through the tuning gain, read from transients 50 mV
+   either side of each channel's level. The bench prints the density that
+   adds 1 dB to the chosen code's estimate, and the table gives the term
+   that the benches' own loop filter (10 kohm into the core's 22 pF of vtune
+   decoupling) would add.
+3. Noise on vdd through the pushing, from one more run at the corner's vdd
+   plus 2% at 2.4418 GHz, with the density that adds 1 dB.
+
+The last two belong to the radio. Rael and Abidi's closed form for the noise
+factor ("Physical processes of phase noise in differential LC oscillators"),
+F = 1 + 4γIR/(πV0) + γ(4/9) g_m,bias R, with I, R and V0 from the same
+transient and the tail's own noise at 2 f0 for γ g_m,bias, is printed beside
+the estimate for every code as a cross-check, for a pair γ of 2/3 and 1.
 
 | Figure | Meaning |
 | --- | --- |
@@ -325,8 +383,15 @@ estimate.
 | `pn_balanced_1mhz_dbc` | worst estimate with the small-signal G_tank and F at the balanced DC point |
 | `q_min_vtune_code0_v` to `q_min_vtune_code3_v` | tune level of each code's lowest tank Q |
 | `chosen_code`, `chosen_vtune_v` | code and tune level that give 2.4418 GHz |
-| `tuning_gain_mhz_per_v` | Kv at the chosen code and level |
+| `tuning_gain_mhz_per_v` | Kv at the chosen code and the level of 2.4418 GHz |
 | `vtune_noise_nv_rthz` | vtune noise density at 1 MHz that adds 1 dB to the chosen code's estimate |
+| `chNNNN_vtune_v`, `chNNNN_f_ghz` | level and frequency found for the channel (2402, 2442 and 2480 MHz) |
+| `chNNNN_gain_mhz_per_v`, `chNNNN_ki_mhz_per_ma` | tuning gain and tail gain at that level |
+| `chNNNN_tail_dbc`, `chNNNN_pn_with_tail_dbc` | tail term and its power sum with the estimate |
+| `pn_with_tail_dbc` | worst power sum over the three channels (row pn_with_tail) |
+| `itail_noise_pa` | tail current noise at 1 MHz used for the tail term |
+| `pushing_mhz_per_v`, `vdd_noise_nv_rthz` | pushing at 2.4418 GHz and the vdd noise that adds 1 dB |
+| `pn_closed_codeN_gammaG_dbc` | closed-form cross-check for code N and pair γ G |
 
 The table gives the worst estimate of each corner and where it lies, the
 balanced-point figure, and a figure of merit computed from the estimate,
@@ -347,12 +412,43 @@ From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
 | fast_hot_wcs | -114.5 | 3, 1.00 V | -112.3 | 2.472 | 177.1 | 1, 0.636 V | 197 | 5.79 |
 <!-- pnoise: end -->
 
+The mean-operating-point figure holds the pair at a lower gate bias than the
+balanced point, where its noise is lower, so it can read optimistic, and the
+balanced-point figure is printed beside it. The closed form reads 3.5 to 4.5
+dB above the estimate, most of it in its tail term, so the three figures
+bracket the VCO's own phase noise.
+
+### Low-frequency paths at the chosen code
+
+<!-- lowfreq: begin -->
+<!-- lowfreq: end -->
+
+The radio's share: the noise on vtune and on vdd at 1 MHz that each add
+1 dB to the chosen code's estimate, the pushing, and the closed form for
+code 3 (pair γ from 2/3 to 1) beside the tail noise used.
+
+<!-- radio: begin -->
+<!-- radio: end -->
+
 A 10 kohm resistor makes about 12.9 nV/√Hz of thermal noise, well above
 these densities, so the noise that the radio's loop filter leaves on vtune
-at 1 MHz offset must be held below them for the estimate to stand. The
-mean-operating-point figure holds the pair at a lower gate bias than the
-balanced point, where its noise is lower, so it can read optimistic, and the
-balanced-point figure is printed beside it.
+at 1 MHz offset must be held below them for the estimate to stand, and the
+supply at the vdd pin must be held below the vdd density at 1 MHz.
+
+### Tail current noise
+
+![Tail current noise](tail_noise.png)
+
+The `tail_noise` bench runs `.noise` of the tail current with the bias block
+and the bench's reference as built, both tank nets held at vdd through one
+ammeter, and prints the share of each group of sources at 1 MHz (row
+tail_noise, at most 45 pA/√Hz). Without the filter (the release's 600 ohm and
+0.3 pF) the same bench read 280 to 310 pA/√Hz over the corners, two thirds
+of it from the reference and a third from the mirror (run on commit b66b33e's
+bias, schematic, outside CI, the dashed curve in the plot).
+
+<!-- tailnoise: begin -->
+<!-- tailnoise: end -->
 
 ## Device stress
 
