@@ -22,7 +22,10 @@ istep vdd iref dc {refstep}
 * few cycles, with no growth from noise
 .ic v(tankp)={vdd+0.03} v(tankn)={vdd-0.03}
 
-.options method=gear reltol=1e-4
+* the bank divider's inner nodes gave a singular matrix in the operating point at
+* fast_cold (CI run of commit 5e1ad11); 1 Tohm from every node to ground clears it
+* and moved the frequencies by under 1 ppm
+.options method=gear reltol=1e-4 rshunt=1e12
 .save v(tankp) v(tankn) v(vdd) i(v.xdut.vprobe_tankp) i(v.xdut.vprobe_tankn)
 
 * Every run sets the supply source with alter after the reset, so the runs at

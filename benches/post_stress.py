@@ -1,4 +1,4 @@
-"""Peak device voltages from the stress bench, over the whole run from enable."""
+"""Peak device voltages from the stress bench, over the run from enable and a settled run."""
 import os
 import sys
 
@@ -17,7 +17,7 @@ POINTS = {
 NETS = ["tankp", "tankn", "tune", "tail", "switch_a", "switch_b", "switch_gate", "vbt"]
 SLICES = 4
 SETTLED = 0.01
-SETTLED_FROM = 60e-9
+SETTLED_FROM = 30e-9
 
 # en rises at 1 ns; the first femtoseconds after the .ic release are a
 # numerical kick of the whole tank (2.3 V at fast_cold) that no enable makes
@@ -62,22 +62,26 @@ overshoot = {}
 for point, (code, tune) in POINTS.items():
     data = read_wrdata(os.path.join(run_dir, f"stress_{point}.dat"), NETS)
     data = {net: values[data["time"] >= T_ENABLE] for net, values in data.items()}
-    late = data["time"] >= SETTLED_FROM
+    settled = read_wrdata(os.path.join(run_dir, f"stress_{point}_settled.dat"), NETS)
+    late = settled["time"] >= SETTLED_FROM
     try:
-        swing = settled_swing(data["time"][late], (data["tankp"] - data["tankn"])[late])
+        swing = settled_swing(settled["time"][late], (settled["tankp"] - settled["tankn"])[late])
     except ValueError as error:
-        sys.exit(f"{point}: {error}")
-    table[point] = (swing, peaks(data, code))
-    settled_table[point] = peaks({net: data[net][late] for net in NETS}, code)
+        sys.exit(f"{point}, settled run: {error}")
+    settled_table[point] = peaks({net: settled[net][late] for net in NETS}, code)
+    from_enable = peaks(data, code)
+    table[point] = (swing, {name: max(value, settled_table[point][name])
+                            for name, value in from_enable.items()})
     vdiff = np.abs(data["tankp"] - data["tankn"])
-    vbt_final = np.mean(data["vbt"][late])
+    vbt_final = np.mean(settled["vbt"][late])
     overshoot[point] = (np.max(vdiff) / swing, np.max(data["vbt"]), vbt_final)
 
-# per-point breakdown, no figures on these lines: peaks from enable, then
-# the same peaks in settled oscillation alone, and the overshoot
+# per-point breakdown, no figures on these lines: peaks from enable or
+# settled, then the settled run's alone, and the overshoot of the run from
+# enable over the settled swing
 names = ["varactor_gate_v", "varactor_gate_body_v", "pair_vgs_v", "pair_vgd_v",
          "pair_vds_v", "switch_vgd_v", "switch_vgs_v", "switch_vds_v"]
-print("from enable    swing  " + "  ".join(name.removesuffix("_v") for name in names))
+print("either run     swing  " + "  ".join(name.removesuffix("_v") for name in names))
 for point, (swing, figures) in table.items():
     cells = [f"{figures[name]:.4f}" if name in figures else "-" for name in names]
     print(f"{point:14s} {swing:.4f} " + "  ".join(cells))

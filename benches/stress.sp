@@ -10,12 +10,13 @@ Altank device stress: peak terminal voltages of the varactor, pair and an off ba
 * fast corners code 0 at 0.2 V was worst for the varactor and the off
 * switch's gate, code 0 at 1.0 V for the pair and the switch's drain to
 * source, and at tt the tank against vss peaked in code 3 at 1.0 V
-.param code=0 tune=0.2
+.param code=0 tune=0.2 high=0 kick=0.5u
 
 vdd vdd 0 {vdd}
 * enable at 1 ns, so the peaks include the fast charge and the envelope's
-* overshoot on the way to settled oscillation
-ven en_src 0 pwl(0 0 1n 0 1.1n {vdd})
+* overshoot on the way to settled oscillation; high=1 holds en high from the
+* start for the settled run
+ven en_src 0 pwl(0 {high*vdd} 1n {high*vdd} 1.1n {vdd})
 ren en_src en 1k
 vb1 b1_src 0 {vdd*(code>1.5)}
 rb1 b1_src b1 1k
@@ -29,7 +30,7 @@ xpackage vdd vdd_pin altank_package
 xdut vdd_pin 0 en iref vtune b1 b0 outp outn altank
 xload outp outn vdd 0 altank_divider_load
 
-.ic v(xdut.tankp)={vdd+0.5u} v(xdut.tankn)={vdd-0.5u}
+.ic v(xdut.tankp)={vdd+kick} v(xdut.tankn)={vdd-kick}
 .options method=gear reltol=1e-4
 
 .control
@@ -60,6 +61,25 @@ foreach code 0 3
     let switch_gate = v($switch_gate)
     let vbt = v(xdut.xblocks.vbt)
     wrdata stress_code{$code}_tune{$tune}.dat tankp tankn tune tail switch_a switch_b switch_gate vbt
+
+    * settled oscillation: the bias at its operating point from the start,
+    * and a 30 mV offset that rings the tank up within a few cycles, because
+    * behind the tail filter the run from enable may still be settling
+    alterparam high = 1
+    alterparam kick = 0.03
+    reset
+    tran 1p 60n 0 5p
+    let tankp = v(xdut.tankp)
+    let tankn = v(xdut.tankn)
+    let tune = v(vtune)
+    let tail = v($tail)
+    let switch_a = v($switch_a)
+    let switch_b = v($switch_b)
+    let switch_gate = v($switch_gate)
+    let vbt = v(xdut.xblocks.vbt)
+    wrdata stress_code{$code}_tune{$tune}_settled.dat tankp tankn tune tail switch_a switch_b switch_gate vbt
+    alterparam high = 0
+    alterparam kick = 0.5u
   end
 end
 .endc

@@ -43,7 +43,10 @@ foreach c 0 1 2 3
     alterparam code = $c
     alterparam level = $levels[$index]
     reset
-    tran 4p 36n
+    * a 1 ps print step keeps the first step small after the offset's release,
+    * with 4 ps still the largest; a 4 ps start stopped with timestep too small
+    * in one mismatch sample (CI run of commit 5e1ad11)
+    tran 1p 36n 0 4p
     let vdiff = v(xdut.tankp) - v(xdut.tankn)
     wrdata tune_code{$c}_$ends[$index] vdiff v(vtune)
   end

@@ -678,3 +678,22 @@ and the swing was at 67% of settled 220 ns after the re-enable (``toggle``
 bench, schematic, commit a08c715 with the toggle bench merged). The resets
 are now 6 um and 16 um PMOS, which recharge both nodes within about 1 ns:
 t90 after 5, 20 and 50 ns off is then 82, 84 and 90 ns at slow_hot.
+
+Benches after the tail filter
+-----------------------------
+
+The CI run of commit 5e1ad11 stopped three benches. The stress bench's post
+script found the swing still rising at the end of its 100 ns run from
+enable at slow_cold, because the tail lands about 10% low there and the
+bypass brings it up with a time constant of about 110 ns; the bench now adds
+a 60 ns run per point with en high from the start and a 30 mV offset on the
+tank, takes every peak over both runs, and takes the settled swing from the
+second. The phase-noise bench's channel deck printed "singular matrix" for
+an inner node of the bank's off-state divider in the operating point at
+fast_cold, the same zero pivot as in its small-signal deck; 1 Tohm from
+every node to ground (rshunt) clears it and moved the thirteen frequencies
+of that corner by under 1 ppm. The tune bench, started from a 30 mV offset
+since the same commit, stopped with timestep too small 40 fs after the
+release in mismatch sample 1 at tt; a 1 ps print step, with 4 ps kept as the
+largest step, starts it with a smaller first step, and gave the same
+frequencies to 1e-5 at tt.
