@@ -60,26 +60,26 @@ it with the rest of the block.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| coverage | ≥ 0 | MHz | extracted core | 186.3 | 217 | 227.7 | 172.7 | 155.4 | 210.5 |  |
-| overlap | ≥ 20 | % | extracted core | 64.9 | 61.23 | 61.41 | 67.9 | 62.54 | 49.76 |  |
-| tuning_range | ≥ 18 | % | extracted core | 25.52 | 25.19 | 28.41 | 21.64 | 22.58 | 23.07 |  |
-| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 184.3 |
-| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.42 |
-| startup | ≤ 200 | ns | extracted core | 25.53 | 36.57 | 37.12 | 13.23 | 18.65 | 20.45 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 26.7 |
-| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.098 |  |  |  |  |
+| coverage | ≥ 0 | MHz | extracted core | 184.9 | 215.6 | 226.8 | 171.9 | 154 | 210.5 |  |
+| overlap | ≥ 20 | % | extracted core | 64.42 | 60.6 | 60.87 | 67.05 | 62.07 | 49.5 |  |
+| tuning_range | ≥ 18 | % | extracted core | 25.34 | 25.06 | 28.38 | 21.27 | 22.52 | 23.03 |  |
+| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 182.5 |
+| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 63.97 |
+| startup | ≤ 200 | ns | extracted core | 28.56 | 93.36 | 124.1 | 16.49 | 21.48 | 26.4 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 28.77 |
+| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.094 |  |  |  |  |
 | phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -121.3 | -114.2 | -121.7 | -115.5 | -114.5 |  |
 | phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.3 |  |  |  |  |  |  |
 | supply_current | ≤ 4 | mA | extracted core | 3.547 |  |  |  |  |  |  |
-| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6457 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 483.1 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 483.1 | 500.7 | 452.4 | 464 | 444.5 | 483.3 |  |
+| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.879 |  |  |
+| function_typical | ≥ 300 | mV | extracted core | 474.4 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 474.4 | 462.2 | 404.1 | 473.1 | 442.5 | 491.4 |  |
 | model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.084 | 0.159 | 0.063 | 0.037 | 0.028 | 0.036 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 30.26 |  |  |  |  |  |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 46.47 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
@@ -91,53 +91,62 @@ Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). Th
 | spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 |  |  |  |  |  |  |
 | spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
-| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.836 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 96.14 | 43.35 | 67.86 | 64.93 | 75.42 | 70.72 |  |
-| vtune_ripple | ≤ 10 | mV | extracted core | 3.98 | 2.24 | 1.18 | 5.57 | 3.52 | 3.83 |  |
-| tank_swing | ≥ 400 | mV | extracted core | 579.7 | 624.1 | 422.6 | 785.8 | 531.7 | 466.3 |  |
-| supply_ripple | ≤ 10 | mV | extracted core | 5.22 | 6.818 | 3.55 | 6.551 | 3.567 | 3.234 |  |
-| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.7267 | 0.6957 | 0.6957 | 0.7622 | 0.7623 | 0.6945 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 32.4 | 48.08 | 49.71 | 19.68 | 22.21 | 32.25 |  |
-| bias_landing | ≤ 0 | % | bias schematic | -8.71 | -14.42 | -14.16 | -1.284 | -3.517 | -4.411 |  |
-| bias_early | ≤ 20 | ns | bias schematic | 5.856 | 8.483 | 8.451 | 4.108 | 4.324 | 4.459 |  |
+| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.829 |  |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 94.62 | 41.49 | 65.99 | 58.14 | 73.65 | 70.41 |  |
+| vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.5 | 1.37 | 5.47 | 3.49 | 3.82 |  |
+| tank_swing | ≥ 400 | mV | extracted core | 589.3 | 644.8 | 428.6 | 804.6 | 528.3 | 463.2 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.29 | 6.922 | 3.616 | 6.559 | 3.512 | 3.216 |  |
+| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.722 | 0.6916 | 0.6918 | 0.7563 | 0.7566 | 0.6901 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 120.2 | 255.7 | 289.7 | 44.16 | 27.76 | 40.86 |  |
+| bias_landing | ≤ 0 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
+| bias_landing_low | ≥ -3.5 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
+| bias_landing_mismatch | ≥ -3.5 and ≤ 0 | % | bias schematic |  |  |  |  |  |  | -2.668 |
+| bias_leakage | ≥ -1 and ≤ 1 | % | bias schematic | -0.1358 | -0.03326 | -0.06658 | 0.05686 | -0.04054 | -0.02482 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 11.46 | 19.17 | 18.93 | 6.178 | 6.162 | 7.57 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.607 | 1.433 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.81 | 1.635 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.116 |  | 1.005 | 0.7031 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
-| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
-| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.937 |  | 0.8186 | 0.5731 |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.642 | 1.45 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.845 | 1.653 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.121 |  | 1.082 | 0.7351 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
+| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.449 | 1.322 |  |  |
+| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.448 | 1.322 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9418 |  | 0.8825 | 0.5999 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
+| pn_with_tail | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -118.9 | -115 | -118.3 | -115.9 | -116 |  |
 | model_gain | ≥ 0 | MHz/V | Verilog-A model against extracted core | 39.4 | -52.2 | 61.6 | 24.9 | 26.9 | 22.9 |  |
 | model_amplitude | ≤ 5 | % | Verilog-A model against extracted core | 1.45 | 1.55 | 1.14 | 0.47 | 0.47 | 0.56 |  |
 | model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 181.5 | 212.6 | 222.9 | 168.6 | 150.3 | 214.4 |  |
 | model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.09 | 61.14 | 61.34 | 67.53 | 62.03 | 49.48 |  |
 | model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.63 | 25.29 | 28.57 | 21.67 | 22.53 | 23.04 |  |
-| core_tuning_range | ≥ 18 | % | extracted core | 25.69 | 25.36 | 28.59 | 21.79 | 22.69 |  |  |
+| tail_noise | ≤ 45 | pA/rtHz | extracted core, bias schematic | 26.85 | 24.79 | 24.42 | 29.77 | 28.89 | 25.71 |  |
+| startup_toggle_5 | ≤ 200 | ns | extracted core |  |  | 81.91 | 4.79 |  |  |  |
+| startup_toggle_20 | ≤ 200 | ns | extracted core |  |  | 83.69 | 10.72 |  |  |  |
+| startup_toggle_50 | ≤ 200 | ns | extracted core |  |  | 90.26 | 13.7 |  |  |  |
+| core_tuning_range | ≥ 18 | % | extracted core | 25.67 | 25.34 | 28.58 | 21.79 | 22.69 |  |  |
 | tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 33 min 20 s (2000 s) on 8 cores in that run, over
-the aim of 30 minutes by 3 min 20 s. Two later CI runs, of commit 48496c3
-(docs and the pending list changed) and of commit 8386f10 (the tuning-gain
-helper folded, the plots' code folded, no figure changed), gave the same
-figure for every row and the same verdicts in 33 min 33 s and 32 min 12 s; the `model` bench, now run on the core
-at 56 tune levels a corner and again under fault F2, is the largest part.
-The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`, with every row met
-except three that carry `out_of_reach` and stand in `signoff/pending` with
-their figures: stress_varactor_gate (1.607 V at fast_cold), stress_varactor_body
-(1.810 V at fast_cold) and model_gain (-52.2 MHz/V at slow_cold, in code 2 at
-2.52 GHz above the band, where the core's own tuning gain is zero). The
-verdict of `signoff/core.toml` was `SIGNOFF PASS`. The planted faults were
-caught: F1 by loop_gain (1.40 at slow_hot), F2 by model_coverage (-83.5 MHz
-at fast_hot, five of six corners outside), F3 by LVS of the core and F4 by
-bandsel_bench (2 failures). The rules bench measured 0 LU.b and 0 wide-metal
-spacing violations on the core's GDS. The phase noise is an estimate at the
-mean operating point. The model's worst frequency error on the grid of tune
-levels where nothing is fitted was 0.159% at slow_cold (code 3, vtune
-0.85 V), and its worst swing error 1.55%, also at slow_cold.
+The whole `.ci/run` took 38 min 23 s (2303 s) on 8 cores in that run, over
+the aim of 30 minutes by 8 min 23 s: the spec check took 1712 s and the
+planted faults 572 s, most of both in the `model` bench, which runs the core
+at 56 tune levels a corner and again at every corner under fault F2. This
+issue added the tail-noise, enable-toggle and longer phase-noise runs and a
+settled run to the start-up and stress benches, and cut the tune and core
+benches by a third by starting them from a 30 mV offset.
+The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`: every row was met
+except those in `signoff/pending`, stress_varactor_gate (1.642 V at
+fast_cold), stress_varactor_body (1.845 V at fast_cold) and model_gain
+(-52.2 MHz/V at slow_cold), which carry `out_of_reach`, and the bias rows
+bias_settle (289.7 ns at slow_hot), bias_landing (+9.56% at fast_hot_wcs),
+bias_landing_low (-12.18% at slow_hot) and bias_landing_mismatch (+0.03% at
+tt, sample 4), whose attempts are in `doc/failures.rst`. The verdict of
+`signoff/core.toml` was `SIGNOFF PASS`. The planted faults were caught: F1
+by loop_gain, F2 by model_coverage, F3 by LVS of the core and F4 by
+bandsel_bench. The tail current's noise at 1 MHz was 24.4 to 29.8 pA/√Hz
+(row tail_noise, at most 45), and the estimate's power sum with the tail
+term at the chosen code -115.0 dBc/Hz at worst (slow_hot, row
+pn_with_tail). The phase noise is an estimate at the mean operating point.
 
 ## Layout
 

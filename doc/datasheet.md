@@ -81,26 +81,26 @@ which the band top sits lowest.
 ## Characteristics
 
 <!-- results: begin -->
-Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
-| coverage | ≥ 0 | MHz | extracted core | 186.3 | 217 | 227.7 | 172.7 | 155.4 | 210.5 |  |
-| overlap | ≥ 20 | % | extracted core | 64.9 | 61.23 | 61.41 | 67.9 | 62.54 | 49.76 |  |
-| tuning_range | ≥ 18 | % | extracted core | 25.52 | 25.19 | 28.41 | 21.64 | 22.58 | 23.07 |  |
-| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 184.3 |
-| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 64.42 |
-| startup | ≤ 200 | ns | extracted core | 25.53 | 36.57 | 37.12 | 13.23 | 18.65 | 20.45 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 26.7 |
-| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.098 |  |  |  |  |
+| coverage | ≥ 0 | MHz | extracted core | 184.9 | 215.6 | 226.8 | 171.9 | 154 | 210.5 |  |
+| overlap | ≥ 20 | % | extracted core | 64.42 | 60.6 | 60.87 | 67.05 | 62.07 | 49.5 |  |
+| tuning_range | ≥ 18 | % | extracted core | 25.34 | 25.06 | 28.38 | 21.27 | 22.52 | 23.03 |  |
+| coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 182.5 |
+| overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 63.97 |
+| startup | ≤ 200 | ns | extracted core | 28.56 | 93.36 | 124.1 | 16.49 | 21.48 | 26.4 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 28.77 |
+| loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.094 |  |  |  |  |
 | phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -121.3 | -114.2 | -121.7 | -115.5 | -114.5 |  |
 | phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.3 |  |  |  |  |  |  |
 | supply_current | ≤ 4 | mA | extracted core | 3.547 |  |  |  |  |  |  |
-| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.6457 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 483.1 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 483.1 | 500.7 | 452.4 | 464 | 444.5 | 483.3 |  |
+| powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.879 |  |  |
+| function_typical | ≥ 300 | mV | extracted core | 474.4 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 474.4 | 462.2 | 404.1 | 473.1 | 442.5 | 491.4 |  |
 | model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.084 | 0.159 | 0.063 | 0.037 | 0.028 | 0.036 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 30.26 |  |  |  |  |  |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 46.47 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
@@ -112,31 +112,39 @@ Figures from the CI run of commit e14779a (fresh clone, empty HOME, 8 cores). Th
 | spiral_q | ≥ 9.8 and ≤ 10.2 |  | spiral model | 10.02 |  |  |  |  |  |  |
 | spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
-| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.836 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 96.14 | 43.35 | 67.86 | 64.93 | 75.42 | 70.72 |  |
-| vtune_ripple | ≤ 10 | mV | extracted core | 3.98 | 2.24 | 1.18 | 5.57 | 3.52 | 3.83 |  |
-| tank_swing | ≥ 400 | mV | extracted core | 579.7 | 624.1 | 422.6 | 785.8 | 531.7 | 466.3 |  |
-| supply_ripple | ≤ 10 | mV | extracted core | 5.22 | 6.818 | 3.55 | 6.551 | 3.567 | 3.234 |  |
-| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.7267 | 0.6957 | 0.6957 | 0.7622 | 0.7623 | 0.6945 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 32.4 | 48.08 | 49.71 | 19.68 | 22.21 | 32.25 |  |
-| bias_landing | ≤ 0 | % | bias schematic | -8.71 | -14.42 | -14.16 | -1.284 | -3.517 | -4.411 |  |
-| bias_early | ≤ 20 | ns | bias schematic | 5.856 | 8.483 | 8.451 | 4.108 | 4.324 | 4.459 |  |
+| loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.829 |  |  |  |  |  |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 94.62 | 41.49 | 65.99 | 58.14 | 73.65 | 70.41 |  |
+| vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.5 | 1.37 | 5.47 | 3.49 | 3.82 |  |
+| tank_swing | ≥ 400 | mV | extracted core | 589.3 | 644.8 | 428.6 | 804.6 | 528.3 | 463.2 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.29 | 6.922 | 3.616 | 6.559 | 3.512 | 3.216 |  |
+| supply_resonance | ≤ 1.5 | GHz | extracted core | 0.722 | 0.6916 | 0.6918 | 0.7563 | 0.7566 | 0.6901 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 120.2 | 255.7 | 289.7 | 44.16 | 27.76 | 40.86 |  |
+| bias_landing | ≤ 0 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
+| bias_landing_low | ≥ -3.5 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
+| bias_landing_mismatch | ≥ -3.5 and ≤ 0 | % | bias schematic |  |  |  |  |  |  | -2.668 |
+| bias_leakage | ≥ -1 and ≤ 1 | % | bias schematic | -0.1358 | -0.03326 | -0.06658 | 0.05686 | -0.04054 | -0.02482 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 11.46 | 19.17 | 18.93 | 6.178 | 6.162 | 7.57 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.607 | 1.433 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.81 | 1.635 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.116 |  | 1.005 | 0.7031 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.125 |  | 1.016 | 0.7356 |  |  |
-| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
-| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.476 | 1.322 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.937 |  | 0.8186 | 0.5731 |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.642 | 1.45 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.845 | 1.653 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.121 |  | 1.082 | 0.7351 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
+| stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.449 | 1.322 |  |  |
+| stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.448 | 1.322 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9418 |  | 0.8825 | 0.5999 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
+| pn_with_tail | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -118.9 | -115 | -118.3 | -115.9 | -116 |  |
 | model_gain | ≥ 0 | MHz/V | Verilog-A model against extracted core | 39.4 | -52.2 | 61.6 | 24.9 | 26.9 | 22.9 |  |
 | model_amplitude | ≤ 5 | % | Verilog-A model against extracted core | 1.45 | 1.55 | 1.14 | 0.47 | 0.47 | 0.56 |  |
 | model_coverage | ≥ 0 | MHz | Verilog-A model against extracted core | 181.5 | 212.6 | 222.9 | 168.6 | 150.3 | 214.4 |  |
 | model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.09 | 61.14 | 61.34 | 67.53 | 62.03 | 49.48 |  |
 | model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.63 | 25.29 | 28.57 | 21.67 | 22.53 | 23.04 |  |
-| core_tuning_range | ≥ 18 | % | extracted core | 25.69 | 25.36 | 28.59 | 21.79 | 22.69 |  |  |
+| tail_noise | ≤ 45 | pA/rtHz | extracted core, bias schematic | 26.85 | 24.79 | 24.42 | 29.77 | 28.89 | 25.71 |  |
+| startup_toggle_5 | ≤ 200 | ns | extracted core |  |  | 81.91 | 4.79 |  |  |  |
+| startup_toggle_20 | ≤ 200 | ns | extracted core |  |  | 83.69 | 10.72 |  |  |  |
+| startup_toggle_50 | ≤ 200 | ns | extracted core |  |  | 90.26 | 13.7 |  |  |  |
+| core_tuning_range | ≥ 18 | % | extracted core | 25.67 | 25.34 | 28.58 | 21.79 | 22.69 |  |  |
 | tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
@@ -163,7 +171,7 @@ model's: its large-signal tables are linear in vtune between the levels
 where the core was run, so its slope jumps at each of them.
 
 <!-- gain: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Code | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs |
 |---|---|---|---|---|---|---|
@@ -223,16 +231,16 @@ loss peak, about 0.45 V below vdd on vtune (row tank_swing, `swing` bench,
 from a run with en high throughout).
 
 <!-- startup: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Corner | t90 (ns) | Settled swing (mV) | Smallest seed (uV) | vdd pin deviation after enable (mV) |
 |---|---|---|---|---|
-| tt | 25.5 | 606 | 5.04 | 3.37 |
-| slow_cold | 36.6 | 722 | 1.93 | 2.48 |
-| slow_hot | 37.1 | 436 | 0.15 | 1.73 |
-| fast_cold | 13.2 | 843 | 16.8 | 3.07 |
-| fast_hot | 18.6 | 528 | 2.91 | 3.67 |
-| fast_hot_wcs | 20.4 | 470 | 4.53 | 2.59 |
+| tt | 28.6 | 607 | 0.186 | 16.34 |
+| slow_cold | 93.4 | 724 | 0.081 | 6.79 |
+| slow_hot | 124.1 | 436 | 9.07e-05 | 6.51 |
+| fast_cold | 16.5 | 846 | 7.28 | 30.41 |
+| fast_hot | 21.5 | 521 | 1.3 | 27.37 |
+| fast_hot_wcs | 26.4 | 462 | 0.555 | 24.89 |
 <!-- startup: end -->
 
 The `toggle` bench powers the oscillating circuit down for 5, 20 and 50 ns
@@ -243,6 +251,12 @@ through a stacked pair while en is low. t90 counts from the re-enable edge
 against the settled swing.
 
 <!-- toggle: begin -->
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+
+| Corner | Settled swing (mV) | en low 5 ns | en low 20 ns | en low 50 ns |
+|---|---|---|---|---|
+| slow_hot | 436 | 81.9 ns, vbt 574 mV | 83.7 ns, vbt 528 mV | 90.3 ns, vbt 438 mV |
+| fast_cold | 846 | 4.8 ns, vbt 433 mV | 10.7 ns, vbt 313 mV | 13.7 ns, vbt 144 mV |
 <!-- toggle: end -->
 
 ## Bias
@@ -257,7 +271,10 @@ about 0.6 to 1.7 us then closes a switch from vdiode to vbt, so the landing
 error and the switches' charge settle with the filter capacitor over the
 diode's transconductance, about 110 ns, instead of through the 16 us pole.
 The settled values are the operating point with en high; the `bias` bench
-runs the bias block with both tails as loads for 11 us from enable.
+runs the bias block with both tails as loads for 11 us from enable. The
+boost's burst of about 2 mA through the package's 1 nH takes the vdd pin
+16 mV below the supply at tt and 30 mV at fast_cold right after enable
+(`startup` bench), against 3 mV before the filter.
 
 The boost mirror's drain sits on the PMOS diode, which follows vdd, so the
 landing error follows the supply: about 10 to 12% low at 1.08 V and 7 to
@@ -269,6 +286,16 @@ enable times the tail gain at 2.4418 GHz from the `pnoise` bench, the
 carrier's offset from its settled frequency at those times.
 
 <!-- bias: begin -->
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+
+| Corner | One-shot (ns) | Landing (%) | 40% (ns) | Within 3% (ns) | Bypass (ns) | At 1 us (%) | At 10 us (%) | Offset at 1 us (MHz) | Offset at 10 us (MHz) | Leakage shift (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 33.2 | -1.0 | 11.5 | 120.2 | 1047 | +0.21 | -0.03 | -0.05 | +0.01 | -0.14 |
+| slow_cold | 43.5 | -10.1 | 19.2 | 255.7 | 1731 | +0.09 | +0.07 | -0.08 | -0.06 | -0.03 |
+| slow_hot | 41.7 | -12.2 | 18.9 | 289.7 | 1264 | +0.09 | +0.04 | +0.00 | +0.00 | -0.07 |
+| fast_cold | 26.4 | +8.1 | 6.2 | 44.2 | 818 | -0.58 | -0.32 | +0.48 | +0.26 | +0.06 |
+| fast_hot | 27.0 | +7.0 | 6.2 | 27.8 | 614 | -0.35 | -0.16 | -0.03 | -0.01 | -0.04 |
+| fast_hot_wcs | 39.8 | +9.6 | 7.6 | 40.9 | 1265 | +0.25 | -0.11 | +0.02 | -0.01 | -0.02 |
 <!-- bias: end -->
 
 ## Supply and current
@@ -284,16 +311,16 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 band (`supply_z` bench).
 
 <!-- supply: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | Unit |
 |---|---|---|---|---|---|---|---|
-| Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.22 | 6.82 | 3.55 | 6.55 | 3.57 | 3.23 | mV |
-| Largest deviation of the vdd pin from the supply after enable | 3.37 | 2.48 | 1.73 | 3.07 | 3.67 | 2.59 | mV |
-| Resonance of the package with the decoupling (row supply_resonance) | 0.727 | 0.696 | 0.696 | 0.762 | 0.762 | 0.694 | GHz |
-| Pin impedance at that resonance | 75.2 | 69.8 | 71.8 | 76.8 | 81.8 | 72.1 | ohm |
-| Pin impedance at 2.4418 GHz | 1.43 | 1.31 | 1.31 | 1.57 | 1.58 | 1.30 | ohm |
-| Pin impedance at 4.8836 GHz | 0.79 | 0.72 | 0.72 | 0.88 | 0.88 | 0.71 | ohm |
+| Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.29 | 6.92 | 3.62 | 6.56 | 3.51 | 3.22 | mV |
+| Largest deviation of the vdd pin from the supply after enable | 16.34 | 6.79 | 6.51 | 30.41 | 27.37 | 24.89 | mV |
+| Resonance of the package with the decoupling (row supply_resonance) | 0.722 | 0.692 | 0.692 | 0.756 | 0.757 | 0.690 | GHz |
+| Pin impedance at that resonance | 78.4 | 73.4 | 73.7 | 83.3 | 84.7 | 74.9 | ohm |
+| Pin impedance at 2.4418 GHz | 1.41 | 1.29 | 1.30 | 1.55 | 1.56 | 1.28 | ohm |
+| Pin impedance at 4.8836 GHz | 0.79 | 0.71 | 0.71 | 0.88 | 0.88 | 0.71 | ohm |
 <!-- supply: end -->
 
 The supply current of the whole circuit is held at tt (row supply_current)
@@ -302,21 +329,21 @@ below splits the enabled current by block from the `bias` bench, which runs
 the bias block's schematic with its two tails held at 0.6 V: the tail of
 the core's pair, the buffer's tail, and the bias block with the bench's
 reference. The whole circuit drew 3.547 mA at tt in the same run (row
-supply_current), 95 uA more than the three blocks; the bank's off-state
+supply_current), 102 uA more than the three blocks; the bank's off-state
 divider (ten rppd segments of about 2.5 kohm, 0.7 vdd at its tap) takes
 about 48 uA of it at 1.2 V, and the rest was not broken down.
 
 <!-- currents: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Tail, core (mA) | Buffer (mA) | Bias and reference (mA) | Power-down, whole circuit (uA) |
 |---|---|---|---|---|
-| tt | 2.438 | 0.914 | 0.100 | 0.037 |
-| slow_cold | 2.383 | 0.894 | 0.099 |  |
-| slow_hot | 2.370 | 0.889 | 0.099 |  |
-| fast_cold | 2.507 | 0.940 | 0.101 |  |
-| fast_hot | 2.472 | 0.927 | 0.101 | 0.646 |
-| fast_hot_wcs | 2.472 | 0.927 | 0.101 |  |
+| tt | 2.432 | 0.912 | 0.100 | 0.040 |
+| slow_cold | 2.380 | 0.893 | 0.099 |  |
+| slow_hot | 2.364 | 0.887 | 0.099 |  |
+| fast_cold | 2.506 | 0.940 | 0.101 |  |
+| fast_hot | 2.431 | 0.912 | 0.101 | 0.879 |
+| fast_hot_wcs | 2.429 | 0.911 | 0.101 |  |
 <!-- currents: end -->
 
 ## Phase noise
@@ -400,27 +427,49 @@ FOM = -L + 20 log10(f0/Δf) - 10 log10(P/1 mW) with f0 = 2.4418 GHz, Δf =
 the `bias` bench). Both are estimates, not simulated phase noise.
 
 <!-- pnoise: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Estimate (dBc/Hz) | Where (code, vtune) | Balanced point (dBc/Hz) | Tail current (mA) | Figure of merit (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
 |---|---|---|---|---|---|---|---|---|
-| tt | -118.3 | 3, 0.75 V | -114.8 | 2.438 | 181.4 | 2, 0.646 V | 570 | 1.43 |
-| slow_cold | -121.3 | 3, 0.60 V | -116.9 | 2.383 | 185.0 | 2, 0.608 V | 519 | 1.08 |
-| slow_hot | -114.2 | 3, 0.60 V | -112.0 | 2.370 | 177.9 | 2, 0.708 V | 598 | 2.13 |
-| fast_cold | -121.7 | 0, 1.00 V | -117.8 | 2.507 | 184.3 | 2, 0.682 V | 465 | 1.20 |
-| fast_hot | -115.5 | 3, 1.00 V | -112.8 | 2.472 | 178.1 | 2, 0.613 V | 167 | 6.86 |
-| fast_hot_wcs | -114.5 | 3, 1.00 V | -112.3 | 2.472 | 177.1 | 1, 0.636 V | 197 | 5.79 |
+| tt | -118.3 | 3, 0.75 V | -114.8 | 2.432 | 181.4 | 2, 0.697 V | 606 | 1.35 |
+| slow_cold | -121.3 | 3, 0.60 V | -116.9 | 2.380 | 185.0 | 2, 0.608 V | 519 | 1.08 |
+| slow_hot | -114.2 | 3, 0.60 V | -112.0 | 2.364 | 177.9 | 2, 0.665 V | 657 | 1.94 |
+| fast_cold | -121.7 | 0, 1.00 V | -117.8 | 2.506 | 184.3 | 2, 0.783 V | 523 | 1.07 |
+| fast_hot | -115.5 | 3, 1.00 V | -112.8 | 2.431 | 178.2 | 2, 0.820 V | 643 | 1.78 |
+| fast_hot_wcs | -114.5 | 3, 1.00 V | -112.3 | 2.429 | 177.2 | 1, 0.830 V | 651 | 1.75 |
 <!-- pnoise: end -->
 
 The mean-operating-point figure holds the pair at a lower gate bias than the
 balanced point, where its noise is lower, so it can read optimistic, and the
-balanced-point figure is printed beside it. The closed form reads 3.5 to 4.5
-dB above the estimate, most of it in its tail term, so the three figures
-bracket the VCO's own phase noise.
+balanced-point figure is printed beside it. For code 3 the closed form
+reads about 3 to 5 dB above that code's estimate, most of it in its tail
+term, so the three figures bracket the VCO's own phase noise.
 
 ### Low-frequency paths at the chosen code
 
 <!-- lowfreq: begin -->
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+
+| Corner | Channel (GHz) | Code, vtune (V) | f (GHz) | Tuning gain (MHz/V) | Tail gain (MHz/mA) | Tail term (dBc/Hz) | Estimate (dBc/Hz) | Sum (dBc/Hz) | 10 kohm loop filter (dBc/Hz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.402 | 2, 0.628 | 2.4007 | 553 | 0.9 | -155.0 | -118.9 | -118.9 | -110.6 |
+| tt | 2.4418 | 2, 0.697 | 2.4411 | 606 | -10.0 | -134.4 | -118.9 | -118.8 | -109.8 |
+| tt | 2.480 | 2, 0.764 | 2.4823 | 614 | -23.6 | -127.0 | -118.9 | -118.3 | -109.7 |
+| slow_cold | 2.402 | 2, 0.528 | 2.4018 | 516 | -21.7 | -128.4 | -122.2 | -121.3 | -112.3 |
+| slow_cold | 2.4418 | 2, 0.608 | 2.4441 | 519 | -35.4 | -124.1 | -122.2 | -120.1 | -112.3 |
+| slow_cold | 2.480 | 2, 0.677 | 2.4784 | 463 | -47.1 | -121.7 | -122.2 | -118.9 | -113.2 |
+| slow_hot | 2.402 | 2, 0.610 | 2.4056 | 667 | 12.3 | -133.4 | -115.1 | -115.0 | -108.2 |
+| slow_hot | 2.4418 | 2, 0.665 | 2.4426 | 657 | 0.2 | -167.7 | -115.1 | -115.1 | -108.3 |
+| slow_hot | 2.480 | 2, 0.728 | 2.4821 | 554 | -11.1 | -134.3 | -115.1 | -115.0 | -109.8 |
+| fast_cold | 2.402 | 2, 0.695 | 2.3972 | 474 | -20.4 | -127.3 | -122.2 | -121.0 | -113.0 |
+| fast_cold | 2.4418 | 2, 0.783 | 2.4417 | 523 | -32.8 | -123.2 | -122.2 | -119.7 | -112.2 |
+| fast_cold | 2.480 | 2, 0.850 | 2.4776 | 537 | -44.5 | -120.6 | -122.2 | -118.3 | -112.0 |
+| fast_hot | 2.402 | 2, 0.751 | 2.4008 | 492 | 6.0 | -138.2 | -116.0 | -115.9 | -110.9 |
+| fast_hot | 2.4418 | 2, 0.820 | 2.4408 | 643 | 3.9 | -141.9 | -116.0 | -115.9 | -108.5 |
+| fast_hot | 2.480 | 2, 0.874 | 2.4780 | 704 | -5.6 | -138.9 | -116.0 | -115.9 | -107.7 |
+| fast_hot_wcs | 2.402 | 1, 0.763 | 2.4010 | 518 | 6.9 | -138.1 | -116.0 | -116.0 | -110.4 |
+| fast_hot_wcs | 2.4418 | 1, 0.830 | 2.4411 | 651 | 2.6 | -146.4 | -116.0 | -116.0 | -108.4 |
+| fast_hot_wcs | 2.480 | 1, 0.884 | 2.4783 | 703 | -7.6 | -137.2 | -116.0 | -116.0 | -107.7 |
 <!-- lowfreq: end -->
 
 The radio's share: the noise on vtune and on vdd at 1 MHz that each add
@@ -428,6 +477,16 @@ The radio's share: the noise on vtune and on vdd at 1 MHz that each add
 code 3 (pair γ from 2/3 to 1) beside the tail noise used.
 
 <!-- radio: begin -->
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+
+| Corner | Tail noise (pA/√Hz) | Closed form, code 3 (dBc/Hz) | Pushing (MHz/V) | vtune noise for 1 dB (nV/√Hz) | vdd noise for 1 dB (nV/√Hz) |
+|---|---|---|---|---|---|
+| tt | 26.8 | -114.7 to -114.1 | -501 | 1.35 | 1.63 |
+| slow_cold | 24.8 | -116.9 to -116.4 | -478 | 1.08 | 1.17 |
+| slow_hot | 24.4 | -111.5 to -110.8 | -572 | 1.94 | 2.22 |
+| fast_cold | 29.8 | -117.7 to -117.3 | -433 | 1.07 | 1.29 |
+| fast_hot | 28.9 | -112.5 to -111.8 | -513 | 1.78 | 2.23 |
+| fast_hot_wcs | 25.7 | -111.8 to -111.1 | -526 | 1.75 | 2.17 |
 <!-- radio: end -->
 
 A 10 kohm resistor makes about 12.9 nV/√Hz of thermal noise, well above
@@ -448,6 +507,16 @@ of it from the reference and a third from the mirror (run on commit b66b33e's
 bias, schematic, outside CI, the dashed curve in the plot).
 
 <!-- tailnoise: begin -->
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+
+| Corner | Total (pA/√Hz) | Reference | Mirror | Filter resistor | Tail | Other |
+|---|---|---|---|---|---|---|
+| tt | 26.9 | 2.1 | 1.5 | 12.6 | 23.2 | 4.3 |
+| slow_cold | 24.8 | 1.2 | 0.9 | 9.5 | 22.4 | 4.7 |
+| slow_hot | 24.4 | 1.7 | 1.1 | 9.6 | 21.9 | 4.6 |
+| fast_cold | 29.8 | 2.5 | 2.6 | 16.8 | 23.9 | 4.4 |
+| fast_hot | 28.9 | 3.6 | 3.0 | 16.4 | 22.9 | 4.3 |
+| fast_hot_wcs | 25.7 | 1.8 | 2.1 | 10.6 | 22.9 | 4.3 |
 <!-- tailnoise: end -->
 
 ## Device stress
@@ -463,19 +532,19 @@ PSP parameters for sg13_lv set safe-operating limits of 1.6 V on every
 terminal pair.
 
 <!-- stress: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Terminals | slow_cold | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| Varactor gate to channel | 1.307 | 1.607 | 1.433 | V |
-| Tank to vss (gate to body on the tank) | 1.593 | 1.810 | 1.635 | V |
-| Pair gate to source | 1.125 | 1.016 | 0.736 | V |
-| Pair gate to drain | 1.116 | 1.005 | 0.703 | V |
-| Pair drain to source | 1.125 | 1.016 | 0.736 | V |
-| Off bank switch, gate to drain | 1.312 | 1.476 | 1.322 | V |
-| Off bank switch, gate to source | 1.313 | 1.476 | 1.322 | V |
-| Off bank switch, drain to source | 0.937 | 0.819 | 0.573 | V |
-| Envelope peak over its settled value | 1.000 | 1.000 | 1.000 | |
+| Varactor gate to channel | 1.308 | 1.642 | 1.450 | V |
+| Tank to vss (gate to body on the tank) | 1.596 | 1.845 | 1.653 | V |
+| Pair gate to source | 1.129 | 1.093 | 0.765 | V |
+| Pair gate to drain | 1.121 | 1.082 | 0.735 | V |
+| Pair drain to source | 1.129 | 1.093 | 0.765 | V |
+| Off bank switch, gate to drain | 1.232 | 1.449 | 1.322 | V |
+| Off bank switch, gate to source | 1.233 | 1.448 | 1.322 | V |
+| Off bank switch, drain to source | 0.942 | 0.882 | 0.600 | V |
+| Envelope peak over its settled value | 0.932 | 1.060 | 1.064 | |
 <!-- stress: end -->
 
 The varactor's gate against its channel and the tank against vss stay above
@@ -547,7 +616,7 @@ where nothing is fitted (rows model_agreement and model_amplitude), and
 prints the errors at the fit levels apart.
 
 <!-- model: begin -->
-From the CI run of commit e14779a (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Grid: frequency error (%) | Grid: swing error (%) | Fit levels: frequency error (%) | Fit levels: swing error (%) | Smallest gain (MHz/V), code, vtune (V) |
 |---|---|---|---|---|---|
@@ -647,14 +716,20 @@ Every item below stands in `signoff/pending`, which CI prints after each run.
 
 | Item | Status |
 |---|---|
-| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: 1.607 V at fast_cold from enable, above the 1.5 V rating (CI run of commit e14779a), because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
-| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks 1.810 V against vss at fast_cold from enable (CI run of commit e14779a), the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
+| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: about 1.64 V at fast_cold from enable, above the 1.5 V rating, because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
+| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks about 1.84 V against vss at fast_cold from enable, the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
 | Model's tuning gain (model_gain) | out of reach, unmet: -52.2 MHz/V at slow_cold in code 2 near vtune 0.895 V, 37 MHz above the band, where the core's own gain is zero, and -3.4 MHz/V in code 3 at 0.895 V, 2 MHz below the band; four attempts in doc/failures.rst |
+| Tail within 3% by 60 ns (bias_settle) | unmet at tt and the slow corners: the fast charge's landing error follows the supply and the bypass settles it with a time constant of about 110 ns; six attempts in doc/failures.rst |
+| Landing of the fast charge (bias_landing, bias_landing_low, bias_landing_mismatch) | unmet: about 10 to 12% low at 1.08 V and 7 to 10% high at 1.32 V, and one of six mismatch samples at tt 0.03% high; six attempts in doc/failures.rst |
+| Static tail that follows the tank's loss (design review R40) | not built; the swing still spreads over corners and codes |
+| Lower, flatter tuning gain (design review R42) | not built; the tuning gain and its noise allowance are given per channel |
 | Fill of the counter's layout (bandsel_fill) | not built; the kit's density and coverage rules are left to the chip and counted apart from the counter's violations |
 
 The two stress rows and model_gain carry `out_of_reach` in
 `signoff/altank.toml`, each naming the records of three attempts in
-`doc/attempts`, so the whole-circuit configuration ends `SIGNOFF OPEN` on
-them and prints them as unmet with their figures; no other row is waived.
+`doc/attempts`. The bias rows stand in `signoff/pending` with the attempts
+kept in `doc/failures.rst`. The whole-circuit configuration therefore ends
+`SIGNOFF OPEN` and prints these rows as unmet with their figures; no other
+row is waived.
 The phase noise is an estimate, labelled so in its bench's output, and not a
 simulated phase noise.
