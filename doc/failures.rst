@@ -631,10 +631,12 @@ attempts, each run at the corners named:
 
 The cell keeps attempt 4 with a 2-unit mirror, a 60-unit replica (30 times
 the mirror, about 2 mA), a buffered pulse drive and stronger enable buffers.
-Over the five corners and fast_hot_wcs it lands the tail -12.3% (slow_hot)
-to +9.5% (fast_hot_wcs), passes 40% within 19.2 ns, and comes within 3% by
-27.6 to 44.6 ns at the fast corners, 121 ns at tt and 256 to 291 ns at the
-slow corners. At tt the tail lands 1.1% low, but the T-switch's channel
+Over the five corners and fast_hot_wcs it lands the tail -12.2% (slow_hot)
+to +9.6% (fast_hot_wcs), passes 40% within 19.2 ns, and comes within 3% by
+27.8 to 44.2 ns at the fast corners, 120 ns at tt and 256 and 290 ns at the
+slow corners (CI run of commit 7e79a30). Start-up at slow_hot takes 124 ns
+instead of 37 ns, because the envelope follows the tail up from its low
+landing. At tt the tail lands 1.1% low, but the T-switch's channel
 charge takes vbt 8 mV down at the pulse's end, and the bypass then settles
 with the filter capacitor over the diode's transconductance, about 110 ns,
 because the diode carries only iref. bias_settle, bias_landing,
@@ -697,3 +699,18 @@ since the same commit, stopped with timestep too small 40 fs after the
 release in mismatch sample 1 at tt; a 1 ps print step, with 4 ps kept as the
 largest step, starts it with a smaller first step, and gave the same
 frequencies to 1e-5 at tt.
+
+Start-up at the slow crossing with the short one-shot
+-----------------------------------------------------
+
+With the one-shot at 26 to 42 ns, the crossing ss_bcs_hot_lv (ss devices,
+bcs passives, 1.08 V, 85 C) gave the shortest pulse of the slow devices
+(28.7 ns). The boost was still charging the filter when it ended, the tail
+landed 23% low, and the envelope had not reached 90% of its settled swing
+160 ns after enable, so the start-up bench gave no t90 there (``bias`` and
+``startup`` benches at the five crossings, commit 7e79a30, outside CI). The
+one-shot's delay resistor is now 100 um instead of 68 um (38 to 62 ns over
+the corners): the tail lands 9.9% low at that crossing and t90 is 94 ns, and
+t90 at slow_hot fell from 124 to 53 ns. The longer pulse lets the fast
+corners reach the replica's equilibrium as well, so the tail lands 9 to 11%
+high there and 2% high at tt.

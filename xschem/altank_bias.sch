@@ -35,10 +35,10 @@ C {lab_pin.sym} 240 -120 0 0 {name=p19 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 280 -90 0 1 {name=p20 sig_type=std_logic lab=en_buf}
 C {lab_pin.sym} 280 -120 0 1 {name=p21 sig_type=std_logic lab=vdd}
 T {drives 200u of foot switches} 220 -75 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=Rdelay w=0.5e-6 l=68e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 -60 0 0 {name=Rdelay w=0.5e-6 l=100e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 -90 0 1 {name=p22 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 520 -30 0 1 {name=p23 sig_type=std_logic lab=delay}
-T {about 35 kohm with cdelay: a one-shot of about 28 ns (ff, bcs) to 45 ns (ss, wcs)} 480 -15 0 0 0.15 0.15 {}
+T {about 52 kohm with cdelay: a one-shot of about 40 ns (ff, bcs) to 65 ns (ss, wcs), long enough for the boost to land at ss, bcs and 85 c} 480 -15 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 520 120 0 0 {name=Cdelay model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 90 0 1 {name=p24 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 520 150 0 1 {name=p25 sig_type=std_logic lab=vss}

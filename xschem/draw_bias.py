@@ -34,7 +34,7 @@ groups = [
         mos("p", "Pen_n", 0, -120, "4u", "0.13u", 1, "en_n", "en", "vdd", "drives both one-shots and the pull-downs"),
         mos("n", "Men_buf", 260, 0, "4u", "0.13u", 1, "en_buf", "en_n", "vss", "drives 200u of foot switches"),
         mos("p", "Pen_buf", 260, -120, "8u", "0.13u", 2, "en_buf", "en_n", "vdd", "drives 200u of foot switches"),
-        res("Rdelay", 520, -60, "0.5e-6", "68e-6", "en_n", "delay", "about 35 kohm with cdelay: a one-shot of about 28 ns (ff, bcs) to 45 ns (ss, wcs)"),
+        res("Rdelay", 520, -60, "0.5e-6", "100e-6", "en_n", "delay", "about 52 kohm with cdelay: a one-shot of about 40 ns (ff, bcs) to 65 ns (ss, wcs), long enough for the boost to land at ss, bcs and 85 c"),
         cap("Cdelay", 520, 120, "30e-6", "30e-6", "delay", "vss", "about 1.35 pf"),
         mos("p", "Pdelay_reset", 520, -240, "6u", "0.13u", 2, "delay", "en_buf", "vdd",
             "recharges the delay node within a few ns of en falling, so every enable gets a full pulse"),
