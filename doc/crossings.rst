@@ -297,3 +297,79 @@ against vss reaches 1.53 V at ff_wcs_cold_lv as well. The off switch's gate
 to drain, 1.73 V at ss_wcs_cold_hv before its off-state bias, is now
 1.49 V there, within the rating by 7 mV; it is the tightest of the rows
 that hold.
+
+Filtered tail bias
+------------------
+
+Issue 15 put the tail gates behind a 500 kohm, 32 pF filter with a fast
+charge and a 1 us bypass (``doc/datasheet.md``, Bias). The bias and start-up
+benches were run at the five crossings on the circuit of commit f7bfe37,
+outside CI, with ``signoff sim benches/crossings.toml bias startup --corner
+...`` (the bias block on its schematic, the start-up bench on the extracted
+core). The one-shot of the commit before, 26 to 42 ns, left the tail 23%
+low at ss_bcs_hot_lv and no t90 within the 160 ns run there, which is why
+it was lengthened (``doc/failures.rst``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ff_wcs_cold_lv
+     - ff_bcs_hot_lv
+     - ss_bcs_hot_lv
+     - ss_bcs_cold_hv
+     - ss_wcs_cold_hv
+   * - one-shot (ns)
+     -
+     - 57.1
+     - 39.2
+     - 41.2
+     - 39.6
+     - 58.2
+   * - landing (%)
+     - -3.5 to 0
+     - +2.2
+     - +2.6
+     - -9.9
+     - +2.4
+     - +2.9
+   * - tail past 40% (ns)
+     - at most 20
+     - 11.5
+     - 9.9
+     - 16.7
+     - 10.4
+     - 12.2
+   * - tail within 3% (ns)
+     - at most 60
+     - 115.8
+     - 40.0
+     - 235.8
+     - 112.4
+     - 122.2
+   * - leakage shift (%)
+     - -1 to 1
+     - -0.45
+     - -0.43
+     - 0.06
+     - -0.03
+     - -0.00
+   * - start-up t90 (ns)
+     - at most 200
+     - 26.5
+     - 30.1
+     - 94.3
+     - 22.9
+     - 26.2
+   * - settled swing (mV)
+     -
+     - 721
+     - 491
+     - 499
+     - 869
+     - 790
+
+Start-up holds at every crossing. The landing and the 3% settling miss
+their project rows at the crossings as at the corners, for the reason given
+in ``signoff/pending``.

@@ -447,12 +447,12 @@ covers it. Findings whose fix is left to the next piece of work stand in
    * - R46
      - A 32 pF tail filter needs a larger fast charge than the boost gives.
      - serious
-     - The boost gives about 2 mA (30 times a 2-unit mirror into a 60-unit replica), which takes the tail past 40% within 20 ns at every corner. Its landing error follows the supply (R47).
+     - The boost gives about 2 mA (30 times a 2-unit mirror into a 60-unit replica) for a one-shot of 38 to 62 ns, which takes the tail past 40% within 20 ns at every corner and lets it land at ss with bcs passives, 1.08 V and 85 C. Its landing error follows the supply (R47).
      - ``bias`` bench, row ``bias_early``.
    * - R47
      - The replica's landing error persists behind a slow tail filter.
      - serious
-     - A second one-shot of about 1 us closes a switch across the filter resistor, so the landing error settles with the filter capacitor over the diode's transconductance, about 110 ns. The landing itself is not within 3.5%: the mirror's drain follows vdd, and no cascode fits at 1.08 V, so the tail lands 10 to 12% low at the slow corners and 7 to 10% high at the fast ones (six attempts in ``doc/failures.rst``), and start-up at slow_hot takes 124 ns instead of 37 ns.
+     - A second one-shot of about 1 us closes a switch across the filter resistor, so the landing error settles with the filter capacitor over the diode's transconductance, about 110 ns. The landing itself is not within 3.5%: the mirror's drain follows vdd, and no cascode fits at 1.08 V, so the tail lands about 6% low at the slow corners, 2% high at tt and 9 to 11% high at the fast ones (six attempts in ``doc/failures.rst``), and start-up at slow_hot takes 53 ns instead of 37 ns.
      - ``bias`` bench, rows ``bias_landing``, ``bias_landing_low``, ``bias_landing_mismatch``, ``bias_settle``; ``signoff/pending``.
    * - R48
      - The bias and start-up benches take their final values inside the run, where a slow residual reads as settled.

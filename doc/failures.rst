@@ -631,12 +631,13 @@ attempts, each run at the corners named:
 
 The cell keeps attempt 4 with a 2-unit mirror, a 60-unit replica (30 times
 the mirror, about 2 mA), a buffered pulse drive and stronger enable buffers.
-Over the five corners and fast_hot_wcs it lands the tail -12.2% (slow_hot)
-to +9.6% (fast_hot_wcs), passes 40% within 19.2 ns, and comes within 3% by
-27.8 to 44.2 ns at the fast corners, 120 ns at tt and 256 and 290 ns at the
-slow corners (CI run of commit 7e79a30). Start-up at slow_hot takes 124 ns
-instead of 37 ns, because the envelope follows the tail up from its low
-landing. At tt the tail lands 1.1% low, but the T-switch's channel
+With the one-shot lengthened later (below), it lands the tail -6.5%
+(slow_cold) to +10.6% (fast_hot_wcs) over the five corners and
+fast_hot_wcs, passes 40% within 19.2 ns, and comes within 3% by 40 and
+41 ns at fast_cold and fast_hot, 96 ns at tt, 87 ns at fast_hot_wcs and 234
+and 248 ns at the slow corners (CI run of commit f7bfe37). Start-up at
+slow_hot takes 53 ns instead of the release's 37 ns, because the envelope
+follows the tail up from its low landing. At tt the tail lands 1.1% low, but the T-switch's channel
 charge takes vbt 8 mV down at the pulse's end, and the bypass then settles
 with the filter capacitor over the diode's transconductance, about 110 ns,
 because the diode carries only iref. bias_settle, bias_landing,

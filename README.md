@@ -9,7 +9,7 @@ switches picks the band, and an inversion-mode NMOS varactor tunes between the
 codes. The tail is mirrored from the radio's 50 uA reference behind a filter
 with its pole near 9 kHz (500 kohm and 32 pF), which holds the tail current's
 noise at 1 MHz under 30 pA/√Hz. At enable a boosted replica diode charges the
-filter within a one-shot of 26 to 42 ns, and a second one-shot bypasses the
+filter within a one-shot of 38 to 62 ns, and a second one-shot bypasses the
 filter resistor for about a microsecond. A CML buffer drives the input of the radio's divider. The
 core (pair, tail, varactor, bank, fixed capacitance and 44 pF of supply
 decoupling at the centre tap) is drawn in Magic, and every bench simulates
@@ -60,7 +60,7 @@ it with the rest of the block.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -69,17 +69,17 @@ Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). Th
 | tuning_range | ≥ 18 | % | extracted core | 25.34 | 25.06 | 28.38 | 21.27 | 22.52 | 23.03 |  |
 | coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 182.5 |
 | overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 63.97 |
-| startup | ≤ 200 | ns | extracted core | 28.56 | 93.36 | 124.1 | 16.49 | 21.48 | 26.4 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 28.77 |
+| startup | ≤ 200 | ns | extracted core | 28.56 | 82.02 | 53.41 | 16.49 | 21.48 | 26.4 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 28.78 |
 | loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.094 |  |  |  |  |
 | phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -121.3 | -114.2 | -121.7 | -115.5 | -114.5 |  |
 | phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.3 |  |  |  |  |  |  |
 | supply_current | ≤ 4 | mA | extracted core | 3.547 |  |  |  |  |  |  |
 | powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.879 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 474.4 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 474.4 | 462.2 | 404.1 | 473.1 | 442.5 | 491.4 |  |
+| function_typical | ≥ 300 | mV | extracted core | 478.2 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 478.2 | 465.7 | 421.9 | 473.4 | 448.1 | 494.8 |  |
 | model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.084 | 0.159 | 0.063 | 0.037 | 0.028 | 0.036 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 46.47 |  |  |  |  |  |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 43.56 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
@@ -92,26 +92,26 @@ Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). Th
 | spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
 | loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.829 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 94.62 | 41.49 | 65.99 | 58.14 | 73.65 | 70.41 |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 94.61 | 41.49 | 65.99 | 58.14 | 73.65 | 70.41 |  |
 | vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.5 | 1.37 | 5.47 | 3.49 | 3.82 |  |
 | tank_swing | ≥ 400 | mV | extracted core | 589.3 | 644.8 | 428.6 | 804.6 | 528.3 | 463.2 |  |
-| supply_ripple | ≤ 10 | mV | extracted core | 5.29 | 6.922 | 3.616 | 6.559 | 3.512 | 3.216 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.29 | 6.922 | 3.617 | 6.559 | 3.513 | 3.216 |  |
 | supply_resonance | ≤ 1.5 | GHz | extracted core | 0.722 | 0.6916 | 0.6918 | 0.7563 | 0.7566 | 0.6901 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 120.2 | 255.7 | 289.7 | 44.16 | 27.76 | 40.86 |  |
-| bias_landing | ≤ 0 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
-| bias_landing_low | ≥ -3.5 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
-| bias_landing_mismatch | ≥ -3.5 and ≤ 0 | % | bias schematic |  |  |  |  |  |  | -2.668 |
-| bias_leakage | ≥ -1 and ≤ 1 | % | bias schematic | -0.1358 | -0.03326 | -0.06658 | 0.05686 | -0.04054 | -0.02482 |  |
-| bias_early | ≤ 20 | ns | bias schematic | 11.46 | 19.17 | 18.93 | 6.178 | 6.162 | 7.57 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 96.34 | 247.8 | 233.6 | 41.48 | 40.2 | 86.76 |  |
+| bias_landing | ≤ 0 | % | bias schematic | 2.147 | -6.519 | -5.5 | 9.393 | 9.897 | 10.6 |  |
+| bias_landing_low | ≥ -3.5 | % | bias schematic | 2.147 | -6.519 | -5.5 | 9.393 | 9.897 | 10.6 |  |
+| bias_landing_mismatch | ≥ -3.5 and ≤ 0 | % | bias schematic |  |  |  |  |  |  | 0.3804 |
+| bias_leakage | ≥ -1 and ≤ 1 | % | bias schematic | -0.1363 | -0.03326 | -0.06831 | 0.05638 | -0.05287 | -0.02478 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 11.45 | 19.16 | 18.93 | 6.178 | 6.162 | 7.57 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.642 | 1.45 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.845 | 1.653 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.121 |  | 1.082 | 0.7351 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.648 | 1.457 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.851 | 1.66 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.13 |  | 1.104 | 0.7795 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.121 |  | 1.093 | 0.7505 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.13 |  | 1.104 | 0.7795 |  |  |
 | stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.449 | 1.322 |  |  |
 | stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.448 | 1.322 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9418 |  | 0.8825 | 0.5999 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9418 |  | 0.8909 | 0.6119 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
 | pn_with_tail | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -118.9 | -115 | -118.3 | -115.9 | -116 |  |
 | model_gain | ≥ 0 | MHz/V | Verilog-A model against extracted core | 39.4 | -52.2 | 61.6 | 24.9 | 26.9 | 22.9 |  |
@@ -120,26 +120,26 @@ Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). Th
 | model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.09 | 61.14 | 61.34 | 67.53 | 62.03 | 49.48 |  |
 | model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.63 | 25.29 | 28.57 | 21.67 | 22.53 | 23.04 |  |
 | tail_noise | ≤ 45 | pA/rtHz | extracted core, bias schematic | 26.85 | 24.79 | 24.42 | 29.77 | 28.89 | 25.71 |  |
-| startup_toggle_5 | ≤ 200 | ns | extracted core |  |  | 81.91 | 4.79 |  |  |  |
-| startup_toggle_20 | ≤ 200 | ns | extracted core |  |  | 83.69 | 10.72 |  |  |  |
-| startup_toggle_50 | ≤ 200 | ns | extracted core |  |  | 90.26 | 13.7 |  |  |  |
+| startup_toggle_5 | ≤ 200 | ns | extracted core |  |  | 40.63 | 4.79 |  |  |  |
+| startup_toggle_20 | ≤ 200 | ns | extracted core |  |  | 41.49 | 10.71 |  |  |  |
+| startup_toggle_50 | ≤ 200 | ns | extracted core |  |  | 42.79 | 13.7 |  |  |  |
 | core_tuning_range | ≥ 18 | % | extracted core | 25.67 | 25.34 | 28.58 | 21.79 | 22.69 |  |  |
 | tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 38 min 23 s (2303 s) on 8 cores in that run, over
-the aim of 30 minutes by 8 min 23 s: the spec check took 1712 s and the
-planted faults 572 s, most of both in the `model` bench, which runs the core
-at 56 tune levels a corner and again at every corner under fault F2. This
-issue added the tail-noise, enable-toggle and longer phase-noise runs and a
+The whole `.ci/run` took 38 min 34 s (2314 s) on 8 cores in that run, over
+the aim of 30 minutes by 8 min 34 s: the spec check took 1708 s and the
+planted faults 587 s, most of both in the `model` bench, which runs the core
+at 56 tune levels a corner and again at every corner under fault F2. Issue
+15 added the tail-noise, enable-toggle and longer phase-noise runs and a
 settled run to the start-up and stress benches, and cut the tune and core
 benches by a third by starting them from a 30 mV offset.
 The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`: every row was met
-except those in `signoff/pending`, stress_varactor_gate (1.642 V at
-fast_cold), stress_varactor_body (1.845 V at fast_cold) and model_gain
+except those in `signoff/pending`, stress_varactor_gate (1.648 V at
+fast_cold), stress_varactor_body (1.851 V at fast_cold) and model_gain
 (-52.2 MHz/V at slow_cold), which carry `out_of_reach`, and the bias rows
-bias_settle (289.7 ns at slow_hot), bias_landing (+9.56% at fast_hot_wcs),
-bias_landing_low (-12.18% at slow_hot) and bias_landing_mismatch (+0.03% at
+bias_settle (247.8 ns at slow_cold), bias_landing (+10.6% at fast_hot_wcs),
+bias_landing_low (-6.5% at slow_cold) and bias_landing_mismatch (+3.1% at
 tt, sample 4), whose attempts are in `doc/failures.rst`. The verdict of
 `signoff/core.toml` was `SIGNOFF PASS`. The planted faults were caught: F1
 by loop_gain, F2 by model_coverage, F3 by LVS of the core and F4 by

@@ -81,7 +81,7 @@ which the band top sits lowest.
 ## Characteristics
 
 <!-- results: begin -->
-Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -90,17 +90,17 @@ Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). Th
 | tuning_range | ≥ 18 | % | extracted core | 25.34 | 25.06 | 28.38 | 21.27 | 22.52 | 23.03 |  |
 | coverage_mismatch | ≥ 0 | MHz | extracted core |  |  |  |  |  |  | 182.5 |
 | overlap_mismatch | ≥ 20 | % | extracted core |  |  |  |  |  |  | 63.97 |
-| startup | ≤ 200 | ns | extracted core | 28.56 | 93.36 | 124.1 | 16.49 | 21.48 | 26.4 |  |
-| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 28.77 |
+| startup | ≤ 200 | ns | extracted core | 28.56 | 82.02 | 53.41 | 16.49 | 21.48 | 26.4 |  |
+| startup_mismatch | ≤ 200 | ns | extracted core |  |  |  |  |  |  | 28.78 |
 | loop_gain | ≥ 2 |  | extracted core, pair schematic |  |  | 2.094 |  |  |  |  |
 | phase_noise | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -121.3 | -114.2 | -121.7 | -115.5 | -114.5 |  |
 | phase_noise_typical (stretch) | ≤ -113 | dBc/Hz | estimate on extracted core | -118.3 |  |  |  |  |  |  |
 | supply_current | ≤ 4 | mA | extracted core | 3.547 |  |  |  |  |  |  |
 | powerdown_current | ≤ 2 | uA | extracted core |  |  |  |  | 0.879 |  |  |
-| function_typical | ≥ 300 | mV | extracted core | 474.4 |  |  |  |  |  |  |
-| function | ≥ 300 | mV | extracted core | 474.4 | 462.2 | 404.1 | 473.1 | 442.5 | 491.4 |  |
+| function_typical | ≥ 300 | mV | extracted core | 478.2 |  |  |  |  |  |  |
+| function | ≥ 300 | mV | extracted core | 478.2 | 465.7 | 421.9 | 473.4 | 448.1 | 494.8 |  |
 | model_agreement | ≤ 1 | % | Verilog-A model against extracted core | 0.084 | 0.159 | 0.063 | 0.037 | 0.028 | 0.036 |  |
-| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 46.47 |  |  |  |  |  |  |
+| startup_q53 (stretch) | ≤ 200 | ns | extracted core | 43.56 |  |  |  |  |  |  |
 | bandsel_bench | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_reset | ≤ 0 |  | RTL in Icarus around the model | 0 |  |  |  |  |  |  |
 | bandsel_routed | ≤ 0 |  | routed netlist (OpenROAD) | 0 |  |  |  |  |  |  |
@@ -113,26 +113,26 @@ Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). Th
 | spiral_q53 | ≥ 5.1 and ≤ 5.5 |  | spiral model | 5.295 |  |  |  |  |  |  |
 | spiral_srf | ≥ 8 | GHz | spiral model | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 | 14.9 |  |
 | loop_gain_typical | ≥ 2.5 |  | extracted core, pair schematic | 2.829 |  |  |  |  |  |  |
-| chosen_code_band | ≥ 0 | MHz | extracted core | 94.62 | 41.49 | 65.99 | 58.14 | 73.65 | 70.41 |  |
+| chosen_code_band | ≥ 0 | MHz | extracted core | 94.61 | 41.49 | 65.99 | 58.14 | 73.65 | 70.41 |  |
 | vtune_ripple | ≤ 10 | mV | extracted core | 4.19 | 2.5 | 1.37 | 5.47 | 3.49 | 3.82 |  |
 | tank_swing | ≥ 400 | mV | extracted core | 589.3 | 644.8 | 428.6 | 804.6 | 528.3 | 463.2 |  |
-| supply_ripple | ≤ 10 | mV | extracted core | 5.29 | 6.922 | 3.616 | 6.559 | 3.512 | 3.216 |  |
+| supply_ripple | ≤ 10 | mV | extracted core | 5.29 | 6.922 | 3.617 | 6.559 | 3.513 | 3.216 |  |
 | supply_resonance | ≤ 1.5 | GHz | extracted core | 0.722 | 0.6916 | 0.6918 | 0.7563 | 0.7566 | 0.6901 |  |
-| bias_settle | ≤ 60 | ns | bias schematic | 120.2 | 255.7 | 289.7 | 44.16 | 27.76 | 40.86 |  |
-| bias_landing | ≤ 0 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
-| bias_landing_low | ≥ -3.5 | % | bias schematic | -0.972 | -10.14 | -12.18 | 8.087 | 6.96 | 9.562 |  |
-| bias_landing_mismatch | ≥ -3.5 and ≤ 0 | % | bias schematic |  |  |  |  |  |  | -2.668 |
-| bias_leakage | ≥ -1 and ≤ 1 | % | bias schematic | -0.1358 | -0.03326 | -0.06658 | 0.05686 | -0.04054 | -0.02482 |  |
-| bias_early | ≤ 20 | ns | bias schematic | 11.46 | 19.17 | 18.93 | 6.178 | 6.162 | 7.57 |  |
+| bias_settle | ≤ 60 | ns | bias schematic | 96.34 | 247.8 | 233.6 | 41.48 | 40.2 | 86.76 |  |
+| bias_landing | ≤ 0 | % | bias schematic | 2.147 | -6.519 | -5.5 | 9.393 | 9.897 | 10.6 |  |
+| bias_landing_low | ≥ -3.5 | % | bias schematic | 2.147 | -6.519 | -5.5 | 9.393 | 9.897 | 10.6 |  |
+| bias_landing_mismatch | ≥ -3.5 and ≤ 0 | % | bias schematic |  |  |  |  |  |  | 0.3804 |
+| bias_leakage | ≥ -1 and ≤ 1 | % | bias schematic | -0.1363 | -0.03326 | -0.06831 | 0.05638 | -0.05287 | -0.02478 |  |
+| bias_early | ≤ 20 | ns | bias schematic | 11.45 | 19.16 | 18.93 | 6.178 | 6.162 | 7.57 |  |
 | buffer_swing | ≥ 340 | mV | buffer schematic | 490.9 | 515.3 | 506.1 | 472.3 | 451.7 | 510.5 |  |
-| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.642 | 1.45 |  |  |
-| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.845 | 1.653 |  |  |
-| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
-| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.121 |  | 1.082 | 0.7351 |  |  |
-| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.129 |  | 1.093 | 0.7653 |  |  |
+| stress_varactor_gate | ≤ 1.5 | V | extracted core |  |  |  | 1.648 | 1.457 |  |  |
+| stress_varactor_body | ≤ 1.5 | V | extracted core |  |  |  | 1.851 | 1.66 |  |  |
+| stress_pair_vgs | ≤ 1.5 | V | extracted core |  | 1.13 |  | 1.104 | 0.7795 |  |  |
+| stress_pair_vgd | ≤ 1.5 | V | extracted core |  | 1.121 |  | 1.093 | 0.7505 |  |  |
+| stress_pair_vds | ≤ 1.5 | V | extracted core |  | 1.13 |  | 1.104 | 0.7795 |  |  |
 | stress_switch_vgd | ≤ 1.5 | V | extracted core |  |  |  | 1.449 | 1.322 |  |  |
 | stress_switch_vgs | ≤ 1.5 | V | extracted core |  |  |  | 1.448 | 1.322 |  |  |
-| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9418 |  | 0.8825 | 0.5999 |  |  |
+| stress_switch_vds | ≤ 1.5 | V | extracted core |  | 0.9418 |  | 0.8909 | 0.6119 |  |  |
 | core_rules | ≤ 0 |  | core GDS | 0 |  |  |  |  |  |  |
 | pn_with_tail | ≤ -108 | dBc/Hz | estimate on extracted core | -118.3 | -118.9 | -115 | -118.3 | -115.9 | -116 |  |
 | model_gain | ≥ 0 | MHz/V | Verilog-A model against extracted core | 39.4 | -52.2 | 61.6 | 24.9 | 26.9 | 22.9 |  |
@@ -141,9 +141,9 @@ Figures from the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores). Th
 | model_overlap | ≥ 20 | % | Verilog-A model against extracted core | 65.09 | 61.14 | 61.34 | 67.53 | 62.03 | 49.48 |  |
 | model_tuning_range | ≥ 18 | % | Verilog-A model against extracted core | 25.63 | 25.29 | 28.57 | 21.67 | 22.53 | 23.04 |  |
 | tail_noise | ≤ 45 | pA/rtHz | extracted core, bias schematic | 26.85 | 24.79 | 24.42 | 29.77 | 28.89 | 25.71 |  |
-| startup_toggle_5 | ≤ 200 | ns | extracted core |  |  | 81.91 | 4.79 |  |  |  |
-| startup_toggle_20 | ≤ 200 | ns | extracted core |  |  | 83.69 | 10.72 |  |  |  |
-| startup_toggle_50 | ≤ 200 | ns | extracted core |  |  | 90.26 | 13.7 |  |  |  |
+| startup_toggle_5 | ≤ 200 | ns | extracted core |  |  | 40.63 | 4.79 |  |  |  |
+| startup_toggle_20 | ≤ 200 | ns | extracted core |  |  | 41.49 | 10.71 |  |  |  |
+| startup_toggle_50 | ≤ 200 | ns | extracted core |  |  | 42.79 | 13.7 |  |  |  |
 | core_tuning_range | ≥ 18 | % | extracted core | 25.67 | 25.34 | 28.58 | 21.79 | 22.69 |  |  |
 | tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
@@ -171,7 +171,7 @@ model's: its large-signal tables are linear in vtune between the levels
 where the core was run, so its slope jumps at each of them.
 
 <!-- gain: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Code | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs |
 |---|---|---|---|---|---|---|
@@ -224,23 +224,23 @@ condition on the extracted core (`startup` bench, drawn by
 `scripts/plots.py`). t90 is judged against the settled swing of a second run
 in the same deck with en high from the start, so the bias sits at its
 operating point and no slow residual of the tail filter reads as settled.
-The fast charge lands the tail about 10 to 12% low at the slow corners (see
-Bias), so there the envelope first settles low and then follows the tail as
-the bypass brings it up. The smallest settled swing lies at the varactor's
+The fast charge lands the tail about 6% low at the slow corners (see Bias),
+so there the envelope first settles low and then follows the tail as the
+bypass brings it up. The smallest settled swing lies at the varactor's
 loss peak, about 0.45 V below vdd on vtune (row tank_swing, `swing` bench,
 from a run with en high throughout).
 
 <!-- startup: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | t90 (ns) | Settled swing (mV) | Smallest seed (uV) | vdd pin deviation after enable (mV) |
 |---|---|---|---|---|
-| tt | 28.6 | 607 | 0.186 | 16.34 |
-| slow_cold | 93.4 | 724 | 0.081 | 6.79 |
-| slow_hot | 124.1 | 436 | 9.07e-05 | 6.51 |
-| fast_cold | 16.5 | 846 | 7.28 | 30.41 |
-| fast_hot | 21.5 | 521 | 1.3 | 27.37 |
-| fast_hot_wcs | 26.4 | 462 | 0.555 | 24.89 |
+| tt | 28.6 | 607 | 0.185 | 16.32 |
+| slow_cold | 82.0 | 724 | 0.0809 | 6.75 |
+| slow_hot | 53.4 | 436 | 4.35e-05 | 6.48 |
+| fast_cold | 16.5 | 846 | 7.28 | 30.39 |
+| fast_hot | 21.5 | 521 | 1.3 | 27.35 |
+| fast_hot_wcs | 26.4 | 462 | 0.555 | 24.88 |
 <!-- startup: end -->
 
 The `toggle` bench powers the oscillating circuit down for 5, 20 and 50 ns
@@ -251,11 +251,11 @@ through a stacked pair while en is low. t90 counts from the re-enable edge
 against the settled swing.
 
 <!-- toggle: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Settled swing (mV) | en low 5 ns | en low 20 ns | en low 50 ns |
 |---|---|---|---|---|
-| slow_hot | 436 | 81.9 ns, vbt 574 mV | 83.7 ns, vbt 528 mV | 90.3 ns, vbt 438 mV |
+| slow_hot | 436 | 40.6 ns, vbt 574 mV | 41.5 ns, vbt 528 mV | 42.8 ns, vbt 438 mV |
 | fast_cold | 846 | 4.8 ns, vbt 433 mV | 10.7 ns, vbt 313 mV | 13.7 ns, vbt 144 mV |
 <!-- toggle: end -->
 
@@ -264,7 +264,7 @@ From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
 The tail gates of the pair and the buffer sit behind 500 kohm of rhigh and
 32 pF of cap_cmim, a pole near 9 kHz, so the mirror's and the reference's
 noise, multiplied by 48 in the tail, is about 40 dB down at 1 MHz. At enable
-a one-shot of about 26 to 42 ns drives about 2 mA from a PMOS mirror (30
+a one-shot of about 38 to 62 ns drives about 2 mA from a PMOS mirror (30
 times a 2-unit copy of the diode) into vbt through a T-switch, and a 60-unit
 replica of that copy lands vbt where it sinks the boost. A second one-shot of
 about 0.6 to 1.7 us then closes a switch from vdiode to vbt, so the landing
@@ -277,8 +277,8 @@ boost's burst of about 2 mA through the package's 1 nH takes the vdd pin
 (`startup` bench), against 3 mV before the filter.
 
 The boost mirror's drain sits on the PMOS diode, which follows vdd, so the
-landing error follows the supply: about 10 to 12% low at 1.08 V and 7 to
-10% high at 1.32 V. No cascode fits at 1.08 V. The rows bias_landing,
+landing error follows the supply: about 6% low at 1.08 V, 2% high at tt and
+9 to 11% high at 1.32 V. No cascode fits at 1.08 V. The rows bias_landing,
 bias_landing_low, bias_landing_mismatch and bias_settle are unmet at some
 corners and stand in `signoff/pending` (six attempts in `doc/failures.rst`).
 The offsets in the table are the tail's deviation at 1 and 10 us after
@@ -286,16 +286,16 @@ enable times the tail gain at 2.4418 GHz from the `pnoise` bench, the
 carrier's offset from its settled frequency at those times.
 
 <!-- bias: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | One-shot (ns) | Landing (%) | 40% (ns) | Within 3% (ns) | Bypass (ns) | At 1 us (%) | At 10 us (%) | Offset at 1 us (MHz) | Offset at 10 us (MHz) | Leakage shift (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 33.2 | -1.0 | 11.5 | 120.2 | 1047 | +0.21 | -0.03 | -0.05 | +0.01 | -0.14 |
-| slow_cold | 43.5 | -10.1 | 19.2 | 255.7 | 1731 | +0.09 | +0.07 | -0.08 | -0.06 | -0.03 |
-| slow_hot | 41.7 | -12.2 | 18.9 | 289.7 | 1264 | +0.09 | +0.04 | +0.00 | +0.00 | -0.07 |
-| fast_cold | 26.4 | +8.1 | 6.2 | 44.2 | 818 | -0.58 | -0.32 | +0.48 | +0.26 | +0.06 |
-| fast_hot | 27.0 | +7.0 | 6.2 | 27.8 | 614 | -0.35 | -0.16 | -0.03 | -0.01 | -0.04 |
-| fast_hot_wcs | 39.8 | +9.6 | 7.6 | 40.9 | 1265 | +0.25 | -0.11 | +0.02 | -0.01 | -0.02 |
+| tt | 48.3 | +2.1 | 11.5 | 96.3 | 1032 | +0.21 | -0.03 | -0.05 | +0.01 | -0.14 |
+| slow_cold | 62.3 | -6.5 | 19.2 | 247.8 | 1712 | +0.09 | +0.07 | -0.08 | -0.06 | -0.03 |
+| slow_hot | 60.2 | -5.5 | 18.9 | 233.6 | 1245 | +0.10 | +0.04 | +0.00 | +0.00 | -0.07 |
+| fast_cold | 38.4 | +9.4 | 6.2 | 41.5 | 806 | -0.57 | -0.31 | +0.47 | +0.26 | +0.06 |
+| fast_hot | 39.3 | +9.9 | 6.2 | 40.2 | 602 | -0.33 | -0.15 | -0.03 | -0.01 | -0.05 |
+| fast_hot_wcs | 58.0 | +10.6 | 7.6 | 86.8 | 1247 | +0.25 | -0.11 | +0.02 | -0.01 | -0.02 |
 <!-- bias: end -->
 
 ## Supply and current
@@ -311,12 +311,12 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 band (`supply_z` bench).
 
 <!-- supply: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | Unit |
 |---|---|---|---|---|---|---|---|
 | Peak ripple at the vdd pin, settled (row supply_ripple, limit 10) | 5.29 | 6.92 | 3.62 | 6.56 | 3.51 | 3.22 | mV |
-| Largest deviation of the vdd pin from the supply after enable | 16.34 | 6.79 | 6.51 | 30.41 | 27.37 | 24.89 | mV |
+| Largest deviation of the vdd pin from the supply after enable | 16.32 | 6.75 | 6.48 | 30.39 | 27.35 | 24.88 | mV |
 | Resonance of the package with the decoupling (row supply_resonance) | 0.722 | 0.692 | 0.692 | 0.756 | 0.757 | 0.690 | GHz |
 | Pin impedance at that resonance | 78.4 | 73.4 | 73.7 | 83.3 | 84.7 | 74.9 | ohm |
 | Pin impedance at 2.4418 GHz | 1.41 | 1.29 | 1.30 | 1.55 | 1.56 | 1.28 | ohm |
@@ -334,7 +334,7 @@ divider (ten rppd segments of about 2.5 kohm, 0.7 vdd at its tap) takes
 about 48 uA of it at 1.2 V, and the rest was not broken down.
 
 <!-- currents: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Tail, core (mA) | Buffer (mA) | Bias and reference (mA) | Power-down, whole circuit (uA) |
 |---|---|---|---|---|
@@ -427,7 +427,7 @@ FOM = -L + 20 log10(f0/Δf) - 10 log10(P/1 mW) with f0 = 2.4418 GHz, Δf =
 the `bias` bench). Both are estimates, not simulated phase noise.
 
 <!-- pnoise: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Estimate (dBc/Hz) | Where (code, vtune) | Balanced point (dBc/Hz) | Tail current (mA) | Figure of merit (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
 |---|---|---|---|---|---|---|---|---|
@@ -448,7 +448,7 @@ term, so the three figures bracket the VCO's own phase noise.
 ### Low-frequency paths at the chosen code
 
 <!-- lowfreq: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Channel (GHz) | Code, vtune (V) | f (GHz) | Tuning gain (MHz/V) | Tail gain (MHz/mA) | Tail term (dBc/Hz) | Estimate (dBc/Hz) | Sum (dBc/Hz) | 10 kohm loop filter (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -477,7 +477,7 @@ The radio's share: the noise on vtune and on vdd at 1 MHz that each add
 code 3 (pair γ from 2/3 to 1) beside the tail noise used.
 
 <!-- radio: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Tail noise (pA/√Hz) | Closed form, code 3 (dBc/Hz) | Pushing (MHz/V) | vtune noise for 1 dB (nV/√Hz) | vdd noise for 1 dB (nV/√Hz) |
 |---|---|---|---|---|---|
@@ -507,7 +507,7 @@ of it from the reference and a third from the mirror (run on commit b66b33e's
 bias, schematic, outside CI, the dashed curve in the plot).
 
 <!-- tailnoise: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Total (pA/√Hz) | Reference | Mirror | Filter resistor | Tail | Other |
 |---|---|---|---|---|---|---|
@@ -532,19 +532,19 @@ PSP parameters for sg13_lv set safe-operating limits of 1.6 V on every
 terminal pair.
 
 <!-- stress: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Terminals | slow_cold | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|
-| Varactor gate to channel | 1.308 | 1.642 | 1.450 | V |
-| Tank to vss (gate to body on the tank) | 1.596 | 1.845 | 1.653 | V |
-| Pair gate to source | 1.129 | 1.093 | 0.765 | V |
-| Pair gate to drain | 1.121 | 1.082 | 0.735 | V |
-| Pair drain to source | 1.129 | 1.093 | 0.765 | V |
+| Varactor gate to channel | 1.308 | 1.648 | 1.457 | V |
+| Tank to vss (gate to body on the tank) | 1.596 | 1.851 | 1.660 | V |
+| Pair gate to source | 1.130 | 1.104 | 0.779 | V |
+| Pair gate to drain | 1.121 | 1.093 | 0.750 | V |
+| Pair drain to source | 1.130 | 1.104 | 0.779 | V |
 | Off bank switch, gate to drain | 1.232 | 1.449 | 1.322 | V |
 | Off bank switch, gate to source | 1.233 | 1.448 | 1.322 | V |
-| Off bank switch, drain to source | 0.942 | 0.882 | 0.600 | V |
-| Envelope peak over its settled value | 0.932 | 1.060 | 1.064 | |
+| Off bank switch, drain to source | 0.942 | 0.891 | 0.612 | V |
+| Envelope peak over its settled value | 0.956 | 1.071 | 1.092 | |
 <!-- stress: end -->
 
 The varactor's gate against its channel and the tank against vss stay above
@@ -616,7 +616,7 @@ where nothing is fitted (rows model_agreement and model_amplitude), and
 prints the errors at the fit levels apart.
 
 <!-- model: begin -->
-From the CI run of commit 7e79a30 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
 
 | Corner | Grid: frequency error (%) | Grid: swing error (%) | Fit levels: frequency error (%) | Fit levels: swing error (%) | Smallest gain (MHz/V), code, vtune (V) |
 |---|---|---|---|---|---|
@@ -716,11 +716,11 @@ Every item below stands in `signoff/pending`, which CI prints after each run.
 
 | Item | Status |
 |---|---|
-| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: about 1.64 V at fast_cold from enable, above the 1.5 V rating, because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
-| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks about 1.84 V against vss at fast_cold from enable, the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
+| Varactor gate to channel (stress_varactor_gate) | out of reach, unmet: 1.648 V at fast_cold from enable, above the 1.5 V rating, because the gate sits on the tank at vdd plus half the swing while the channel sits at vtune 0.2 V; three attempts in doc/failures.rst |
+| Tank to vss (stress_varactor_body) | out of reach, unmet: the tank peaks 1.851 V against vss at fast_cold from enable, the gate-to-body voltage of every gate on the tank, because the spiral's centre tap is vdd; three attempts in doc/failures.rst |
 | Model's tuning gain (model_gain) | out of reach, unmet: -52.2 MHz/V at slow_cold in code 2 near vtune 0.895 V, 37 MHz above the band, where the core's own gain is zero, and -3.4 MHz/V in code 3 at 0.895 V, 2 MHz below the band; four attempts in doc/failures.rst |
-| Tail within 3% by 60 ns (bias_settle) | unmet at tt and the slow corners: the fast charge's landing error follows the supply and the bypass settles it with a time constant of about 110 ns; six attempts in doc/failures.rst |
-| Landing of the fast charge (bias_landing, bias_landing_low, bias_landing_mismatch) | unmet: about 10 to 12% low at 1.08 V and 7 to 10% high at 1.32 V, and one of six mismatch samples at tt 0.03% high; six attempts in doc/failures.rst |
+| Tail within 3% by 60 ns (bias_settle) | unmet at tt, fast_hot_wcs and the slow corners: the fast charge's landing error follows the supply and the bypass settles it with a time constant of about 110 ns; six attempts in doc/failures.rst |
+| Landing of the fast charge (bias_landing, bias_landing_low, bias_landing_mismatch) | unmet: about 6% low at 1.08 V, 2% high at tt and 9 to 11% high at 1.32 V, and every mismatch sample at tt 0.4 to 3.1% high; six attempts in doc/failures.rst |
 | Static tail that follows the tank's loss (design review R40) | not built; the swing still spreads over corners and codes |
 | Lower, flatter tuning gain (design review R42) | not built; the tuning gain and its noise allowance are given per channel |
 | Fill of the counter's layout (bandsel_fill) | not built; the kit's density and coverage rules are left to the chip and counted apart from the counter's violations |
