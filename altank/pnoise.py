@@ -396,8 +396,9 @@ def power_sum_dbc(*levels):
 def closed_form_noise_factor(tail_current, resistance, swing, gamma, tail_density, temp_c):
     """Rael and Abidi's noise factor of a differential LC oscillator with a tail.
 
-    F = 1 + 4 gamma I R / (pi V0) + gamma (4/9) g_m,bias R, from "Physical
-    processes of phase noise in differential LC oscillators". I is the tail
+    F = 1 + 4 gamma I R / (pi V0) + gamma (4/9) g_m,bias R, the published form
+    of "Physical processes of phase noise in differential LC oscillators" as
+    typed here; the paper itself was not at hand to check it. I is the tail
     current, R the tank's parallel loss resistance and V0 the peak
     differential swing. gamma applies to the switching pair. The tail term
     takes gamma g_m,bias from tail_density, the tail's own drain noise at

@@ -392,7 +392,8 @@ FM, L = 10 log10((K n / Δf)² / 2).
    either side of each channel's level. The bench prints the density that
    adds 1 dB to the chosen code's estimate, and the table gives the term
    that the benches' own loop filter (10 kohm into the core's 22 pF of vtune
-   decoupling) would add.
+   decoupling) would add, computed by `scripts/datasheet_tables.py` from the
+   resistor's thermal noise and that pole, not simulated.
 3. Noise on vdd through the pushing, from one more run at the corner's vdd
    plus 2% at 2.4418 GHz, with the density that adds 1 dB.
 
@@ -401,6 +402,8 @@ factor ("Physical processes of phase noise in differential LC oscillators"),
 F = 1 + 4γIR/(πV0) + γ(4/9) g_m,bias R, with I, R and V0 from the same
 transient and the tail's own noise at 2 f0 for γ g_m,bias, is printed beside
 the estimate for every code as a cross-check, for a pair γ of 2/3 and 1.
+The expression was typed from its published form; the paper was not at hand
+to check the 4/9 of its tail term.
 
 | Figure | Meaning |
 | --- | --- |
