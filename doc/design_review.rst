@@ -10,7 +10,8 @@ reading of the signed core, model and counter, with runs of the reviewers'
 own on the extracted core in the kit's RF MOS card, and R35 to R39 from a
 reading of the plan as changed for them (hand estimates). R40 to R52 come
 from a reading of the design on the RF card with runs of the reviewers' own
-and of the plan as changed for R44. The table keeps
+and of the plan as changed for R44, and R53 from a reading of the datasheet
+against the specification with runs of the reviewers' own. The table keeps
 each finding that held, its severity, the fix, and the bench, row or run that
 covers it. Findings whose fix is left to the next piece of work stand in
 ``signoff/pending`` under ``review_R<number>``.
@@ -479,3 +480,8 @@ covers it. Findings whose fix is left to the next piece of work stand in
      - minor
      - The filter capacitor is 32 pF, and the tail current noise at 1 MHz is held at 45 pA/√Hz or less, with the shares of the reference, the mirror, the filter resistor and the tail printed.
      - ``tail_noise`` bench and row.
+   * - R53
+     - The datasheet named no loop-gain ratio, and en rising with vdd fires no fast charge, so the tail settles through its filter.
+     - serious
+     - Datasheet defines the ratio; en rises after vdd.
+     - Datasheet ports and Start-up; no bench ramps vdd.

@@ -32,7 +32,7 @@ benches feed vdd through a package of 1 nH and 0.2 ohm.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd; about 44 pF of cap_cmim from vdd to vss inside the core decouples it |
-| en | in | CMOS | 1 runs, 0 powers down |
+| en | in | CMOS | 1 runs, 0 powers down; raise only once vdd is within its operating range |
 | iref | in | 50 uA into the pin | from the radio's bias block, which turns it off with en |
 | vtune | in | 0.2 to 1.0 V | varactor control, from the loop filter; about 22 pF to vss inside the core holds the varactor's ripple under 10 mV and adds a pole to the loop filter |
 | b1, b0 | in | CMOS | band code, 0 has the fewest capacitors (highest frequency) |

@@ -34,7 +34,7 @@ the core's tankp and tankn pins.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.2 V nominal | the spiral centre tap is on vdd; about 44 pF of cap_cmim from vdd to vss inside the core decouples it |
-| en | in | CMOS | 1 runs, 0 powers down |
+| en | in | CMOS | 1 runs, 0 powers down; raise only once vdd is within its operating range |
 | iref | in | 50 uA into the pin | from the radio's bias block, which turns it off with en; pulled to vss inside in power-down |
 | vtune | in | 0.2 to 1.0 V | varactor control from the loop filter; about 22 pF to vss inside the core |
 | b1, b0 | in | CMOS | band code; 0 has the fewest capacitors and the highest frequency |
@@ -148,6 +148,14 @@ Figures from the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores). Th
 | tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
+The loop gain (rows loop_gain and loop_gain_typical, `loopgain` bench) is
+the pair's negative differential conductance, -Re(Y) of the pair alone at its
+operating point, over the differential loss conductance of everything else on
+the tank, both at the tank's resonance in code 3, worst over vtune from 0.2 to
+1.0 V in 0.05 V steps. The pair's own output and gate loss count on the active
+side; the broken-loop gain, gm/2 times the tank's differential resistance with
+that loss on the tank side, reads lower.
+
 ## Tuning
 
 ![Tuning curves per code](tuning.png)
@@ -224,6 +232,12 @@ condition on the extracted core (`startup` bench, drawn by
 `scripts/plots.py`). t90 is judged against the settled swing of a second run
 in the same deck with en high from the start, so the bias sits at its
 operating point and no slow residual of the tail filter reads as settled.
+t90 counts from an en edge with vdd already in range. With en high while
+vdd rises, the fast charge does not fire and the tail settles through its
+filter's 16 us time constant, so start-up then fails the 200 ns limit (design
+review R53, from runs outside the project's benches). The benches raise en
+only on a supply already in range, so no minimum delay from vdd to en is
+given.
 The fast charge lands the tail about 6% low at the slow corners (see Bias),
 so there the envelope first settles low and then follows the tail as the
 bypass brings it up. The smallest settled swing lies at the varactor's
