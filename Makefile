@@ -89,18 +89,20 @@ flow:
 test:
 	python3 -m pytest -q tests
 
-# The configurations run side by side, each into its own log, which is
-# printed whole once both have ended; the target fails if either fails.
-# signoff gives each planted fault its cores over the number of faults, so at
-# -j nproc the model bench under F2 ran its six corners two at a time while
-# most cores sat idle; three times the cores lets them run at once.
-JOBS ?= $(shell echo $$((3 * $$(nproc))))
+# The configurations run one after the other, each into its own log, which is
+# printed whole once both have ended; the target fails if either fails. Each
+# gets one run a core. In the CI run of commit 1517ae0 both ran side by side
+# at three times the cores, about 30 runs shared 8 cores, and the tune, pnoise
+# and model benches passed signoff's 30-minute time-out; alone on that
+# machine, tune at slow_cold took about 7 minutes, pnoise at tt 10 and model
+# at tt 11.
+JOBS ?= $(shell nproc)
 signoff: netlists model extracted
 	@mkdir -p build/logs; rm -f build/logs/*.status; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
-	done; wait; \
+	  signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	done; \
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); cat build/logs/$$name.log; \
 	  code=$$(cat build/logs/$$name.status 2>/dev/null || echo 1); \
