@@ -60,7 +60,7 @@ it with the rest of the block.
 ## Results
 
 <!-- results: begin -->
-Figures from the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -127,13 +127,18 @@ Figures from the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores). Th
 | tank_balance | ≤ 1 | % | extracted core | 0.328 |  |  |  |  |  |  |
 <!-- results: end -->
 
-The whole `.ci/run` took 38 min 34 s (2314 s) on 8 cores in that run, over
-the aim of 30 minutes by 8 min 34 s: the spec check took 1708 s and the
-planted faults 587 s, most of both in the `model` bench, which runs the core
-at 56 tune levels a corner and again at every corner under fault F2. Issue
-15 added the tail-noise, enable-toggle and longer phase-noise runs and a
-settled run to the start-up and stress benches, and cut the tune and core
-benches by a third by starting them from a 30 mV offset.
+The whole `.ci/run` took 111 min 8 s (6668 s) on 8 cores in that run, over
+the aim of 30 minutes by 81 min: the spec check of `signoff/altank.toml` took
+3760 s, its planted faults 2622 s and `signoff/core.toml` about 4 min. This
+machine ran slower than the one of the 38-minute run of commit f7bfe37, whose
+README and datasheet tables came out the same: alone, model at tt took 670 s
+and pnoise at tt 588 s.
+The configurations now run one after the other at one run a core, because at
+three times the cores side by side the tune, pnoise and model benches passed
+signoff's 30-minute time-out (CI run of commit 1517ae0). At -j 8 signoff gives
+each of the three planted faults 2 cores, so the `model` bench under F2 runs
+its six corners two at a time while most cores sit idle; that is most of the
+faults' time.
 The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`: every row was met
 except those in `signoff/pending`, stress_varactor_gate (1.648 V at
 fast_cold), stress_varactor_body (1.851 V at fast_cold) and model_gain

@@ -81,7 +81,7 @@ which the band top sits lowest.
 ## Characteristics
 
 <!-- results: begin -->
-Figures from the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
+Figures from the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores). The Source column says what each bench simulates: the drawn core's extraction (capacitance only) with the bias, buffer and spirals as schematics and models, or one block's schematic alone. fast_hot_wcs is ff, 1.32 V, 85 C with wcs passives. A mismatch column gives the worst of six fixed-seed samples at tt. A blank cell was not run there, and every row with no figure stands in `signoff/pending` with its reason.
 
 | Row | Limit | Unit | Source | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | mismatch |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -179,7 +179,7 @@ model's: its large-signal tables are linear in vtune between the levels
 where the core was run, so its slope jumps at each of them.
 
 <!-- gain: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Code | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs |
 |---|---|---|---|---|---|---|
@@ -245,7 +245,7 @@ loss peak, about 0.45 V below vdd on vtune (row tank_swing, `swing` bench,
 from a run with en high throughout).
 
 <!-- startup: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | t90 (ns) | Settled swing (mV) | Smallest seed (uV) | vdd pin deviation after enable (mV) |
 |---|---|---|---|---|
@@ -265,7 +265,7 @@ through a stacked pair while en is low. t90 counts from the re-enable edge
 against the settled swing.
 
 <!-- toggle: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Settled swing (mV) | en low 5 ns | en low 20 ns | en low 50 ns |
 |---|---|---|---|---|
@@ -300,7 +300,7 @@ enable times the tail gain at 2.4418 GHz from the `pnoise` bench, the
 carrier's offset from its settled frequency at those times.
 
 <!-- bias: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | One-shot (ns) | Landing (%) | 40% (ns) | Within 3% (ns) | Bypass (ns) | At 1 us (%) | At 10 us (%) | Offset at 1 us (MHz) | Offset at 10 us (MHz) | Leakage shift (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -325,7 +325,7 @@ centre tap, so the ripple is read there (`swing` bench, code 3 at vtune
 band (`supply_z` bench).
 
 <!-- supply: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Figure | tt | slow_cold | slow_hot | fast_cold | fast_hot | fast_hot_wcs | Unit |
 |---|---|---|---|---|---|---|---|
@@ -348,7 +348,7 @@ divider (ten rppd segments of about 2.5 kohm, 0.7 vdd at its tap) takes
 about 48 uA of it at 1.2 V, and the rest was not broken down.
 
 <!-- currents: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Tail, core (mA) | Buffer (mA) | Bias and reference (mA) | Power-down, whole circuit (uA) |
 |---|---|---|---|---|
@@ -444,7 +444,7 @@ FOM = -L + 20 log10(f0/Δf) - 10 log10(P/1 mW) with f0 = 2.4418 GHz, Δf =
 the `bias` bench). Both are estimates, not simulated phase noise.
 
 <!-- pnoise: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Estimate (dBc/Hz) | Where (code, vtune) | Balanced point (dBc/Hz) | Tail current (mA) | Figure of merit (dBc/Hz) | Chosen code, vtune | Tuning gain (MHz/V) | vtune noise for 1 dB (nV/√Hz) |
 |---|---|---|---|---|---|---|---|---|
@@ -465,7 +465,7 @@ term, so the three figures bracket the VCO's own phase noise.
 ### Low-frequency paths at the chosen code
 
 <!-- lowfreq: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Channel (GHz) | Code, vtune (V) | f (GHz) | Tuning gain (MHz/V) | Tail gain (MHz/mA) | Tail term (dBc/Hz) | Estimate (dBc/Hz) | Sum (dBc/Hz) | 10 kohm loop filter (dBc/Hz) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -494,7 +494,7 @@ The radio's share: the noise on vtune and on vdd at 1 MHz that each add
 code 3 (pair γ from 2/3 to 1) beside the tail noise used.
 
 <!-- radio: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Tail noise (pA/√Hz) | Closed form, code 3 (dBc/Hz) | Pushing (MHz/V) | vtune noise for 1 dB (nV/√Hz) | vdd noise for 1 dB (nV/√Hz) |
 |---|---|---|---|---|---|
@@ -524,7 +524,7 @@ of it from the reference and a third from the mirror (run on commit b66b33e's
 bias, schematic, outside CI, the dashed curve in the plot).
 
 <!-- tailnoise: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Total (pA/√Hz) | Reference | Mirror | Filter resistor | Tail | Other |
 |---|---|---|---|---|---|---|
@@ -549,7 +549,7 @@ PSP parameters for sg13_lv set safe-operating limits of 1.6 V on every
 terminal pair.
 
 <!-- stress: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Terminals | slow_cold | fast_cold | fast_hot | Unit |
 |---|---|---|---|---|
@@ -633,7 +633,7 @@ where nothing is fitted (rows model_agreement and model_amplitude), and
 prints the errors at the fit levels apart.
 
 <!-- model: begin -->
-From the CI run of commit f7bfe37 (fresh clone, empty HOME, 8 cores).
+From the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores).
 
 | Corner | Grid: frequency error (%) | Grid: swing error (%) | Fit levels: frequency error (%) | Fit levels: swing error (%) | Smallest gain (MHz/V), code, vtune (V) |
 |---|---|---|---|---|---|
