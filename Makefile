@@ -93,9 +93,11 @@ test:
 # printed whole once both have ended; the target fails if either fails. Each
 # gets one run a core. In the CI run of commit 1517ae0 both ran side by side
 # at three times the cores, about 30 runs shared 8 cores, and the tune, pnoise
-# and model benches passed signoff's 30-minute time-out; alone on that
-# machine, tune at slow_cold took about 7 minutes, pnoise at tt 10 and model
-# at tt 11.
+# and model benches passed signoff's 30-minute time-out; on that machine, with
+# at most two other benches beside each, tune at slow_cold took about 7
+# minutes, pnoise at tt 10 and model at tt 11. The cost: signoff gives each of
+# the three planted faults a third of the cores, so the model bench under F2
+# runs its six corners two at a time while most cores sit idle.
 JOBS ?= $(shell nproc)
 signoff: netlists model extracted
 	@mkdir -p build/logs; rm -f build/logs/*.status; \

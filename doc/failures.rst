@@ -715,3 +715,16 @@ the corners): the tail lands 9.9% low at that crossing and t90 is 94 ns, and
 t90 at slow_hot fell from 124 to 53 ns. The longer pulse lets the fast
 corners reach the replica's equilibrium as well, so the tail lands 9 to 11%
 high there and 2% high at tt.
+
+Benches past the time-out with the configurations side by side
+--------------------------------------------------------------
+
+The CI run of commit 1517ae0 failed after 97 min: tune at slow_cold and
+pnoise and model at every corner passed signoff's 30-minute time-out, so
+their rows had no value and fault F2 could catch nothing. Both sign-off
+configurations ran side by side at three times the cores each, about 30 runs
+on 8 cores, on a machine that took about twice the CPU time of the run
+before for the same work. With at most two other benches beside each, tune
+at slow_cold took about 7 min, pnoise at tt 588 s and model at tt 670 s. The
+Makefile now runs the configurations one after the other at one run a core;
+the CI run of commit 6d2b96b passed in 111 min with the same figures.

@@ -129,16 +129,12 @@ Figures from the CI run of commit 6d2b96b (fresh clone, empty HOME, 8 cores). Th
 
 The whole `.ci/run` took 111 min 8 s (6668 s) on 8 cores in that run, over
 the aim of 30 minutes by 81 min: the spec check of `signoff/altank.toml` took
-3760 s, its planted faults 2622 s and `signoff/core.toml` about 4 min. This
-machine ran slower than the one of the 38-minute run of commit f7bfe37, whose
-README and datasheet tables came out the same: alone, model at tt took 670 s
-and pnoise at tt 588 s.
-The configurations now run one after the other at one run a core, because at
-three times the cores side by side the tune, pnoise and model benches passed
-signoff's 30-minute time-out (CI run of commit 1517ae0). At -j 8 signoff gives
-each of the three planted faults 2 cores, so the `model` bench under F2 runs
-its six corners two at a time while most cores sit idle; that is most of the
-faults' time.
+3760 s, its planted faults 2622 s, most of it the `model` bench under F2, and
+`signoff/core.toml` about 4 min. It used 602 CPU-minutes of user time,
+where the 38-minute run of commit f7bfe37, whose README and datasheet tables
+came out the same, had at most 309 on its 8 cores: this machine took about
+twice the CPU time for the same work. The Makefile's `signoff` target says
+why the configurations now run one after the other at one run a core.
 The verdict of `signoff/altank.toml` was `SIGNOFF OPEN`: every row was met
 except those in `signoff/pending`, stress_varactor_gate (1.648 V at
 fast_cold), stress_varactor_body (1.851 V at fast_cold) and model_gain

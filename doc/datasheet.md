@@ -154,7 +154,7 @@ operating point, over the differential loss conductance of everything else on
 the tank, both at the tank's resonance in code 3, worst over vtune from 0.2 to
 1.0 V in 0.05 V steps. The pair's own output and gate loss count on the active
 side; the broken-loop gain, gm/2 times the tank's differential resistance with
-that loss on the tank side, reads lower.
+that loss on the tank side, reads lower wherever it is above 1.
 
 ## Tuning
 
